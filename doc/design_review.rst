@@ -1,0 +1,234 @@
+Design review
+=============
+
+The plan of the library, Wisket architecture, was reviewed before any design
+work, with nothing but the requirements and the plan to go on. The review
+looked at ordinary operation, at limits, errors and mode changes, and at the
+budgets. Where a number decided
+a finding, it worked the case with short ngspice runs on the kit's models or
+with ``signoff`` runs on copies of kit cells. The plan was changed for each
+finding. The review's own account is Design review of the architecture, and
+the points that it checked and found to hold are not repeated here.
+
+This page restates the findings in the project's terms, with the test or run
+that covers each and its state. It is kept as the design moves, so the fix
+column gives the design as it now stands. Findings 1 to 10 are those of the
+review. S1 to S3 are the cases of a second review of the plan and the
+specification, which was filed as an issue. Those cases were found by reading
+the plan and the specification, and nothing was simulated for them. Their
+severities are graded here on the scale of the first review.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 24 7 24 16 12
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - State
+   * - 1
+     - Conduction read from terminal current
+     - In a correct CRBUF_X16 with the bridge gate at VDD, displacement
+       current in the drain capacitance reads as 94 to 222 ps of bridge
+       overlap. A drain-side probe reads 20.2 fC of crowbar charge on a stage
+       with 70 ps of dead time, where source-side probes read 0.03 fC.
+     - high
+     - A device conducts while its gate overdrive exceeds its constant-current
+       threshold, which the testbench measures at each corner. Crowbar current
+       is probed in the source lead at the rail, over the switching windows.
+     - Overlap testbench on CRBUF_X16 with the bridge gate tied to VDD reports
+       0 ps. A unit test on synthetic waveforms with a known 10 ps overlap, in
+       both device orders, reports 10 ps.
+     - Not run yet, part not built.
+   * - 2
+     - Probe devices matched by ordered drain and source
+     - The extracted kit inv_8 has four NMOS fingers written as VSS A Y and
+       four as Y A VSS, so an ordered match finds half the fingers and the
+       crowbar charge reads half. Under the whole-cell bridge fault the inner
+       nets lose their names and the testbench crashes instead of failing the
+       row.
+     - high
+     - The probe step matches a device by kind and the unordered pair of its
+       channel nets, sums its fingers and checks the total width against the
+       schematic. The bridge is the PMOS between X and node A. Inner nets that
+       testbenches read carry Metal1 text labels (Row template, section Pin
+       tracks).
+     - Probe test on the extracted kit inv_8 finds 8 + 8 fingers and the full
+       width. The whole-cell bridge fault fails the overlap row with a figure,
+       not an error.
+     - Not run yet, part not built.
+   * - 3
+     - Tap diffusion inset from the cell edge
+     - A tap inset by the edge keep-out stands 0.105 um from the full-width
+       tap of a kit neighbour, below Act.b. Abutment with kit cells and the
+       routed block fail, while Wisket cells abutted to each other pass.
+     - high
+     - Rails and tap diffusion run the full cell width. Only device diffusion,
+       poly and signal Metal1 keep the edge keep-out (Row template, section
+       Edge keep-out).
+     - Abutment check of ``signoff`` with the kit's cells. DRC of the routed
+       block.
+     - Abutment check built and run in this issue. The layout tool draws the
+       rails and tap diffusion over the full cell width, and the abutment
+       check judges them with the kit's cells. DRC of the routed block not run
+       yet, part not built.
+   * - 4
+     - One early tap for each NAND input cannot time both edges of the bridge
+     - With 25 ps a chain stage and a NAND2 of 35 ps rise and 40 ps fall, the
+       bridge turns on about 35 ps before PN is off, and current flows from
+       VDD through P, X, the bridge and PN to VSS.
+     - high
+     - The bridge is safe on both edges only if d_off < L < d_on with margin
+       (Wisket architecture, section Clock buffers of the study). The enable
+       path is skewed slow to turn on and fast to turn off, so that the gap
+       of the specification holds at both corners and under mismatch. L,
+       d_on and d_off are entered here when the overlap testbench has
+       measured them.
+     - Overlap testbench on CRBUF_X16 at both corners with 30 mismatch
+       samples. Schematic sweep of tap depths of 1 to 4 stages, printing both
+       margins.
+     - Not run yet, part not built.
+   * - 5
+     - The PMOS bridge cannot pull node A low while X rises
+     - While X rises, node A stalls at about 0.59 V (typical) and 0.57 V
+       (slow). P then drives weakly, the far end of the spine is at 0.13 V
+       after 200 ps, and only 20 to 30 fJ is recycled.
+     - medium
+     - The bridge recycles only while X falls. A third NAND input, high only
+       while X is about to fall, closes the rising window, and S2 sets where
+       it is taken from. A schematic testbench compares one window with two
+       and prints delay, transition and energy.
+     - One-window and two-window schematic testbench at both corners.
+     - Not run yet, part not built.
+   * - 6
+     - CRBUF_X16 falls non-monotonically at light loads
+     - At 1 fF and at 20 fF, charge sharing pulls X to 0.77 V and P recharges
+       it before N turns on. X crosses 80 % three times, and P and N may
+       conduct together. The kit's X16 load index starts at 1 fF.
+     - medium
+     - CRBUF_X16 has a least load, written as min_capacitance in its Liberty,
+       and its load index starts there. In the demonstrator block it drives
+       the clock of the register of 64 flip-flops, and S1 keeps that load in
+       place.
+     - Monotonic testbench at the least load at both corners, with one
+       crossing of each level an edge.
+     - Not run yet, part not built.
+   * - 7
+     - Built views overwrite committed views
+     - With views built straight into ``views/``, each ``[[rebuilt]]`` entry
+       compares a file with itself, so an uncommitted LEF with a moved pin
+       passes.
+     - medium
+     - Views are built under ``build/`` and judged there. ``make views``
+       copies them to ``views/``, and ``[[rebuilt]]`` pairs each committed
+       view with its built twin.
+     - A planted fault, a patch in ``tests/faults/`` that moves a pin of the
+       committed CKINV_X6 LEF by 0.01 um, must fail the ``rebuilt`` check of
+       the sign-off run.
+     - Built and run in this issue.
+   * - 8
+     - A width netlisted in metres runs away
+     - w = 6.72 without the micro prefix is 6.72 m, which folds into about six
+       million fingers and exhausts memory or the CI budget without naming
+       the device.
+     - medium
+     - Before folding, the stick step holds each device to the sg13_lv model
+       range and each cell to the most fingers and most sites of the rule
+       table. A device outside them stops the build with the cell and the
+       device named, and no view is written.
+     - pytest cases with w = 6.72 and w = 6.72n fail within seconds, naming
+       the cell and the device (``tests/test_stick.py``).
+     - Built and run in this issue.
+   * - 9
+     - Area targets of SCEBUF_X16 and CRBUF_X16 out of reach with full-height
+       gate columns
+     - At the contacted pitch of 0.51 um, 16 + 16 output fingers on different
+       gate nets take 32 columns. SCEBUF_X16 needs 42 to 49 sites against 37
+       at its first target of 1.50 x kit, and CRBUF_X16 about 78 against 62.
+     - medium
+     - A gate column may be split between the strips, each half with its own
+       poly strap and the strap contacts staggered in the gap. The targets
+       are 1.60 x kit for SCEBUF_X16 and 2.50 x kit for CRBUF_X16. The stick
+       step predicts each cell's width from its column count.
+     - Stick-model test of the column count and predicted width of both
+       netlists. Area stretch rows of every sign-off run.
+     - Partly built and run in this issue. Split gate columns are in the
+       stick model, and the column count and predicted width of CKINV_X6 and
+       CKBUF_X8 are tested against the drawn width. The predictions for
+       SCEBUF_X16 and CRBUF_X16 and their area rows are not run yet, because
+       their netlists are not written.
+   * - 10
+     - Binding energy savings cannot be met
+     - A conventional X16 output stage conducts only 0.98 fC of crowbar charge
+       a cycle, 0.16 % of 718 fJ. The second chain of SCEBUF_X16 switches
+       about 6 fF more, so it takes about 1 % more energy than CKBUF_X16, and
+       CRBUF_X16 can save about 6 % before paying for its NAND and extra
+       chains. A binding saving of 0 % or more would never pass.
+     - medium
+     - The saving rows are stretch rows. The binding rows are crowbar charge
+       (0.1 fC a cycle and stage), bridge overlap and gap, transition and
+       monotonic edges.
+     - Energy testbench on the spine at both corners, printed beside the
+       figures of A Low Power Charge-Recycling CMOS Clock Buffer, Tables 1
+       and 3.
+     - Not run yet, part not built.
+   * - S1
+     - Clock tree synthesis may take away the least load of CRBUF_X16
+     - If the block's clock tree synthesis buffers the output net of
+       CRBUF_X16, its load drops to 10 to 30 fF, below the least load. X sags
+       during charge sharing and the register clock may be non-monotonic. No
+       row checks the routed load.
+     - high
+     - The output net of CRBUF_X16 is kept out of clock tree synthesis and
+       buffering. The block build fails if the routed load of that net is
+       below the min_capacitance of the Liberty.
+     - Load check of the block build on the routed output net of CRBUF_X16.
+     - Not built yet.
+   * - S2
+     - An early phase signal taken from the chains cannot tell the edges
+       apart with a slow input
+     - With a 500 ps input edge and shaper thresholds 0.2 V apart, every chain
+       tap is off for about 140 ps on both edges, so the phase signal has the
+       same value on both. Either the bridge also turns on while X should
+       rise, with crowbar current through P, X, the bridge and N, or nothing
+       is recycled on falling edges. The testbenches use 50 ps edges and would
+       not see it.
+     - high
+     - The third NAND input is taken from X through a non-inverting buffer,
+       so that it holds the previous state. The crowbar and overlap
+       testbenches also run at the largest input transition of the Liberty
+       tables.
+     - Crowbar and overlap testbenches on CRBUF_X16 at the largest input
+       transition of the Liberty tables, besides the 50 ps edges.
+     - Not built yet.
+   * - S3
+     - A shaper ratio of slow over fast delay does not catch a wrong skew
+     - An SKINVH_X1 built with a weak pull-up instead of a weak pull-down
+       passes the ratio row, LVS and the logic check, because its CDL and its
+       layout come from the same wrong source.
+     - medium
+     - The ratio is the output fall delay over the rise delay for SKINVH_X1,
+       and the rise delay over the fall delay for SKINVL_X1, so a wrong skew
+       reads below 1.
+     - Shaper testbench with the ratio defined for each cell as in the fix.
+     - Not built yet.
+
+States
+------
+
+The states are those after the first issue of the project. Built and run
+means that the test or run is in the repository and was run in this issue.
+Partly built and run, for finding 9, names the part that was run and the part
+that was not.
+Not run yet, part not built, means that the test or run belongs to a part that
+does not exist yet, which for these findings is the testbenches, the probe
+step, SCEBUF_X16, CRBUF_X16 or the demonstrator block. Not built yet marks the
+rules of the second review, which stand in the table so that the later part is
+built to them. The rule table and its test against the kit's DRC deck answer
+no finding, and both are built and run in this issue.

@@ -1,0 +1,144 @@
+Row template
+============
+
+Design
+------
+
+Wisket cells sit in the rows of the kit's site ``CoreSite``, and every cell
+width is a whole number of sites. The template fixes the edges of the rails,
+taps, wells, implants and device strips at those of the kit's own rows, so a
+Wisket cell abuts any ``sg13g2_stdcell`` cell on either side. The template is
+the same at both vertical edges and the rails are centred on the row edges, so
+the cells abut in either orientation and the rows flip as the kit's rows do.
+Wells, implants, taps and rails then merge with the neighbour.
+
+The tool reads every value below from the ``[template]`` section of the rule
+table, ``rules/sg13g2.toml``, by the entry named in the last column. The table
+restates them, and the rule table governs where the two differ. Lengths are in
+um, y is measured from the bottom cell edge and x from the left cell edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 40 24
+
+   * - Feature
+     - Layer
+     - Edges
+     - Entries
+   * - Site
+     - \-
+     - 0.48 wide
+     - ``site_width``
+   * - Row
+     - \-
+     - 3.78 high
+     - ``row_height``
+   * - Boundary
+     - prBoundary 189/4
+     - from (0, 0) to (cell width, row height)
+     - \-
+   * - VSS rail
+     - Metal1
+     - y = -0.22 to 0.22, full cell width, pin and label VSS
+     - ``vss_rail_bottom``, ``vss_rail_top``
+   * - VDD rail
+     - Metal1
+     - y = 3.56 to 4.00, full cell width, pin and label VDD
+     - ``vdd_rail_bottom``, ``vdd_rail_top``
+   * - Substrate tap
+     - Activ in pSD
+     - y = -0.15 to 0.15, full cell width, under the VSS rail
+     - ``ptap_bottom``, ``ptap_top``
+   * - N-well tap
+     - Activ in NWell, outside pSD
+     - y = 3.63 to 3.93, full cell width, under the VDD rail
+     - ``ntap_bottom``, ``ntap_top``
+   * - Tap contacts
+     - Cont
+     - one a site, centres at x = 0.24 plus multiples of 0.48
+     - ``tap_cont_offset``, ``tap_cont_pitch``
+   * - NWell
+     - NWell
+     - y = 1.75 to 4.17, x from 0.24 before the left edge to 0.24 past the
+       right edge
+     - ``nwell_bottom``, ``nwell_top``, ``nwell_overhang``
+   * - pSD
+     - pSD
+     - y = -0.18 to 0.18 over the substrate tap and 1.76 to 3.60 over the
+       PMOS strip, x from 0.07 before the left edge to 0.07 past the right
+       edge
+     - ``psd_tap_bottom``, ``psd_tap_top``, ``psd_bottom``, ``psd_top``,
+       ``psd_overhang``
+   * - NMOS strip
+     - Activ
+     - y = 0.59 to 1.33, fingers up to the strip height
+     - ``nmos_bottom``, ``nmos_top``
+   * - PMOS strip
+     - Activ in pSD and NWell
+     - y = 2.06 to 3.18, fingers up to the strip height
+     - ``pmos_bottom``, ``pmos_top``
+   * - Edge keep-out
+     - Activ, GatPoly and signal Metal1
+     - 0.105 from each vertical cell edge
+     - ``edge_keepout``
+   * - Metal1 tracks
+     - Metal1
+     - horizontal, pitch 0.42, first track at y = 0
+     - ``metal1_pitch``
+   * - Metal2 tracks
+     - Metal2
+     - vertical, pitch 0.48, first track at x = 0
+     - ``metal2_pitch``
+
+Pin tracks
+----------
+
+Pins are Metal1 shapes, and the routing tracks are those of the kit's
+technology LEF. Every signal pin covers at least one Metal2 track at x = k
+times the Metal2 pitch, with k from 1 to the number of sites less one, and
+spans at least two Metal1 tracks there with room for a Via1 landing. The
+tracks at k = 0 and at the last site lie on the cell edges, inside the edge
+keep-out, and are not counted.
+
+Metal2 is drawn in a cell only where Metal1 cannot close a net, and the LEF
+then declares it as an obstruction. Inner nets that a testbench reads carry a
+Metal1 text label with their schematic name in the top cell. These are node A,
+node B, the bridge gate and the gates of P, N, PP, PN, NP and NN. The labels
+are needed because ``signoff`` keeps only labelled net names when it extracts
+a faulted layout.
+
+Edge keep-out
+-------------
+
+Device diffusion, poly and signal Metal1 keep the edge keep-out from each
+vertical cell edge. The keep-out is half of Act.b and more than half of Gat.b
+and M1.b, so two abutted cells keep those spacings across the edge, as the
+kit's cells do. Rails and tap diffusion are not inset and run the full cell
+width, because an inset tap leaves a gap below Act.b to the tap of a kit
+neighbour (Design review, finding 3).
+
+Tap policy
+----------
+
+The tap policy is that of the kit. Every cell ties its N-well and its
+substrate under its own rails, so a row needs no tap cell or end cell and the
+``tap`` setting of ``signoff`` stays unset.
+
+Layout in the cell
+------------------
+
+Gate columns are vertical GatPoly at a contacted pitch of 0.51 um, which is
+the gate length of 0.13 um, twice the Cnt.f spacing of 0.11 um and one contact
+of 0.16 um. Source and drain columns between the gates carry the contacts.
+
+A column on VDD or VSS is joined to its rail by Metal1 and keeps its contacts
+near the rail. Every other net that spans columns is joined by a horizontal
+Metal1 bar at the inner edge of its strip. Where such a net has devices in
+both strips, a vertical Metal1 link through the gap between the strips joins
+the two bars. Gates are contacted on a poly strap in the 0.73 um gap between
+the strips.
+
+The input pin sits over the first source column of its stage, so that it
+covers the Metal1 tracks at y = 1.26 and 1.68 um. The output pin is the
+vertical link of the output net, placed on the drain column nearest a Metal2
+track.

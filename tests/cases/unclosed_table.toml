@@ -1,0 +1,2 @@
+[rule]
+activ_width = { value = 0.15, rule = "Act.a"

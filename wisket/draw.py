@@ -1,0 +1,398 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from wisket.geometry import Geometry
+
+
+class DrawError(Exception):
+    pass
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Box:
+    __slots__ = ("left", "bottom", "right", "top")
+
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    def gap(self, other):
+        dx = max(other.left - self.right, self.left - other.right, 0)
+        dy = max(other.bottom - self.top, self.bottom - other.top, 0)
+        if dx == 0 and dy == 0:
+            overlap_x = min(self.right, other.right) - max(self.left, other.left)
+            overlap_y = min(self.top, other.top) - max(self.bottom, other.bottom)
+            if overlap_x >= 0 and overlap_y >= 0:
+                return -1
+        return math.hypot(dx, dy)
+
+    def db(self):
+        return db.Box(self.left, self.bottom, self.right, self.top)
+
+
+class Plan:
+    def __init__(self, geometry, stick, first_column):
+        self.g = geometry
+        self.r = geometry.rules
+        self.stick = stick
+        self.shapes = {"metal1": [], "gatpoly": [], "activ": [], "cont": []}
+        self.pins = {}
+        self.first_column = first_column
+        self.place_columns()
+        self.sites = geometry.sites_for(first_column, stick["diffusion_columns"])
+        self.width = nm(self.sites * geometry.site)
+
+    def place_columns(self):
+        self.columns = self.reposition(self.stick["slots"])
+
+    def reposition(self, slots):
+        pitch = nm(self.g.pitch)
+        x = nm(self.first_column)
+        columns, self.gates = [], []
+        previous = None
+        for slot in slots:
+            if slot["type"] == "diffusion":
+                if previous is not None:
+                    x += pitch
+                columns.append(dict(slot, x=x))
+                previous = slot
+            elif slot["type"] == "gate":
+                self.gates.append(dict(slot, x=x + pitch // 2))
+        for gate, (left, right) in zip(self.gates, self.gate_neighbours(slots, columns)):
+            gate["x"] = (left["x"] + right["x"]) // 2
+            gate["left"], gate["right"] = left, right
+        return columns
+
+    def gate_neighbours(self, slots, columns):
+        index = -1
+        pairs = []
+        for slot in slots:
+            if slot["type"] == "diffusion":
+                index += 1
+            elif slot["type"] == "gate":
+                pairs.append((columns[index], columns[index + 1]))
+        return pairs
+
+    def add(self, layer, net, box):
+        self.shapes[layer].append((net, box))
+
+    def conflict(self, layer, net, box, space):
+        for other, shape in self.shapes[layer]:
+            if other == net:
+                continue
+            if box.gap(shape) < nm(space):
+                return True
+        return False
+
+    def inside(self, box):
+        keep = nm(self.r.edge_keepout)
+        return box.left >= keep and box.right <= self.width - keep
+
+
+def supply(stick, side):
+    return stick["supplies"][side]
+
+
+def nets_of(plan):
+    nets = {}
+    for column in plan.columns:
+        for side in ("p", "n"):
+            net = column[side]
+            if net and net != supply(plan.stick, side):
+                nets.setdefault(net, {"p": [], "n": [], "gates": []})[side].append(column["x"])
+    for gate in plan.gates:
+        nets.setdefault(gate["p"]["gate"], {"p": [], "n": [], "gates": []})["gates"].append(gate["x"])
+    return nets
+
+
+def draw_template(plan, cell, layers):
+    r = plan.r
+    width = plan.width
+    rect = lambda layer, l, b, rt, t: cell.shapes(layers[layer]).insert(db.Box(l, b, rt, t))
+
+    rect("metal1", 0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top))
+    rect("metal1", 0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top))
+    plan.add("metal1", "VSS", Box(0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top)))
+    plan.add("metal1", "VDD", Box(0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top)))
+    plan.pins["VSS"] = [Box(0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top))]
+    plan.pins["VDD"] = [Box(0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top))]
+
+    rect("activ", 0, nm(r.ptap_bottom), width, nm(r.ptap_top))
+    rect("activ", 0, nm(r.ntap_bottom), width, nm(r.ntap_top))
+    half = nm(r.cont_size) // 2
+    x = nm(r.tap_cont_offset)
+    while x + half <= width:
+        for bottom, top in ((r.ptap_bottom, r.ptap_top), (r.ntap_bottom, r.ntap_top)):
+            middle = (nm(bottom) + nm(top)) // 2
+            rect("cont", x - half, middle - half, x + half, middle + half)
+        x += nm(r.tap_cont_pitch)
+
+    rect("nwell", -nm(r.nwell_overhang), nm(r.nwell_bottom), width + nm(r.nwell_overhang), nm(r.nwell_top))
+    rect("psd", -nm(r.psd_overhang), nm(r.psd_tap_bottom), width + nm(r.psd_overhang), nm(r.psd_tap_top))
+    rect("psd", -nm(r.psd_overhang), nm(r.psd_bottom), width + nm(r.psd_overhang), nm(r.psd_top))
+    rect("boundary", 0, 0, width, nm(r.row_height))
+
+
+def strip_edges(plan, side, width):
+    r = plan.r
+    if side == "n":
+        return nm(r.nmos_bottom), nm(r.nmos_bottom) + nm(width)
+    return nm(r.pmos_top) - nm(width), nm(r.pmos_top)
+
+
+def draw_devices(plan):
+    r = plan.r
+    half_diffusion = nm(plan.g.diffusion_half)
+    for gate in plan.gates:
+        if gate["split"] or not (gate["p"] and gate["n"]):
+            raise DrawError(f"{plan.stick['cell']}: split and one-sided gate columns are not drawn yet")
+        for side in ("p", "n"):
+            bottom, top = strip_edges(plan, side, gate[side]["width"])
+            plan.add("activ", None, Box(gate["left"]["x"] - half_diffusion, bottom,
+                                        gate["right"]["x"] + half_diffusion, top))
+        left = gate["x"] - nm(r.gate_length) // 2
+        box = Box(left, nm(r.nmos_bottom) - nm(r.poly_endcap), left + nm(r.gate_length),
+                  nm(r.pmos_top) + nm(r.poly_endcap))
+        plan.add("gatpoly", gate["p"]["gate"], box)
+
+
+def column_width(plan, column, side):
+    widths = [g[side]["width"] for g in plan.gates
+              if (g["left"] is column or g["right"] is column) and g[side]]
+    return min(widths) if widths else 0
+
+
+def draw_contacts(plan, nets):
+    r, g = plan.r, plan.g
+    half = nm(r.cont_size) // 2
+    endcap = nm(r.metal1_cont_endcap)
+    for column in plan.columns:
+        for side in ("p", "n"):
+            net = column[side]
+            if not net:
+                continue
+            bottom, top = strip_edges(plan, side, column_width(plan, column, side))
+            is_supply = net == supply(plan.stick, side)
+            if not is_supply and not needs_contact(nets[net]):
+                continue
+            rows = g.supply_rows[side] if is_supply else g.rows[side]
+            rows = [row for row in rows
+                    if nm(row[0]) - nm(r.activ_cont_enclosure) >= bottom
+                    and nm(row[1]) + nm(r.activ_cont_enclosure) <= top]
+            if not rows:
+                raise DrawError(f"{plan.stick['cell']}: no contact fits the {side} column of {net}")
+            for low, high in rows:
+                plan.add("cont", net, Box(column["x"] - half, nm(low), column["x"] + half, nm(high)))
+            low = min(nm(row[0]) for row in rows) - endcap
+            high = max(nm(row[1]) for row in rows) + endcap
+            if is_supply and side == "n":
+                low = nm(r.vss_rail_bottom)
+            elif is_supply:
+                high = nm(r.vdd_rail_top)
+            elif side == "n":
+                high = max(high, nm(g.bar["n"][1]))
+            else:
+                low = min(low, nm(g.bar["p"][0]))
+            plan.add("metal1", net, Box(column["x"] - half, low, column["x"] + half, high))
+
+
+def needs_contact(info):
+    return len(info["p"]) + len(info["n"]) > 1 or bool(info["gates"]) or info.get("port", False)
+
+
+def candidates(plan, middle):
+    step = nm(plan.g.grid)
+    span = plan.width
+    for offset in range(0, span, step):
+        for x in (middle + offset, middle - offset) if offset else (middle,):
+            if 0 < x < plan.width:
+                yield x
+
+
+def try_net(plan, net, info, spine, pin=None):
+    r, g = plan.r, plan.g
+    half = nm(r.metal1_width) // 2
+    shapes = []
+
+    # vertical link or pin
+    if pin is not None:
+        shapes.append(("metal1", Box(*pin)))
+    if spine is not None and (info["p"] and info["n"] or info["gates"] or pin is None):
+        low = nm(g.link[0]) if info["n"] else nm(g.strap[0])
+        high = nm(g.link[1]) if info["p"] else nm(g.strap[1])
+        if pin is None or info["p"] or info["n"]:
+            shapes.append(("metal1", Box(spine - half, low, spine + half, high)))
+
+    # bars in each strip
+    for side in ("p", "n"):
+        xs = info[side]
+        if not xs:
+            continue
+        points = xs + ([spine] if spine is not None else [])
+        if len(points) > 1:
+            bottom, top = g.bar[side]
+            shapes.append(("metal1", Box(min(points) - half, nm(bottom), max(points) + half, nm(top))))
+
+    # gate strap and its contact
+    if info["gates"]:
+        pad = nm(g.poly_pad_half)
+        gate_half = nm(r.gate_length) // 2
+        left = min(spine - pad, min(info["gates"]) - gate_half)
+        right = max(spine + pad, max(info["gates"]) + gate_half + nm(r.gate_length) % 2)
+        shapes.append(("gatpoly", Box(left, nm(g.strap[0]), right, nm(g.strap[1]))))
+        contact = nm(r.cont_size) // 2
+        shapes.append(("cont", Box(spine - contact, nm(g.gate_contact[0]),
+                                   spine + contact, nm(g.gate_contact[1]))))
+        shapes.append(("metal1", Box(spine - contact - nm(r.metal1_cont_endcap), nm(g.gate_contact[0]),
+                                     spine + contact + nm(r.metal1_cont_endcap), nm(g.gate_contact[1]))))
+
+    for layer, box in shapes:
+        if layer == "cont":
+            continue
+        space = r.metal1_space if layer == "metal1" else r.poly_space
+        if not plan.inside(box) or plan.conflict(layer, net, box, space):
+            return None
+    return shapes
+
+
+def commit(plan, net, shapes):
+    for layer, box in shapes:
+        plan.add(layer, net, box)
+
+
+def route(plan, nets):
+    r, g = plan.r, plan.g
+    ports = plan.stick["ports"]
+    inputs = [n for n in nets if n in ports and not nets[n]["p"] and not nets[n]["n"]]
+    outputs = [n for n in nets if n in ports and n not in inputs]
+    inner = [n for n in nets if n not in ports]
+    tracks = [k * nm(r.metal2_pitch) for k in range(1, plan.sites)]
+    landing = nm(g.landing_half)
+
+    for net in inputs:
+        info = nets[net]
+        first = min(info["gates"])
+        for track in sorted(tracks, key=lambda t: (t > first, abs(t - first))):
+            pin = (track - landing, nm(g.input_pin[0]), track + landing, nm(g.input_pin[1]))
+            shapes = try_net(plan, net, info, track, pin)
+            if shapes:
+                commit(plan, net, shapes)
+                plan.pins[net] = [Box(*pin)]
+                break
+        else:
+            raise DrawError(f"{plan.stick['cell']}: no track for the input pin {net}")
+
+    for net in inner:
+        info = nets[net]
+        if not needs_contact(info):
+            continue
+        middle = min(info["gates"]) if info["gates"] else min(info["p"] + info["n"])
+        for x in candidates(plan, middle):
+            shapes = try_net(plan, net, info, x)
+            if shapes:
+                commit(plan, net, shapes)
+                break
+        else:
+            raise DrawError(f"{plan.stick['cell']}: no room to join the net {net}")
+
+    for net in outputs:
+        info = nets[net]
+        half = nm(r.metal1_width) // 2
+        placed = False
+        columns = sorted(set(info["p"]) & set(info["n"])) or sorted(info["p"] + info["n"])
+        for track in tracks:
+            for x in columns:
+                if abs(track - x) > half + landing:
+                    continue
+                pin = (min(x - half, track - landing), nm(g.link[0]),
+                       max(x + half, track + landing), nm(g.link[1]))
+                shapes = try_net(plan, net, info, x, pin)
+                if shapes:
+                    commit(plan, net, shapes)
+                    plan.pins[net] = [Box(*pin)]
+                    placed = True
+                    break
+            if placed:
+                break
+        if not placed:
+            raise DrawError(f"{plan.stick['cell']}: no track for the output pin {net}")
+
+
+def plan_cell(stick, geometry):
+    step = geometry.grid
+    start = geometry.first_column
+    tried = []
+    for index in range(int(round(geometry.site / step)) + 1):
+        first = round(start + index * step, 6)
+        plan = Plan(geometry, stick, first)
+        nets = nets_of(plan)
+        for net in nets:
+            nets[net]["port"] = net in stick["ports"]
+        try:
+            draw_devices(plan)
+            draw_contacts(plan, nets)
+            route(plan, nets)
+        except DrawError as error:
+            tried.append(str(error))
+            continue
+        return plan
+    raise DrawError(tried[-1] if tried else f"{stick['cell']}: nothing to draw")
+
+
+def write(plan, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(plan.stick["cell"])
+    layers = {name: layout.layer(*r_layer) for name, r_layer in
+              ((n, plan.r.layer(n)) for n in
+               ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "metal1_pin", "metal1_text", "boundary"))}
+
+    draw_template(plan, cell, layers)
+    for layer in ("activ", "gatpoly", "metal1", "cont"):
+        region = db.Region()
+        for _, box in plan.shapes[layer]:
+            region.insert(box.db())
+        if layer != "cont":
+            region.merge()
+        cell.shapes(layers[layer]).insert(region)
+    for net, boxes in plan.pins.items():
+        for box in boxes:
+            cell.shapes(layers["metal1_pin"]).insert(box.db())
+        box = boxes[0]
+        cell.shapes(layers["metal1_text"]).insert(
+            db.Text(net, db.Trans((box.left + box.right) // 2, (box.bottom + box.top) // 2))
+        )
+    merged = db.Region(cell.shapes(layers["metal1"])).merged()
+    cell.shapes(layers["metal1"]).clear()
+    cell.shapes(layers["metal1"]).insert(merged)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wisket.draw")
+    parser.add_argument("stick")
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+
+    geometry = Geometry()
+    stick = json.loads(Path(args.stick).read_text())
+    try:
+        plan = plan_cell(stick, geometry)
+    except DrawError as error:
+        print(f"wisket.draw: {error}", file=sys.stderr)
+        return 1
+    write(plan, args.gds)
+    print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

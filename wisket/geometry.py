@@ -1,0 +1,113 @@
+import math
+
+from wisket import rules as rule_table
+
+
+def snap_up(value, grid):
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
+
+
+def snap(value, grid):
+    return round(round(value / grid) * grid, 6)
+
+
+class Geometry:
+    def __init__(self, rules=None):
+        r = rules or rule_table.load()
+        self.rules = r
+        g = r.grid
+        self.grid = g
+
+        self.site = r.site_width
+        self.height = r.row_height
+        self.diffusion_half = r.cont_size / 2 + r.activ_cont_enclosure
+        self.pitch = snap_up(
+            max(
+                r.gate_length + 2 * r.activ_cont_poly_space + r.cont_size,
+                2 * self.diffusion_half + r.activ_space,
+                r.gate_length + r.poly_space,
+            ),
+            g,
+        )
+        self.landing_half = r.via1_size / 2 + r.metal1_via1_enclosure
+        self.landing_end = r.via1_size / 2 + r.metal1_via1_endcap
+
+        # contact rows of each strip, outer edge first
+        self.rows = {"n": [], "p": []}
+        step = r.cont_size + r.cont_space
+        bottom = r.nmos_bottom + r.activ_cont_enclosure
+        while bottom + r.cont_size <= r.nmos_top - r.activ_cont_enclosure + 1e-9:
+            self.rows["n"].append((round(bottom, 6), round(bottom + r.cont_size, 6)))
+            bottom += step
+        top = r.pmos_top - r.activ_cont_enclosure
+        while top - r.cont_size >= r.pmos_bottom + r.activ_cont_enclosure - 1e-9:
+            self.rows["p"].append((round(top - r.cont_size, 6), round(top, 6)))
+            top -= step
+
+        # net bars at the inner edge of each strip
+        bar_top = self.rows["n"][-1][1] + r.metal1_cont_endcap
+        self.bar = {
+            "n": (round(bar_top - r.metal1_width, 6), round(bar_top, 6)),
+        }
+        bar_bottom = self.rows["p"][-1][0] - r.metal1_cont_endcap
+        self.bar["p"] = (round(bar_bottom, 6), round(bar_bottom + r.metal1_width, 6))
+
+        # supply columns keep clear of the bars
+        self.supply_rows = {
+            "n": [row for row in self.rows["n"]
+                  if row[1] + r.metal1_cont_endcap + r.metal1_space <= self.bar["n"][0] + 1e-9],
+            "p": [row for row in self.rows["p"]
+                  if row[0] - r.metal1_cont_endcap - r.metal1_space >= self.bar["p"][1] - 1e-9],
+        }
+        self.supply_reach = {
+            "n": self.supply_rows["n"][-1][1] + r.metal1_cont_endcap,
+            "p": self.supply_rows["p"][-1][0] - r.metal1_cont_endcap,
+        }
+
+        # gate contacts in the gap
+        middle = snap((r.nmos_top + r.pmos_bottom) / 2, g)
+        self.gate_contact = (round(middle - r.cont_size / 2, 6), round(middle + r.cont_size / 2, 6))
+        pad = r.cont_size / 2 + r.poly_cont_enclosure
+        self.poly_pad_half = pad
+        self.strap = (round(middle - pad, 6), round(middle + pad, 6))
+        self.link = (self.bar["n"][0], self.bar["p"][1])
+
+        # input pin over two Metal1 tracks in the gap
+        lowest = self.supply_reach["n"] + r.metal1_space + self.landing_end
+        highest = self.bar["p"][0] - r.metal1_space - self.landing_end
+        tracks = [
+            round(k * r.metal1_pitch, 6)
+            for k in range(1, int(self.height / r.metal1_pitch))
+            if lowest - 1e-9 <= k * r.metal1_pitch <= highest + 1e-9
+        ]
+        self.pin_tracks = tracks[:2]
+        self.input_pin = (
+            round(self.pin_tracks[0] - self.landing_end, 6),
+            round(self.pin_tracks[-1] + self.landing_end, 6),
+        )
+
+        # left and right margins of the device array
+        # pSD reaches only psd_overhang past the cell edge, so a PMOS finger keeps pSD.c from it
+        self.edge_margin = max(r.edge_keepout, r.psd_enclosure - r.psd_overhang)
+        reach = self.pitch - r.cont_size / 2 - r.metal1_space - self.landing_half
+        self.first_column = snap_up(
+            max(self.edge_margin + self.diffusion_half, r.metal2_pitch - reach), g
+        )
+        self.pin_reach = reach
+
+    def problems(self):
+        r = self.rules
+        found = []
+        if len(self.pin_tracks) < 2:
+            found.append("the gap between the strips holds fewer than two Metal1 tracks for a pin")
+        if not self.supply_rows["n"] or not self.supply_rows["p"]:
+            found.append("a supply column has no room for a contact below the net bar")
+        if self.gate_contact[0] - r.nmos_top < r.poly_cont_activ_space - 1e-9:
+            found.append("the gate contact is too near the NMOS strip")
+        if r.pmos_bottom - self.gate_contact[1] < r.poly_cont_activ_space - 1e-9:
+            found.append("the gate contact is too near the PMOS strip")
+        return found
+
+    def sites_for(self, first_column, diffusion_columns):
+        right = first_column + (diffusion_columns - 1) * self.pitch + self.diffusion_half + self.edge_margin
+        return math.ceil(round(right / self.site, 6))

@@ -1,0 +1,361 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from wisket.geometry import Geometry, snap_up
+from wisket.netlist import NetlistError, read_cdl
+
+SUPPLY = {"p": "VDD", "n": "VSS"}
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    gate: str
+    left: str
+    right: str
+    width: float
+
+    def flipped(self):
+        return Finger(self.device, self.gate, self.right, self.left, self.width)
+
+
+def strip_width(geometry, kind):
+    r = geometry.rules
+    if kind == "n":
+        return round(r.nmos_top - r.nmos_bottom, 6)
+    return round(r.pmos_top - r.pmos_bottom, 6)
+
+
+def finger_width(geometry, width, fingers):
+    r = geometry.rules
+    step = r.narrow_finger_step if width / fingers < r.narrow_finger else r.finger_step
+    return snap_up(width / fingers, step)
+
+
+def check_bounds(cell, geometry):
+    r = geometry.rules
+    for device in cell.devices:
+        where = f"{cell.name}: device {device.name}"
+        if device.length < r.gate_length - 1e-9:
+            raise StickError(f"{where}: length {device.length:g} um is below {r.gate_length} um")
+        if device.width < r.activ_width - 1e-9:
+            raise StickError(f"{where}: width {device.width:g} um is below {r.activ_width} um")
+        fingers = math.ceil(round(device.width / strip_width(geometry, device.kind), 6))
+        if fingers > r.most_fingers:
+            raise StickError(
+                f"{where}: width {device.width:g} um needs {fingers} fingers, "
+                f"more than {int(r.most_fingers)}"
+            )
+
+
+def fold(cell, geometry):
+    counts = {}
+    for device in cell.devices:
+        counts[device.name] = max(
+            device.fingers, math.ceil(round(device.width / strip_width(geometry, device.kind), 6))
+        )
+
+    # give a P and an N device on one gate net the same finger count
+    by_gate = {}
+    for device in cell.devices:
+        by_gate.setdefault((stage_of(cell)[device.name], device.gate), []).append(device)
+    for group in by_gate.values():
+        kinds = [d.kind for d in group]
+        if sorted(kinds) == ["n", "p"]:
+            most = max(counts[d.name] for d in group)
+            for d in group:
+                counts[d.name] = most
+
+    fingers = {}
+    for device in cell.devices:
+        count = counts[device.name]
+        width = finger_width(geometry, device.width, count)
+        if width > strip_width(geometry, device.kind) + 1e-9:
+            raise StickError(f"{cell.name}: device {device.name}: finger of {width} um does not fit its strip")
+        if width < geometry.rules.activ_width - 1e-9:
+            raise StickError(f"{cell.name}: device {device.name}: finger of {width} um is too narrow")
+        fingers[device.name] = (count, width)
+    return fingers
+
+
+def stage_of(cell):
+    parent = {d.name: d.name for d in cell.devices}
+
+    def find(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    by_net = {}
+    for device in cell.devices:
+        for net in (device.drain, device.source):
+            if net not in SUPPLY.values():
+                by_net.setdefault(net, []).append(device.name)
+    for names in by_net.values():
+        for name in names[1:]:
+            parent[find(name)] = find(names[0])
+
+    order = []
+    for device in cell.devices:
+        root = find(device.name)
+        if root not in order:
+            order.append(root)
+    return {d.name: order.index(find(d.name)) for d in cell.devices}
+
+
+def pair_columns(devices, fingers):
+    sides = {"p": {}, "n": {}}
+    for device in devices:
+        count, width = fingers[device.name]
+        for _ in range(count):
+            sides[device.kind].setdefault(device.gate, []).append(
+                Finger(device.name, device.gate, device.drain, device.source, width)
+            )
+
+    columns = []
+    for gate in list(sides["p"]):
+        while sides["p"][gate] and sides["n"].get(gate):
+            columns.append((sides["p"][gate].pop(0), sides["n"][gate].pop(0)))
+    rest_p = [f for gate in sides["p"] for f in sides["p"][gate]]
+    rest_n = [f for gate in sides["n"] for f in sides["n"][gate]]
+
+    # split gate columns: a P finger and an N finger on different gate nets
+    while rest_p and rest_n:
+        columns.append((rest_p.pop(0), rest_n.pop(0)))
+    columns += [(f, None) for f in rest_p] + [(None, f) for f in rest_n]
+    return columns
+
+
+def orientations(column):
+    p, n = column
+    for fp in (p, p.flipped()) if p else (None,):
+        for fn in (n, n.flipped()) if n else (None,):
+            yield (fp, fn)
+        if p and p.left == p.right:
+            break
+
+
+def order_stage(columns):
+    kinds = []
+    for column in columns:
+        if column not in kinds:
+            kinds.append(column)
+    start = tuple(columns.count(k) for k in kinds)
+
+    def matches(end, finger):
+        return finger is None or end is None or end == finger.left
+
+    def end_cost(p, n):
+        return (p is not None and p != SUPPLY["p"]) + (n is not None and n != SUPPLY["n"])
+
+    @lru_cache(maxsize=None)
+    def best(counts, p_end, n_end):
+        if not any(counts):
+            return (end_cost(p_end, n_end), ())
+        found = None
+        for index, count in enumerate(counts):
+            if not count:
+                continue
+            rest = counts[:index] + (count - 1,) + counts[index + 1:]
+            for fp, fn in orientations(kinds[index]):
+                joined = matches(p_end, fp) and matches(n_end, fn)
+                cost, tail = best(
+                    rest,
+                    fp.right if fp else None,
+                    fn.right if fn else None,
+                )
+                cost += 0 if joined else 100
+                if found is None or cost < found[0]:
+                    found = (cost, (((fp, fn), joined),) + tail)
+        return found
+
+    first = None
+    for index, count in enumerate(start):
+        rest = start[:index] + (count - 1,) + start[index + 1:]
+        for fp, fn in orientations(kinds[index]):
+            cost, tail = best(rest, fp.right if fp else None, fn.right if fn else None)
+            cost += end_cost(fp.left if fp else None, fn.left if fn else None)
+            if first is None or cost < first[0]:
+                first = (cost, (((fp, fn), True),) + tail)
+    best.cache_clear()
+    breaks = first[0] // 100
+    return [column for column, _ in first[1]], [joined for _, joined in first[1]], breaks
+
+
+def left_nets(sequence):
+    p, n = sequence[0]
+    return (p.left if p else None, n.left if n else None)
+
+
+def right_nets(sequence):
+    p, n = sequence[-1]
+    return (p.right if p else None, n.right if n else None)
+
+
+def reverse(sequence):
+    return [(p.flipped() if p else None, n.flipped() if n else None) for p, n in reversed(sequence)]
+
+
+def diffusion(p, n):
+    return {"type": "diffusion", "p": p, "n": n}
+
+
+def gate(column, stage):
+    p, n = column
+    entry = {"type": "gate", "stage": stage}
+    for side, finger in (("p", p), ("n", n)):
+        entry[side] = (
+            {"device": finger.device, "gate": finger.gate, "width": finger.width} if finger else None
+        )
+    entry["split"] = bool(p and n and p.gate != n.gate)
+    return entry
+
+
+def build(cell, geometry):
+    for port in SUPPLY.values():
+        if port not in cell.ports:
+            raise StickError(f"{cell.name}: the port {port} is missing")
+    check_bounds(cell, geometry)
+    fingers = fold(cell, geometry)
+    stages = stage_of(cell)
+    count = max(stages.values()) + 1
+
+    slots = []
+    breaks = 0
+    for index in range(count):
+        devices = [d for d in cell.devices if stages[d.name] == index]
+        sequence, joined, inner = order_stage(pair_columns(devices, fingers))
+        breaks += inner
+        share = False
+        if slots:
+            previous = (slots[-1]["p"], slots[-1]["n"])
+            if left_nets(sequence) != previous and right_nets(sequence) == previous:
+                sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
+            share = left_nets(sequence) == previous
+            if not share:
+                slots.append({"type": "break"})
+                breaks += 1
+        for position, column in enumerate(sequence):
+            if position and not joined[position]:
+                slots.append({"type": "break"})
+            if (position == 0 and not share) or (position and not joined[position]):
+                slots.append(diffusion(*left_nets([column])))
+            slots.append(gate(column, index))
+            slots.append(diffusion(*right_nets([column])))
+
+    diffusions = sum(1 for s in slots if s["type"] == "diffusion")
+    sites = geometry.sites_for(geometry.first_column, diffusions)
+    if sites > geometry.rules.most_sites:
+        raise StickError(f"{cell.name}: {sites} sites, more than {int(geometry.rules.most_sites)}")
+
+    return {
+        "cell": cell.name,
+        "ports": cell.ports,
+        "supplies": SUPPLY,
+        "devices": {
+            d.name: {
+                "kind": d.kind, "drain": d.drain, "gate": d.gate, "source": d.source,
+                "width": d.width, "length": d.length,
+                "fingers": fingers[d.name][0], "finger_width": fingers[d.name][1],
+                "stage": stages[d.name],
+            }
+            for d in cell.devices
+        },
+        "slots": slots,
+        "diffusion_columns": diffusions,
+        "gate_columns": sum(1 for s in slots if s["type"] == "gate"),
+        "breaks": breaks,
+        "pitch": geometry.pitch,
+        "predicted_sites": sites,
+        "predicted_width": round(sites * geometry.site, 6),
+    }
+
+
+def svg(stick, geometry):
+    r = geometry.rules
+    scale = 100
+    width = stick["predicted_width"] * scale
+    height = r.row_height * scale
+    x = geometry.first_column
+    out = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width:.0f}" height="{height + 40:.0f}" '
+        f'font-family="sans-serif" font-size="11">',
+        f'<rect x="0" y="20" width="{width:.0f}" height="{height:.0f}" fill="none" stroke="black"/>',
+    ]
+
+    def y(value):
+        return 20 + (r.row_height - value) * scale
+
+    for top, bottom, colour in ((r.pmos_top, r.pmos_bottom, "#e8c8c8"), (r.nmos_top, r.nmos_bottom, "#c8e8c8")):
+        out.append(
+            f'<rect x="0" y="{y(top):.1f}" width="{width:.0f}" height="{(top - bottom) * scale:.1f}" fill="{colour}"/>'
+        )
+    for slot in stick["slots"]:
+        if slot["type"] == "diffusion":
+            for side, level in (("p", (r.pmos_top + r.pmos_bottom) / 2), ("n", (r.nmos_top + r.nmos_bottom) / 2)):
+                if slot[side]:
+                    out.append(
+                        f'<text x="{x * scale:.1f}" y="{y(level):.1f}" text-anchor="middle">{slot[side]}</text>'
+                    )
+            x += geometry.pitch / 2
+        elif slot["type"] == "gate":
+            for side, top, bottom in (("p", r.pmos_top, (r.nmos_top + r.pmos_bottom) / 2),
+                                      ("n", (r.nmos_top + r.pmos_bottom) / 2, r.nmos_bottom)):
+                if slot[side]:
+                    out.append(
+                        f'<line x1="{x * scale:.1f}" y1="{y(top):.1f}" x2="{x * scale:.1f}" y2="{y(bottom):.1f}" '
+                        f'stroke="#c00000" stroke-width="4"/>'
+                    )
+            label = slot["p"]["gate"] if slot["p"] else slot["n"]["gate"]
+            out.append(
+                f'<text x="{x * scale:.1f}" y="{y((r.nmos_top + r.pmos_bottom) / 2) + 4:.1f}" '
+                f'text-anchor="middle" fill="#c00000">{label}</text>'
+            )
+            x += geometry.pitch / 2
+        else:
+            x += geometry.pitch / 2
+    out.append(
+        f'<text x="4" y="14">{stick["cell"]}: {stick["gate_columns"]} gate columns, '
+        f'{stick["predicted_sites"]} sites</text>'
+    )
+    out.append("</svg>")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wisket.stick")
+    parser.add_argument("cdl")
+    parser.add_argument("cell")
+    parser.add_argument("json")
+    parser.add_argument("svg")
+    args = parser.parse_args(argv)
+
+    geometry = Geometry()
+    try:
+        cells = read_cdl(args.cdl)
+        if args.cell not in cells:
+            raise StickError(f"{args.cdl} has no subcircuit {args.cell}")
+        stick = build(cells[args.cell], geometry)
+    except (StickError, NetlistError) as error:
+        print(f"wisket.stick: {error}", file=sys.stderr)
+        return 1
+
+    Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.json).write_text(json.dumps(stick, indent=1) + "\n")
+    Path(args.svg).write_text(svg(stick, geometry))
+    print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
