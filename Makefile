@@ -4,7 +4,7 @@ CELLS := CKINV_X6 CKBUF_X8
 
 PYTHON := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -15,10 +15,13 @@ STICK := $(CELLS:%=build/stick/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
+TIMED = start=$$(date +%s); $(1); status=$$?; echo "$(2) took $$(( $$(date +%s) - start )) s"; exit $$status
+
 .PHONY: all cells views test pytest signoff clean
 .SECONDARY:
 
-all: cells
+all:
+	@$(call TIMED,$(MAKE) --no-print-directory cells,make cells)
 
 cells: $(CDL) $(STICK) $(GDS) $(LEF)
 
@@ -57,12 +60,11 @@ pytest: cells
 signoff: cells
 	signoff run signoff/wisket.toml
 
-test: cells
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
-	echo "pytest took $$(( $$(date +%s) - start )) s"; test $$status -eq 0
-	@start=$$(date +%s); signoff run signoff/wisket.toml | tee build/signoff.txt; \
-	status=$${PIPESTATUS[0]}; echo "signoff took $$(( $$(date +%s) - start )) s"; \
-	test $$status -eq 0 && tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)'
+test: all
+	@$(call TIMED,$(MAKE) --no-print-directory pytest,pytest)
+	@$(call TIMED,signoff run signoff/wisket.toml | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0,signoff run)
+	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)'
+	$(PYTHON) -m wisket.area signoff/wisket.limits.toml $(CELLS)
 
 clean:
 	rm -rf build

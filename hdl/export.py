@@ -1,35 +1,12 @@
-"""Export one Wisket cell from its Hdl21 source to CDL in the kit's style.
-
-Run from the repository root:
-
-    .venv-hdl21/bin/python hdl/export.py CELL OUT.cdl
-
-Imports hdl/CELL.py, takes its Hdl21 module CELL, runs ihp-hdl21's compile
-step, netlists it with Hdl21's SPICE netlister and converts that netlist to
-the CDL form of the kit's own sg13g2_stdcell.cdl:
-
-    .SUBCKT CELL <ports in source order>
-    *.PININFO <inputs>:I <outputs>:O <others>:B
-    MP0 d g s b sg13_lv_pmos m=1 w=6.72u l=130.00n ng=1
-    ...
-    .ENDS
-
-Every connection and size comes from the Hdl21 netlist; nothing is hard-coded
-here. Devices are renamed MP0, MP1, ... and MN0, MN1, ... in netlist order
-(which is the order of the source), and written in that order. The output is
-written only if every width and length passes a sanity range; it is the same
-bytes on every run.
-"""
-
 import importlib.util
 import io
 import os
 import re
 import sys
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
-# Keep hdl/ free of __pycache__ when the cell sources are imported.
+# Write no bytecode, so that importing a cell source leaves no __pycache__ in hdl/.
 sys.dont_write_bytecode = True
 
 import hdl21 as h  # noqa: E402
@@ -37,21 +14,18 @@ import ihp_hdl21  # noqa: E402
 
 HDL_DIR = Path(__file__).resolve().parent
 
-# Netlist device name -> (kit CDL device name, CDL name letter after "M").
-# ihp-hdl21 7.0.0 already uses the kit names, so the name part is the identity.
+# netlist device to kit device and letter
 DEVICES = {
     "sg13_lv_pmos": ("sg13_lv_pmos", "P"),
     "sg13_lv_nmos": ("sg13_lv_nmos", "N"),
 }
-# The parameters ihp-hdl21's IhpMosParams writes, all of which the CDL carries.
 DEVICE_PARAMS = ("w", "l", "ng", "m")
 
-# Sanity stop only; the real bounds check lives in the layout tool.
-LENGTH_MIN = Decimal("1e-9")  # 1 nm
-LENGTH_MAX = Decimal("1e-3")  # 1 mm
+# Refuse only absurd sizes here, because the stick step checks the real bounds.
+LENGTH_MIN = Decimal("1e-9")
+LENGTH_MAX = Decimal("1e-3")
 
-# SI suffixes as vlsirtools' SPICE netlister writes them (case matters: it
-# writes MEGA as "M"). Exponent forms ("e-24") are read as part of the number.
+# Read "M" as mega, because vlsirtools writes the mega prefix as "M", which SPICE reads as milli.
 SUFFIX_EXPONENT = {
     "a": -18, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0,
     "K": 3, "M": 6, "G": 9, "T": 12, "P": 15,
@@ -71,7 +45,6 @@ class ExportError(Exception):
 
 
 def load_cell(cell):
-    """Import hdl/CELL.py and return its Hdl21 module named CELL."""
     source = HDL_DIR / f"{cell}.py"
     if not source.is_file():
         raise ExportError(f"no source hdl/{cell}.py")
@@ -85,7 +58,6 @@ def load_cell(cell):
 
 
 def hdl21_netlist(module):
-    """ihp-hdl21's compile step, then Hdl21's own SPICE netlist as text."""
     ihp_hdl21.compile(module)
     text = io.StringIO()
     h.netlist(module, text, fmt="spice")
@@ -93,7 +65,6 @@ def hdl21_netlist(module):
 
 
 def statements(text):
-    """SPICE text -> statements, comments dropped and "+" lines joined."""
     result = []
     for line in text.splitlines():
         line = line.strip()
@@ -109,10 +80,6 @@ def statements(text):
 
 
 def parse_netlist(text):
-    """Return (subckt name, ports, instances) of the one subcircuit in text.
-
-    An instance is (name, nodes, device, {param: text}).
-    """
     subckts = []
     current = None
     for tokens in statements(text):
@@ -141,6 +108,7 @@ def parse_netlist(text):
             current[2].append((head[1:], positional[1:-1], positional[-1], params))
         else:
             raise ExportError(f"unexpected netlist statement: {' '.join(tokens)}")
+
     if current is not None:
         raise ExportError("unterminated .SUBCKT in the netlist")
     if len(subckts) != 1:
@@ -150,19 +118,14 @@ def parse_netlist(text):
 
 
 def value_of(text, what):
-    """Netlist value text, e.g. "6.72u", -> Decimal in base units."""
     match = NUMBER.match(text)
     if not match or match.group(2) not in SUFFIX_EXPONENT:
         raise ExportError(f"cannot read {what} value '{text}' (expressions are not exported)")
-    try:
-        number = Decimal(match.group(1))
-    except InvalidOperation:
-        raise ExportError(f"cannot read {what} value '{text}'") from None
-    return number.scaleb(SUFFIX_EXPONENT[match.group(2)])
+    return Decimal(match.group(1)).scaleb(SUFFIX_EXPONENT[match.group(2)])
 
 
 def format_length(value):
-    """Metres -> the kit's CDL form: "6.72u" from 1 um up, else "130.00n"."""
+    # 6.72u from 1 um up, else 130.00n
     scaled, unit = (value.scaleb(6), "u") if value >= Decimal("1e-6") else (value.scaleb(9), "n")
     two = scaled.quantize(Decimal("0.01"))
     shown = two if two == scaled else scaled.normalize()
@@ -176,11 +139,11 @@ def format_count(value, what):
 
 
 def convert(cell, module, text):
-    """Hdl21 SPICE netlist text -> CDL lines (without the generated-by header)."""
     name, ports, instances = parse_netlist(text)
     if name != cell:
         raise ExportError(f"netlist subcircuit is {name}, expected {cell}")
 
+    # pin classes
     directions = {pname: port.direction for pname, port in module.ports.items()}
     if sorted(directions) != sorted(ports):
         raise ExportError(f"netlist ports {ports} differ from the module's {sorted(directions)}")
@@ -188,6 +151,8 @@ def convert(cell, module, text):
     pininfo = [f"{p}:{c}" for c in "IOB" for p in ports if classes[p] == c]
 
     lines = [f".SUBCKT {cell} {' '.join(ports)}", "*.PININFO " + " ".join(pininfo)]
+
+    # devices in netlist order
     counts = {}
     for inst, nodes, device, params in instances:
         if device not in DEVICES:
@@ -200,6 +165,8 @@ def convert(cell, module, text):
             raise ExportError(f"{where}: {len(nodes)} terminals, expected d g s b")
         if sorted(params) != sorted(DEVICE_PARAMS):
             raise ExportError(f"{where}: parameters {sorted(params)}, expected {list(DEVICE_PARAMS)}")
+
+        # sizes and counts
         sizes = {}
         for key in ("w", "l"):
             value = value_of(params[key], f"{where} {key}")
@@ -211,6 +178,7 @@ def convert(cell, module, text):
             sizes[key] = format_length(value)
         m = format_count(value_of(params["m"], f"{where} m"), f"{where} m")
         ng = format_count(value_of(params["ng"], f"{where} ng"), f"{where} ng")
+
         lines.append(
             f"{cdl_name} {' '.join(nodes)} {kit_name} m={m} w={sizes['w']} l={sizes['l']} ng={ng}"
         )
@@ -233,6 +201,8 @@ def main(argv):
     except ExportError as error:
         print(f"export.py: {cell}: {error}; nothing written", file=sys.stderr)
         return 1
+
+    # write beside the target, then rename
     header = f"* Generated by hdl/export.py from hdl/{cell}.py; do not edit."
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")

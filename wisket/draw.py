@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wisket.geometry import Geometry
+from wisket.geometry import Geometry, GeometryError
+from wisket.rules import RuleTableError
 
 
 class DrawError(Exception):
@@ -382,11 +383,11 @@ def main(argv=None):
     parser.add_argument("gds")
     args = parser.parse_args(argv)
 
-    geometry = Geometry()
-    stick = json.loads(Path(args.stick).read_text())
     try:
+        geometry = Geometry()
+        stick = json.loads(Path(args.stick).read_text())
         plan = plan_cell(stick, geometry)
-    except DrawError as error:
+    except (DrawError, GeometryError, RuleTableError, OSError, json.JSONDecodeError) as error:
         print(f"wisket.draw: {error}", file=sys.stderr)
         return 1
     write(plan, args.gds)

@@ -3,6 +3,10 @@ import math
 from wisket import rules as rule_table
 
 
+class GeometryError(Exception):
+    pass
+
+
 def snap_up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
@@ -59,6 +63,8 @@ class Geometry:
             "p": [row for row in self.rows["p"]
                   if row[0] - r.metal1_cont_endcap - r.metal1_space >= self.bar["p"][1] - 1e-9],
         }
+        if not self.supply_rows["n"] or not self.supply_rows["p"]:
+            raise GeometryError("a supply column has no room for a contact clear of the net bar")
         self.supply_reach = {
             "n": self.supply_rows["n"][-1][1] + r.metal1_cont_endcap,
             "p": self.supply_rows["p"][-1][0] - r.metal1_cont_endcap,
@@ -80,33 +86,25 @@ class Geometry:
             for k in range(1, int(self.height / r.metal1_pitch))
             if lowest - 1e-9 <= k * r.metal1_pitch <= highest + 1e-9
         ]
+        if len(tracks) < 2:
+            raise GeometryError("the gap between the strips holds fewer than two Metal1 tracks for a pin")
         self.pin_tracks = tracks[:2]
         self.input_pin = (
             round(self.pin_tracks[0] - self.landing_end, 6),
             round(self.pin_tracks[-1] + self.landing_end, 6),
         )
 
-        # left and right margins of the device array
         # pSD reaches only psd_overhang past the cell edge, so a PMOS finger keeps pSD.c from it
         self.edge_margin = max(r.edge_keepout, r.psd_enclosure - r.psd_overhang)
         reach = self.pitch - r.cont_size / 2 - r.metal1_space - self.landing_half
         self.first_column = snap_up(
             max(self.edge_margin + self.diffusion_half, r.metal2_pitch - reach), g
         )
-        self.pin_reach = reach
 
-    def problems(self):
-        r = self.rules
-        found = []
-        if len(self.pin_tracks) < 2:
-            found.append("the gap between the strips holds fewer than two Metal1 tracks for a pin")
-        if not self.supply_rows["n"] or not self.supply_rows["p"]:
-            found.append("a supply column has no room for a contact below the net bar")
         if self.gate_contact[0] - r.nmos_top < r.poly_cont_activ_space - 1e-9:
-            found.append("the gate contact is too near the NMOS strip")
+            raise GeometryError("the gate contact is too near the NMOS strip")
         if r.pmos_bottom - self.gate_contact[1] < r.poly_cont_activ_space - 1e-9:
-            found.append("the gate contact is too near the PMOS strip")
-        return found
+            raise GeometryError("the gate contact is too near the PMOS strip")
 
     def sites_for(self, first_column, diffusion_columns):
         right = first_column + (diffusion_columns - 1) * self.pitch + self.diffusion_half + self.edge_margin

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from wisket.geometry import Geometry, snap_up
+from wisket.geometry import Geometry, GeometryError, snap_up
 from wisket.netlist import NetlistError, read_cdl
+from wisket.rules import RuleTableError
 
 SUPPLY = {"p": "VDD", "n": "VSS"}
 
@@ -340,13 +341,13 @@ def main(argv=None):
     parser.add_argument("svg")
     args = parser.parse_args(argv)
 
-    geometry = Geometry()
     try:
+        geometry = Geometry()
         cells = read_cdl(args.cdl)
         if args.cell not in cells:
             raise StickError(f"{args.cdl} has no subcircuit {args.cell}")
         stick = build(cells[args.cell], geometry)
-    except (StickError, NetlistError) as error:
+    except (StickError, NetlistError, GeometryError, RuleTableError) as error:
         print(f"wisket.stick: {error}", file=sys.stderr)
         return 1
 
