@@ -158,11 +158,13 @@ Findings
        step predicts each cell's width from its column count.
      - Stick-model test of the column count and predicted width of both
        netlists. Area stretch rows of every sign-off run.
-     - Partly built and run in this issue. Split gate columns are in the
-       stick model, and the column count and predicted width of CKINV_X6 and
-       CKBUF_X8 are tested against the drawn width. The predictions for
-       SCEBUF_X16 and CRBUF_X16 and their area rows are not run yet, because
-       their netlists are not written.
+     - Partly built and run in this issue. The stick model pairs a P and an
+       N finger on different gate nets into one split column, but the layout
+       tool does not draw split columns yet and stops with an error. The
+       column count and predicted width of CKINV_X6 and CKBUF_X8 are tested
+       against the drawn width. The predictions for SCEBUF_X16 and CRBUF_X16
+       and their area rows are not run yet, because their netlists are not
+       written.
    * - 10
      - Binding energy savings cannot be met
      - A conventional X16 output stage conducts only 0.98 fC of crowbar charge

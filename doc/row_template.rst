@@ -111,7 +111,8 @@ Edge keep-out
 -------------
 
 Device diffusion, poly and signal Metal1 keep the edge keep-out from each
-vertical cell edge. The keep-out is half of Act.b and more than half of Gat.b
+vertical cell edge. PMOS diffusion keeps 0.11 um, because pSD reaches only its
+overhang past the edge and pSD.c asks for 0.18 um of pSD around it. The keep-out is half of Act.b and more than half of Gat.b
 and M1.b, so two abutted cells keep those spacings across the edge, as the
 kit's cells do. Rails and tap diffusion are not inset and run the full cell
 width, because an inset tap leaves a gap below Act.b to the tap of a kit
@@ -139,6 +140,9 @@ the two bars. Gates are contacted on a poly strap in the 0.73 um gap between
 the strips.
 
 The input pin sits over the first source column of its stage, so that it
-covers the Metal1 tracks at y = 1.26 and 1.68 um. The output pin is the
+covers the Metal1 tracks at y = 1.26 and 1.68 um, and the gate contact of the
+input lies under it on the poly strap. The first diffusion column is placed
+as far left as the pin allows and is moved right in 5 nm steps until every
+net fits, so a cell takes the fewest sites that its columns need. The output pin is the
 vertical link of the output net, placed on the drain column nearest a Metal2
 track.

@@ -69,7 +69,11 @@ def abstract(gds, stick, rules):
 
     pins = {port: [] for port in stick["ports"]}
     obstructions = []
-    for polygon in db.Region(cell.shapes(metal)).merged().each():
+    polygons = list(db.Region(cell.shapes(metal)).merged().each())
+    for text, point in texts:
+        if not any(p.inside(db.Point(point.x, point.y)) for p in polygons):
+            raise LefError(f"{name}: label {text} sits on no Metal1")
+    for polygon in polygons:
         names = {text for text, point in texts if polygon.inside(db.Point(point.x, point.y))}
         if len(names) > 1:
             raise LefError(f"{name}: labels {sorted(names)} sit on one Metal1 shape")

@@ -105,8 +105,16 @@ def _device(path, cell, words):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{path}: {cell}: device {name} has no {key}")
-    if int(metres(params.get("m", "1"))) != 1:
+    try:
+        multiplier = metres(params.get("m", "1"))
+        fingers = metres(params.get("ng", "1"))
+        width, length = microns(params["w"]), microns(params["l"])
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {cell}: device {name}: {error}") from None
+    if multiplier != 1:
         raise NetlistError(f"{path}: {cell}: device {name} has m other than 1")
+    if fingers != int(fingers) or fingers < 1:
+        raise NetlistError(f"{path}: {cell}: device {name} has ng = {fingers:g}, not a whole count")
     return Device(
         name=name,
         kind=DEVICE_KIND[model],
@@ -114,7 +122,7 @@ def _device(path, cell, words):
         gate=nets[1],
         source=nets[2],
         bulk=nets[3],
-        width=microns(params["w"]),
-        length=microns(params["l"]),
-        fingers=int(metres(params.get("ng", "1"))),
+        width=width,
+        length=length,
+        fingers=int(fingers),
     )

@@ -50,7 +50,7 @@ def check_bounds(cell, geometry):
             raise StickError(f"{where}: length {device.length:g} um is below {r.gate_length} um")
         if device.width < r.activ_width - 1e-9:
             raise StickError(f"{where}: width {device.width:g} um is below {r.activ_width} um")
-        fingers = math.ceil(round(device.width / strip_width(geometry, device.kind), 6))
+        fingers = max(device.fingers, math.ceil(round(device.width / strip_width(geometry, device.kind), 6)))
         if fingers > r.most_fingers:
             raise StickError(
                 f"{where}: width {device.width:g} um needs {fingers} fingers, "
@@ -207,6 +207,31 @@ def reverse(sequence):
     return [(p.flipped() if p else None, n.flipped() if n else None) for p, n in reversed(sequence)]
 
 
+def orient_stages(ordered):
+    ends = [
+        {False: (left_nets(seq), right_nets(seq)), True: (right_nets(seq), left_nets(seq))}
+        for seq, _ in ordered
+    ]
+    cost = {False: 0, True: 0}
+    choice = [{False: None, True: None}]
+    for index in range(1, len(ordered)):
+        step_cost, step_choice = {}, {}
+        for flip in (False, True):
+            options = [
+                (cost[before] + (ends[index - 1][before][1] != ends[index][flip][0]), before)
+                for before in (False, True)
+            ]
+            step_cost[flip], step_choice[flip] = min(options)
+        cost = step_cost
+        choice.append(step_choice)
+    flip = min((False, True), key=lambda f: (cost[f], f))
+    flips = [flip]
+    for index in range(len(ordered) - 1, 0, -1):
+        flip = choice[index][flip]
+        flips.append(flip)
+    return list(reversed(flips))
+
+
 def diffusion(p, n):
     return {"type": "diffusion", "p": p, "n": n}
 
@@ -231,21 +256,35 @@ def build(cell, geometry):
     stages = stage_of(cell)
     count = max(stages.values()) + 1
 
-    slots = []
+    # fewest sites before any search, since ordering a stage is exponential
+    least = geometry.sites_for(geometry.first_column, sum(n for n, _ in fingers.values()) // 2 + 1)
+    if least > geometry.rules.most_sites:
+        raise StickError(f"{cell.name}: at least {least} sites, more than {int(geometry.rules.most_sites)}")
+
+    ordered = []
     breaks = 0
     for index in range(count):
         devices = [d for d in cell.devices if stages[d.name] == index]
-        sequence, joined, inner = order_stage(pair_columns(devices, fingers))
+        columns = pair_columns(devices, fingers)
+        kinds = len(set(columns))
+        if kinds > geometry.rules.most_stage_kinds:
+            raise StickError(
+                f"{cell.name}: stage of {', '.join(d.name for d in devices)} has {kinds} kinds of "
+                f"gate column, more than {int(geometry.rules.most_stage_kinds)}"
+            )
+        sequence, joined, inner = order_stage(columns)
         breaks += inner
-        share = False
-        if slots:
-            previous = (slots[-1]["p"], slots[-1]["n"])
-            if left_nets(sequence) != previous and right_nets(sequence) == previous:
-                sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
-            share = left_nets(sequence) == previous
-            if not share:
-                slots.append({"type": "break"})
-                breaks += 1
+        ordered.append((sequence, joined))
+
+    flips = orient_stages(ordered)
+    slots = []
+    for index, ((sequence, joined), flip) in enumerate(zip(ordered, flips)):
+        if flip:
+            sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
+        share = bool(slots) and left_nets(sequence) == (slots[-1]["p"], slots[-1]["n"])
+        if slots and not share:
+            slots.append({"type": "break"})
+            breaks += 1
         for position, column in enumerate(sequence):
             if position and not joined[position]:
                 slots.append({"type": "break"})

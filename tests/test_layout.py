@@ -1,0 +1,140 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wisket.draw import nm, plan_cell, write
+from wisket.geometry import Geometry
+from wisket.lef import LefError, abstract
+from wisket.netlist import read_cdl
+from wisket.stick import build
+
+BUILT = Path(__file__).resolve().parent.parent / "build" / "cdl"
+
+
+@pytest.fixture(scope="module")
+def geometry():
+    return Geometry()
+
+
+@pytest.fixture(scope="module")
+def rules(geometry):
+    return geometry.rules
+
+
+@pytest.fixture(scope="module", params=["CKINV_X6", "CKBUF_X8"])
+def drawn(request, geometry, tmp_path_factory):
+    name = request.param
+    stick = build(read_cdl(BUILT / f"{name}.cdl")[name], geometry)
+    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
+    write(plan_cell(stick, geometry), path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return stick, layout, layout.cell(name)
+
+
+def shapes(layout, cell, rules, name):
+    return cell.shapes(layout.layer(*rules.layer(name)))
+
+
+def boundary_width(layout, cell, rules):
+    return db.Region(shapes(layout, cell, rules, "boundary")).bbox().width()
+
+
+# width
+
+def test_predicted_width_is_drawn(drawn, rules):
+    stick, layout, cell = drawn
+    assert boundary_width(layout, cell, rules) == stick["predicted_sites"] * nm(rules.site_width)
+
+
+def test_boundary_is_whole_sites(drawn, rules):
+    _, layout, cell = drawn
+    width = boundary_width(layout, cell, rules)
+    assert width > 0 and width % nm(rules.site_width) == 0
+
+
+# pins
+
+def test_signal_pins_take_a_via_on_two_tracks(drawn, rules):
+    stick, layout, cell = drawn
+    sites = boundary_width(layout, cell, rules) // nm(rules.site_width)
+    half = nm(rules.via1_size / 2 + rules.metal1_via1_enclosure)
+    end = nm(rules.via1_size / 2 + rules.metal1_via1_endcap)
+    rows = range(1, int(rules.row_height / rules.metal1_pitch) + 1)
+    pins = db.Region(shapes(layout, cell, rules, "metal1_pin"))
+    signals = [port for port in stick["ports"] if port not in stick["supplies"].values()]
+
+    checked = set()
+    for label in shapes(layout, cell, rules, "metal1_text").each():
+        if label.text_string not in signals:
+            continue
+        pin = pins.interacting(db.Region(db.Box(label.text_pos, label.text_pos).enlarged(1)))
+        best = 0
+        for k in range(1, sites):
+            x = k * nm(rules.metal2_pitch)
+            landings = [
+                db.Box(x - half, y - end, x + half, y + end)
+                for y in (j * nm(rules.metal1_pitch) for j in rows)
+            ]
+            best = max(best, sum((db.Region(box) - pin).is_empty() for box in landings))
+        assert best >= 2, label.text_string
+        checked.add(label.text_string)
+    assert checked == set(signals)
+
+
+# abstract errors
+
+STICK = {"cell": "INV", "ports": ["Y", "A", "VDD", "VSS"], "devices": {}}
+
+LABELS = [("A", 300, 1500), ("Y", 900, 1500), ("VDD", 600, 3780), ("VSS", 600, 0)]
+
+
+def small_gds(path, rules, labels=LABELS, boundary=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("INV")
+    metal = layout.layer(*rules.layer("metal1"))
+    for box in ((0, -220, 1440, 220), (0, 3560, 1440, 4000), (200, 1100, 400, 1900), (800, 1100, 1000, 1900)):
+        cell.shapes(metal).insert(db.Box(*box))
+    if boundary:
+        cell.shapes(layout.layer(*rules.layer("boundary"))).insert(db.Box(0, 0, 1440, 3780))
+    text = layout.layer(*rules.layer("metal1_text"))
+    for net, x, y in labels:
+        cell.shapes(text).insert(db.Text(net, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def test_small_gds_gives_an_abstract(tmp_path, rules):
+    lef = abstract(small_gds(tmp_path / "inv.gds", rules), STICK, rules)
+    assert "SIZE 1.44 BY 3.78 ;" in lef and "PIN A" in lef
+
+
+def test_abstract_needs_a_boundary(tmp_path, rules):
+    with pytest.raises(LefError, match="INV has no placement boundary"):
+        abstract(small_gds(tmp_path / "inv.gds", rules, boundary=False), STICK, rules)
+
+
+def test_abstract_refuses_a_label_off_metal(tmp_path, rules):
+    labels = [("A", 600, 1500)] + LABELS[1:]
+    with pytest.raises(LefError, match="label A sits on no Metal1"):
+        abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)
+
+
+def test_abstract_refuses_a_stray_label(tmp_path, rules):
+    labels = LABELS + [("A", 600, 1500)]
+    with pytest.raises(LefError):
+        abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)
+
+
+def test_abstract_refuses_two_labels_on_one_shape(tmp_path, rules):
+    labels = LABELS + [("Y", 300, 1700)]
+    with pytest.raises(LefError, match=r"labels \['A', 'Y'\] sit on one Metal1 shape"):
+        abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)
+
+
+def test_abstract_refuses_a_port_without_label(tmp_path, rules):
+    labels = [label for label in LABELS if label[0] != "A"]
+    with pytest.raises(LefError, match="port A has no labelled Metal1"):
+        abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)

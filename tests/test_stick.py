@@ -1,0 +1,224 @@
+import itertools
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from wisket.geometry import Geometry
+from wisket.netlist import NetlistError, read_cdl
+from wisket.stick import StickError, build, finger_width, strip_width
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "cdl"
+
+
+@pytest.fixture(scope="module")
+def geometry():
+    return Geometry()
+
+
+def cell_of(case, name=None):
+    cells = read_cdl(CASES / case)
+    return cells[name] if name else next(iter(cells.values()))
+
+
+def check_trail(stick, cell):
+    devices = {d.name: d for d in cell.devices}
+    slots = stick["slots"]
+    used = []
+    for index, slot in enumerate(slots):
+        if slot["type"] != "gate":
+            continue
+        left, right = slots[index - 1], slots[index + 1]
+        assert left["type"] == right["type"] == "diffusion"
+        assert slot["p"]["gate"] == slot["n"]["gate"], index
+        for side in ("p", "n"):
+            device = devices[slot[side]["device"]]
+            assert {device.drain, device.source} == {left[side], right[side]}, (index, side)
+            used.append(device.name)
+    assert sorted(used) == sorted(devices)
+
+
+def fewest_breaks(cell):
+    ends = {(d.kind, d.gate): (d.drain, d.source) for d in cell.devices}
+    gates = sorted({d.gate for d in cell.devices})
+    fewest = len(gates)
+    for order in itertools.permutations(gates):
+        for flips in itertools.product((False, True), repeat=2 * len(gates)):
+            strips = [
+                [ends[kind, g][::-1] if flip else ends[kind, g] for g, flip in zip(order, flips[k::2])]
+                for k, kind in enumerate("pn")
+            ]
+            breaks = sum(
+                any(strip[i][1] != strip[i + 1][0] for strip in strips) for i in range(len(order) - 1)
+            )
+            fewest = min(fewest, breaks)
+    return fewest
+
+
+# gate order
+
+@pytest.mark.parametrize("case", ["inv.cdl", "nand2.cdl", "nor2.cdl", "aoi21.cdl"])
+def test_single_stage_follows_a_common_euler_trail(geometry, case):
+    cell = cell_of(case)
+    stick = build(cell, geometry)
+    assert stick["breaks"] == 0
+    kinds = [slot["type"] for slot in stick["slots"]]
+    assert kinds == ["diffusion", "gate"] * stick["gate_columns"] + ["diffusion"]
+    check_trail(stick, cell)
+
+
+def test_stage_without_common_trail_takes_fewest_breaks(geometry):
+    cell = cell_of("aoi221.cdl")
+    stick = build(cell, geometry)
+    fewest = fewest_breaks(cell)
+    assert fewest >= 1
+    assert stick["breaks"] == fewest
+    assert sum(slot["type"] == "break" for slot in stick["slots"]) == fewest
+    check_trail(stick, cell)
+
+
+# folding
+
+@pytest.mark.parametrize("name, device, fingers", [
+    ("FITS", "MP0", 1),
+    ("PMOS_FOLDS", "MP0", 2),
+    ("FITS", "MN0", 1),
+    ("NMOS_FOLDS", "MN0", 2),
+])
+def test_fold_at_strip_height(geometry, name, device, fingers):
+    folded = build(cell_of("fold.cdl", name), geometry)["devices"][device]
+    assert 0 <= folded["width"] - strip_width(geometry, folded["kind"]) <= 0.005 + 1e-9
+    assert folded["fingers"] == fingers
+
+
+def test_narrow_finger_takes_the_coarse_step(geometry):
+    devices = build(cell_of("fold.cdl", "NARROW"), geometry)["devices"]
+    assert (devices["MN0"]["fingers"], devices["MN0"]["finger_width"]) == (3, 0.21)
+    assert (devices["MP0"]["fingers"], devices["MP0"]["finger_width"]) == (3, 0.375)
+
+
+def test_finger_widths_are_on_their_step_and_never_short(geometry):
+    for nanometres in range(150, 2400):
+        width = nanometres / 1000
+        for fingers in (1, 2, 3, 4):
+            each = finger_width(geometry, width, fingers)
+            step = 0.01 if each < 0.3 else 0.005
+            assert abs(each / step - round(each / step)) < 1e-6, (width, fingers, each)
+            assert fingers * each >= width - 1e-9, (width, fingers, each)
+
+
+# bounds before folding
+
+@pytest.mark.parametrize("name", ["METRES", "NANO"])
+def test_width_in_wrong_unit_stops_the_build(geometry, name):
+    start = time.monotonic()
+    with pytest.raises(StickError, match=rf"^{name}: device MP0: width"):
+        build(cell_of("bounds.cdl", name), geometry)
+    assert time.monotonic() - start < 5
+
+
+@pytest.mark.parametrize("name", ["METRES", "NANO"])
+def test_stick_command_refuses_and_writes_nothing(tmp_path, name):
+    json_path, svg_path = tmp_path / f"{name}.json", tmp_path / f"{name}.svg"
+    result = subprocess.run(
+        [sys.executable, "-m", "wisket.stick", str(CASES / "bounds.cdl"), name, str(json_path), str(svg_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=5,
+    )
+    assert result.returncode != 0
+    assert f"{name}: device MP0" in result.stderr
+    assert not json_path.exists() and not svg_path.exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("SHORT", r"^SHORT: device MN0: length 0\.12 um is below 0\.13 um"),
+    ("NO_VDD", r"^NO_VDD: the port VDD is missing"),
+    ("NO_VSS", r"^NO_VSS: the port VSS is missing"),
+    ("MANY_FINGERS", r"^MANY_FINGERS: device MP0: width 1\.12 um needs 33 fingers, more than 32"),
+])
+def test_out_of_bounds_cell_is_refused(geometry, name, message):
+    with pytest.raises(StickError, match=message):
+        build(cell_of("bounds.cdl", name), geometry)
+
+
+def test_chain_past_most_sites_is_refused(geometry):
+    start = time.monotonic()
+    with pytest.raises(StickError, match=r"^CHAIN101: \d+ sites, more than 160"):
+        build(cell_of("chain101.cdl"), geometry)
+    assert time.monotonic() - start < 5
+
+
+def test_stage_past_most_kinds_is_refused(geometry):
+    start = time.monotonic()
+    with pytest.raises(StickError, match=r"^NAND11: stage of .* has 11 kinds of gate column, more than 10"):
+        build(cell_of("nand11.cdl"), geometry)
+    assert time.monotonic() - start < 5
+
+
+def test_stage_past_most_sites_is_refused_within_seconds(tmp_path):
+    command = [sys.executable, "-m", "wisket.stick", str(CASES / "wide_stack.cdl"), "WIDE_STACK",
+               str(tmp_path / "stack.json"), str(tmp_path / "stack.svg")]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=5)
+    except subprocess.TimeoutExpired:
+        pytest.fail("the stick step ran for more than 5 s")
+    assert result.returncode != 0
+    assert "more than 160" in result.stderr
+
+
+# garbled netlists
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="the netlist is missing"):
+        read_cdl(tmp_path / "absent.cdl")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_model.cdl", r"unknown_model\.cdl: INV: device MN0 has the unknown model sg13_hv_nmos"),
+    ("unreadable_width.cdl", r"unreadable_width\.cdl: INV: device MP0: cannot read the value 'abc'"),
+    ("unterminated.cdl", r"unterminated\.cdl: \.SUBCKT INV has no \.ENDS"),
+    ("multiplier.cdl", r"multiplier\.cdl: INV: device MP0 has m other than 1"),
+    ("half_multiplier.cdl", r"half_multiplier\.cdl: INV: device MP0 has m other than 1"),
+    ("half_finger.cdl", r"half_finger\.cdl: INV: device MP0 has ng = 1.5, not a whole count"),
+])
+def test_garbled_netlist_is_refused(case, message):
+    with pytest.raises(NetlistError, match=message):
+        read_cdl(CASES / case)
+
+
+# stages sharing diffusion
+
+def test_buffer_stages_share_one_column(geometry):
+    stick = build(read_cdl(BUILT / "CKBUF_X8.cdl")["CKBUF_X8"], geometry)
+    slots = stick["slots"]
+    assert stick["breaks"] == 0
+    assert all(slot["type"] != "break" for slot in slots)
+    gates = [i for i, slot in enumerate(slots) if slot["type"] == "gate"]
+    last = max(i for i in gates if slots[i]["stage"] == 0)
+    first = min(i for i in gates if slots[i]["stage"] == 1)
+    assert first - last == 2
+    assert (slots[last + 1]["p"], slots[last + 1]["n"]) == ("VDD", "VSS")
+
+
+def test_later_stage_is_reversed_to_share(geometry):
+    cell = cell_of("chain2.cdl", "CHAIN2")
+    stick = build(cell, geometry)
+    columns = [(s["p"], s["n"]) for s in stick["slots"] if s["type"] == "diffusion"]
+    assert stick["breaks"] == 0
+    assert columns == [("net1", "net1"), ("VDD", "VSS"), ("X", "X")]
+    check_trail(stick, cell)
+
+
+def test_sharing_does_not_depend_on_drain_and_source_order(geometry):
+    stick = build(cell_of("chain2.cdl", "CHAIN2_SOURCE_FIRST"), geometry)
+    assert stick["breaks"] == 0
+
+
+def test_middle_stage_with_one_finger_needs_a_break(geometry):
+    cell = cell_of("chain2.cdl", "CHAIN3")
+    stick = build(cell, geometry)
+    assert stick["breaks"] == 1
+    check_trail(stick, cell)

@@ -1,0 +1,65 @@
+# Wisket
+
+Wisket is a clock cell library for IHP SG13G2 and the Python tool that draws it. A cell starts as a transistor netlist written in Hdl21. The tool turns the netlist into a stick diagram and the stick diagram into layout with klayout.db, in rows that abut the kit's `sg13g2_stdcell` cells. Every dimension that it draws comes from the rule table `rules/sg13g2.toml`, and each entry names the rule of the kit's KLayout DRC deck that it was taken from.
+
+## Cells
+
+| cell | function | ports | sites | area (um2) | area target (um2) |
+| --- | --- | --- | --- | --- | --- |
+| CKINV_X6 | Y = !A | Y A VDD VSS | 8 | 14.515 | 19.958 |
+| CKBUF_X8 | X = A | X A VDD VSS | 12 | 21.773 | 25.946 |
+
+Areas are those of the placement boundary, as printed by `wisket.area` in `make test` on 2026-12-19. The other cells of the specification are not drawn yet and are listed in `signoff/pending`.
+
+## Tools
+
+The project needs these on the machine:
+
+| tool | use |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, models and benches |
+| IHP SG13G2 0.3.0 in `$PDK_ROOT/ihp-sg13g2` | rules, models, kit cells |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| Python 3.11 | both virtual environments |
+
+Only a run of `signoff run signoff/wisket.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+
+Hdl21 7.0.0 and ihp-hdl21 7.0.0 run in their own virtual environment, `.venv-hdl21`, which only exports CDL. The tool runs in `.venv`, with klayout, numpy and pytest.
+
+## Commands
+
+On a fresh machine with `PDK_ROOT` set:
+
+| command | what it does |
+| --- | --- |
+| `make` | installs both virtual environments and builds CDL, stick diagrams, GDS and LEF of every cell under `build/` |
+| `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
+| `make views` | copies the built CDL and LEF to `views/`, where they are committed |
+
+`make` took 45 s on a clean clone on 2026-12-19, on a machine of 8 cores, of which about 40 s installed the two virtual environments. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+
+## Flow
+
+| step | input | output | program |
+| --- | --- | --- | --- |
+| netlist | `hdl/CELL.py` | `build/cdl/CELL.cdl` | `hdl/export.py` in `.venv-hdl21` |
+| stick | CDL | `build/stick/CELL.json`, `build/stick/CELL.svg` | `wisket.stick` |
+| layout | stick diagram, rule table | `build/gds/CELL.gds` | `wisket.draw` |
+| abstract | GDS | `build/lef/CELL.lef` | `wisket.lef` |
+| sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
+
+The row template, the pin tracks and the tap policy are in doc/row_template.rst. The findings of the plan's review and their state are in doc/design_review.rst.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `hdl/` | Hdl21 cell sources and the CDL export |
+| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report |
+| `rules/sg13g2.toml` | the rule table |
+| `views/` | committed CDL and LEF, each generated, with its generator named in its first line |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | row template and design review |
+| `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for planted faults |
+
+Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
