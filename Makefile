@@ -28,13 +28,13 @@ cells: $(CDL) $(STICK) $(GDS) $(LEF)
 .venv/done: requirements.txt
 	rm -rf .venv
 	python3.11 -m venv .venv
-	.venv/bin/pip install --quiet --no-input -r requirements.txt
+	.venv/bin/pip install --quiet --no-input --disable-pip-version-check -r requirements.txt
 	touch $@
 
 .venv-hdl21/done: hdl/requirements.txt
 	rm -rf .venv-hdl21
 	python3.11 -m venv .venv-hdl21
-	.venv-hdl21/bin/pip install --quiet --no-input -r hdl/requirements.txt
+	.venv-hdl21/bin/pip install --quiet --no-input --disable-pip-version-check -r hdl/requirements.txt
 	touch $@
 
 build/cdl/%.cdl: hdl/%.py hdl/export.py .venv-hdl21/done

@@ -1,22 +1,21 @@
 Design review
 =============
 
-The plan of the library, Wisket architecture, was reviewed before any design
-work, with nothing but the requirements and the plan to go on. The review
-looked at ordinary operation, at limits, errors and mode changes, and at the
-budgets. Where a number decided
-a finding, it worked the case with short ngspice runs on the kit's models or
-with ``signoff`` runs on copies of kit cells. The plan was changed for each
-finding. The review's own account is Design review of the architecture, and
-the points that it checked and found to hold are not repeated here.
+Design review of the architecture records ten findings against Wisket
+architecture, made before any design work. It covers ordinary operation,
+limits, errors and mode changes, and the budgets. Where a number decided a
+finding, the review gives the short ngspice runs on the kit's models or the
+``signoff`` runs on copies of kit cells that settled it. The architecture was
+changed for each finding. The points that the review found to hold are not
+repeated here.
 
 This page restates the findings in the project's terms, with the test or run
 that covers each and its state. It is kept as the design moves, so the fix
 column gives the design as it now stands. Findings 1 to 10 are those of the
-review. S1 to S3 are the cases of a second review of the plan and the
+review. S1 to S3 are the cases of a second review of the architecture and the
 specification, which was filed as an issue. Those cases were found by reading
-the plan and the specification, and nothing was simulated for them. Their
-severities are graded here on the scale of the first review.
+the architecture and the specification, and nothing was simulated for them.
+Their severities are graded here on the scale of the first review.
 
 Findings
 --------

@@ -51,35 +51,21 @@ class Plan:
         self.width = nm(self.sites * geometry.site)
 
     def place_columns(self):
-        self.columns = self.reposition(self.stick["slots"])
-
-    def reposition(self, slots):
         pitch = nm(self.g.pitch)
-        x = nm(self.first_column)
-        columns, self.gates = [], []
-        previous = None
-        for slot in slots:
+        x = nm(self.first_column) - pitch
+        self.columns, self.gates = [], []
+        for slot in self.stick["slots"]:
             if slot["type"] == "diffusion":
-                if previous is not None:
-                    x += pitch
-                columns.append(dict(slot, x=x))
-                previous = slot
+                x += pitch
+                self.columns.append(dict(slot, x=x))
             elif slot["type"] == "gate":
-                self.gates.append(dict(slot, x=x + pitch // 2))
-        for gate, (left, right) in zip(self.gates, self.gate_neighbours(slots, columns)):
-            gate["x"] = (left["x"] + right["x"]) // 2
-            gate["left"], gate["right"] = left, right
-        return columns
+                self.gates.append(dict(slot, column=len(self.columns) - 1))
 
-    def gate_neighbours(self, slots, columns):
-        index = -1
-        pairs = []
-        for slot in slots:
-            if slot["type"] == "diffusion":
-                index += 1
-            elif slot["type"] == "gate":
-                pairs.append((columns[index], columns[index + 1]))
-        return pairs
+        # a gate sits midway between its diffusion columns
+        for gate in self.gates:
+            gate["left"] = self.columns[gate["column"]]
+            gate["right"] = self.columns[gate["column"] + 1]
+            gate["x"] = (gate["left"]["x"] + gate["right"]["x"]) // 2
 
     def add(self, layer, net, box):
         self.shapes[layer].append((net, box))

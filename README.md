@@ -36,7 +36,7 @@ On a fresh machine with `PDK_ROOT` set:
 | `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
 | `make views` | copies the built CDL and LEF to `views/`, where they are committed |
 
-`make` took 45 s on a clean clone on 2026-12-19, on a machine of 8 cores, of which about 40 s installed the two virtual environments. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+`make` took 44 s for both cells in `.ci/run` on a clean clone on 2026-12-19, on a machine of 8 cores. Most of that time installs the two virtual environments, and the build of both cells from CDL to LEF takes about 4 s. The whole `.ci/run` took 71 s, of which the sign-off run took 19 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -48,7 +48,7 @@ On a fresh machine with `PDK_ROOT` set:
 | abstract | GDS | `build/lef/CELL.lef` | `wisket.lef` |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
-The row template, the pin tracks and the tap policy are in doc/row_template.rst. The findings of the plan's review and their state are in doc/design_review.rst.
+The row template, the pin tracks and the tap policy are in doc/row_template.rst. The findings of the design review and their state are in doc/design_review.rst.
 
 ## Layout of the repository
 
