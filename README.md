@@ -36,7 +36,7 @@ On a fresh machine with `PDK_ROOT` set:
 | `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
 | `make views` | copies the built CDL and LEF to `views/`, where they are committed |
 
-`make` took 44 s for both cells in `.ci/run` on a clean clone on 2026-12-19, on a machine of 8 cores. Most of that time installs the two virtual environments, and the build of both cells from CDL to LEF takes about 4 s. The whole `.ci/run` took 71 s, of which the sign-off run took 19 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+`make` took 44 s and 50 s for both cells in two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores. Most of that time installs the two virtual environments, and the build of both cells from CDL to LEF takes about 4 s. The whole `.ci/run` took 71 s and 79 s, of which the sign-off run took 19 s and 22 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
