@@ -1,15 +1,14 @@
+import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from wisket.draw import nm, plan_cell, write
+from wisket.draw import nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
-from wisket.netlist import read_cdl
-from wisket.stick import build
 
-BUILT = Path(__file__).resolve().parent.parent / "build" / "cdl"
+BUILT = Path(__file__).resolve().parent.parent / "build"
 
 
 @pytest.fixture(scope="module")
@@ -22,14 +21,13 @@ def rules(geometry):
     return geometry.rules
 
 
+# the views that make built, not a second drawing of them
 @pytest.fixture(scope="module", params=["CKINV_X6", "CKBUF_X8"])
-def drawn(request, geometry, tmp_path_factory):
+def drawn(request):
     name = request.param
-    stick = build(read_cdl(BUILT / f"{name}.cdl")[name], geometry)
-    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
-    write(plan_cell(stick, geometry), path)
+    stick = json.loads((BUILT / "stick" / f"{name}.json").read_text())
     layout = db.Layout()
-    layout.read(str(path))
+    layout.read(str(BUILT / "gds" / f"{name}.gds"))
     return stick, layout, layout.cell(name)
 
 

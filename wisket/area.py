@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wisket import rules as rule_table
+from wisket.lef import LefError, placement_boundary
 
 
 class AreaError(Exception):
@@ -40,11 +41,10 @@ def boundary_area(gds, cell_name, rules):
         raise AreaError(f"cannot read {gds}: {error}") from None
     if not layout.has_cell(cell_name):
         raise AreaError(f"{gds} has no cell {cell_name}")
-    layer = layout.find_layer(*rules.layer("boundary"))
-    cell = layout.cell(cell_name)
-    if layer is None or cell.shapes(layer).is_empty():
-        raise AreaError(f"{cell_name} has no placement boundary")
-    box = db.Region(cell.shapes(layer)).bbox()
+    try:
+        box = placement_boundary(layout, layout.cell(cell_name), rules)
+    except LefError as error:
+        raise AreaError(str(error)) from None
     return round(box.width() * box.height() * layout.dbu * layout.dbu, 6)
 
 

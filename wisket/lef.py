@@ -29,6 +29,13 @@ def rectangles(polygon):
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
 
+def placement_boundary(layout, cell, rules):
+    layer = layout.find_layer(*rules.layer("boundary"))
+    if layer is None or cell.shapes(layer).is_empty():
+        raise LefError(f"{cell.name} has no placement boundary")
+    return db.Region(cell.shapes(layer)).bbox()
+
+
 def directions(stick):
     found = {}
     for port in stick["ports"]:
@@ -52,10 +59,7 @@ def abstract(gds, stick, rules):
     def index(key):
         return layout.find_layer(*rules.layer(key))
 
-    boundary = index("boundary")
-    if boundary is None or cell.shapes(boundary).is_empty():
-        raise LefError(f"{name} has no placement boundary")
-    size = db.Region(cell.shapes(boundary)).bbox()
+    size = placement_boundary(layout, cell, rules)
 
     metal = index("metal1")
     if metal is None:

@@ -58,7 +58,7 @@ def check_bounds(cell, geometry):
             )
 
 
-def fold(cell, geometry):
+def fold(cell, geometry, stages):
     counts = {}
     for device in cell.devices:
         counts[device.name] = max(
@@ -68,7 +68,7 @@ def fold(cell, geometry):
     # give a P and an N device on one gate net the same finger count
     by_gate = {}
     for device in cell.devices:
-        by_gate.setdefault((stage_of(cell)[device.name], device.gate), []).append(device)
+        by_gate.setdefault((stages[device.name], device.gate), []).append(device)
     for group in by_gate.values():
         kinds = [d.kind for d in group]
         if sorted(kinds) == ["n", "p"]:
@@ -252,8 +252,8 @@ def build(cell, geometry):
         if port not in cell.ports:
             raise StickError(f"{cell.name}: the port {port} is missing")
     check_bounds(cell, geometry)
-    fingers = fold(cell, geometry)
     stages = stage_of(cell)
+    fingers = fold(cell, geometry, stages)
     count = max(stages.values()) + 1
 
     # fewest sites before any search, since ordering a stage is exponential
