@@ -1,6 +1,9 @@
 SHELL := /bin/bash
 
 CELLS := CKINV_X6 CKBUF_X8
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
+JOBS ?= $(shell nproc)
 
 PYTHON := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
@@ -8,22 +11,29 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 
-TOOL := $(wildcard wisket/*.py) rules/sg13g2.toml
+TOOL := wisket/rules.py wisket/netlist.py wisket/geometry.py wisket/stick.py wisket/draw.py wisket/lef.py rules/sg13g2.toml
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
 STICK := $(CELLS:%=build/stick/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/wisket_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := wisket/char.py wisket/measure.py hdl/library.toml signoff/wisket.toml signoff/wisket.limits.toml
 
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "$(2) took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells views test pytest signoff clean
+.PHONY: all cells models views test pytest signoff clean
 .SECONDARY:
 
 all:
 	@$(call TIMED,$(MAKE) --no-print-directory cells,make cells)
+	@$(call TIMED,$(MAKE) --no-print-directory models,make models)
 
 cells: $(CDL) $(STICK) $(GDS) $(LEF)
+
+models: $(LIB) $(VERILOG)
 
 .venv/done: requirements.txt
 	rm -rf .venv
@@ -49,15 +59,30 @@ build/gds/%.gds: build/stick/%.json $(TOOL) .venv/done
 build/lef/%.lef: build/gds/%.gds build/stick/%.json $(TOOL) .venv/done
 	$(PYTHON) -m wisket.lef $< build/stick/$*.json $@
 
-views: cells
-	mkdir -p views/cdl views/lef
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/wisket.toml
+	signoff extract signoff/wisket.toml $*
+
+build/char/done: $(EXTRACTED) $(CHARACTERISER) .venv/done
+	$(PYTHON) -m wisket.char --jobs $(JOBS) $(CELLS)
+	touch $@
+
+build/lib/wisket_%.lib: build/char/done $(GDS) wisket/liberty.py wisket/area.py
+	$(PYTHON) -m wisket.liberty $* $(CELLS)
+
+build/verilog/%.v: build/lib/wisket_$(TYPICAL).lib wisket/verilog.py
+	$(PYTHON) -m wisket.verilog $< $*
+
+views: cells models
+	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
 
-pytest: cells
+pytest: cells models
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells models
 	signoff run signoff/wisket.toml
 
 test: all

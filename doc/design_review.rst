@@ -15,7 +15,11 @@ column gives the design as it now stands. Findings 1 to 10 are those of the
 review. S1 to S3 are the cases of a second review of the architecture and the
 specification, which was filed as an issue. Those cases were found by reading
 the architecture and the specification, and nothing was simulated for them.
-Their severities are graded here on the scale of the first review.
+Their severities are graded here on the scale of the first review. R1 to R5
+are the findings of Design review of the architecture, section Third review,
+after the first landing, which came from simulations made after the first
+cells landed and from one more reviewer. The locked limits and the pending
+list were changed with them.
 
 Findings
 --------
@@ -39,8 +43,9 @@ Findings
        with 70 ps of dead time, where source-side probes read 0.03 fC.
      - high
      - A device conducts while its gate overdrive exceeds its constant-current
-       threshold, which the testbench measures at each corner. Crowbar current
-       is probed in the source lead at the rail, over the switching windows.
+       threshold, which the testbench measures at each corner. Crowbar charge
+       is taken from the channel currents of the devices, not from terminal
+       or source-lead currents (R1).
      - Overlap testbench on CRBUF_X16 with the bridge gate tied to VDD reports
        0 ps. A unit test on synthetic waveforms with a known 10 ps overlap, in
        both device orders, reports 10 ps.
@@ -73,7 +78,7 @@ Findings
        Edge keep-out).
      - Abutment check of ``signoff`` with the kit's cells. DRC of the routed
        block.
-     - Abutment check built and run in this issue. The layout tool draws the
+     - Abutment check built and run. The layout tool draws the
        rails and tap diffusion over the full cell width, and the abutment
        check judges them with the kit's cells. DRC of the routed block not run
        yet, part not built.
@@ -130,7 +135,7 @@ Findings
      - A planted fault, a patch in ``tests/faults/`` that moves a pin of the
        committed CKINV_X6 LEF by 0.01 um, must fail the ``rebuilt`` check of
        the sign-off run.
-     - Built and run in this issue.
+     - Built and run.
    * - 8
      - A width netlisted in metres runs away
      - w = 6.72 without the micro prefix is 6.72 m, which folds into about six
@@ -143,7 +148,7 @@ Findings
        device named, and no view is written.
      - pytest cases with w = 6.72 and w = 6.72n fail within seconds, naming
        the cell and the device (``tests/test_stick.py``).
-     - Built and run in this issue.
+     - Built and run.
    * - 9
      - Area targets of SCEBUF_X16 and CRBUF_X16 out of reach with full-height
        gate columns
@@ -157,7 +162,7 @@ Findings
        step predicts each cell's width from its column count.
      - Stick-model test of the column count and predicted width of both
        netlists. Area stretch rows of every sign-off run.
-     - Partly built and run in this issue. The stick model pairs a P and an
+     - Partly built and run. The stick model pairs a P and an
        N finger on different gate nets into one split column, but the layout
        tool does not draw split columns yet and stops with an error. The
        column count and predicted width of CKINV_X6 and CKBUF_X8 are tested
@@ -220,16 +225,86 @@ Findings
      - Shaper testbench with the ratio defined for each cell as in the fix.
      - Not built yet.
 
+   * - R1
+     - Crowbar read from source-lead currents is wrong both ways
+     - For the output stage of the kit's sg13g2_buf_16 on the spine, the
+       smaller of the source-lead magnitudes gives 19.6 fC a cycle of gate
+       displacement current, and the smaller of the signed source-lead
+       currents 0.019 fC, against 1.1 fC from the channel currents while both
+       devices conduct. A stage with both output gates joined would pass the
+       0.1 fC row with the signed form.
+     - high
+     - The crowbar charge of a stage is the smaller of the summed channel
+       currents of its PMOS and NMOS fingers (the model's ``ids``),
+       integrated while both conduct by gate overdrive, and taken as the
+       largest of four points: the spine and the least table load, each at a
+       50 ps edge and at the largest input transition of the tables. The row
+       scebuf_dead_time asks for at least 10 ps between one output device of
+       SCEBUF_X16 ceasing to conduct and the other starting.
+     - The planted fault scebuf_gates_joined must fail the crowbar row, at
+       about 0.9 to 2.4 fC. The kit's sg13g2_buf_16 on the spine reads about
+       1.1 fC in the crowbar testbench and in a second deck.
+     - Not run yet, part not built.
+   * - R2
+     - The energy saving of CRBUF_X16 is negative with a straightforward
+       sizing
+     - A schematic CRBUF_X16 at 1.2 V recycles 31.6 fC a cycle on the spine,
+       about 5 % of the output charge, while its control takes about 78 fC.
+       It uses 9.7 % more energy than a plain X16 buffer and 7.7 % more than
+       sg13g2_buf_16 at the typical corner.
+     - medium
+     - The saving rows stay stretch rows. The energy testbench prints the
+       charge of the output stage, the bridge and the control apart.
+     - Energy testbench with the split by group, at both corners and three
+       loads.
+     - Not run yet, part not built.
+   * - R3
+     - The testbench reads the wrong gate under the joined-gates fault
+     - A testbench that reads gate overdrive from the labelled gate nets
+       keeps the skew of the labelled net, which its own chain still drives,
+       so the dead time stays positive and the fault is not caught. A patch
+       that removes the chain removes the label and the testbench crashes.
+     - high
+     - The gate net of each output device is read from the gate terminal of
+       its fingers, which the probe step finds by their channel nets, as for
+       the bridge.
+     - The fault run prints a negative dead time and a crowbar charge above
+       0.5 fC.
+     - Not run yet, part not built.
+   * - R4
+     - A row with mismatch samples was judged at the typical corner only
+     - ``signoff`` runs a row with samples and no corners at the typical
+       corner alone, so bridge_gap and scebuf_dead_time were never judged at
+       the slow corner, where the margins are smallest.
+     - medium
+     - Both rows name both corners in the locked limits.
+     - The report of the sign-off run lists both rows at slow_1p08V_125C with
+       30 samples.
+     - Not run yet, part not built. The locked limits name both corners.
+   * - R5
+     - A second configuration run with the drawn group cannot pass
+     - The drawn group includes the routed check, which needs a block with
+       every row cell of the configuration, so a configuration of test cells
+       fails on a clean tree.
+     - high
+     - Test cells are signed off with ``--only drc,lvs,lef``, and only the
+       cells that pass are listed in that configuration. The others are on
+       a printed list of misses.
+     - The test-cell run ends in SIGNOFF PARTIAL with exit 0.
+     - Not built yet.
+
 States
 ------
 
-The states are those after the first issue of the project. Built and run
-means that the test or run is in the repository and was run in this issue.
+The states are those after the characteriser, the Liberty and Verilog views
+and the balance testbench of CKINV_X6 and CKBUF_X8 were added. Built and run
+means that the test or run is in the repository and runs in CI.
 Partly built and run, for finding 9, names the part that was run and the part
 that was not.
 Not run yet, part not built, means that the test or run belongs to a part that
-does not exist yet, which for these findings is the testbenches, the probe
-step, SCEBUF_X16, CRBUF_X16 or the demonstrator block. Not built yet marks the
-rules of the second review, which stand in the table so that the later part is
-built to them. The rule table and its test against the kit's DRC deck answer
-no finding, and both are built and run in this issue.
+does not exist yet, which for these findings is the crowbar, overlap, energy
+and monotonic testbenches, the probe step, SCEBUF_X16, CRBUF_X16 or the
+demonstrator block. Not built yet marks the rules of the second review and of
+R5, which stand in the table so that the later part is built to them. The rule
+table and its test against the kit's DRC deck, the characteriser and the
+balance testbench answer no finding, and all of them are built and run.

@@ -1,0 +1,3 @@
+[RC_STAGE]
+function = "A"
+drive = 1

@@ -11,6 +11,13 @@ Wisket is a clock cell library for IHP SG13G2 and the Python tool that draws it.
 
 Areas are those of the placement boundary, as printed by `wisket.area` in `make test` on 2026-12-19. The other cells of the specification are not drawn yet and are listed in `signoff/pending`.
 
+Both cells have Liberty at the typical and slow corners and a Verilog model. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv` on 2026-12-19:
+
+| cell | load (fF) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
+| --- | --- | --- | --- |
+| CKINV_X6 | 60 | 5.2 | 6.4 |
+| CKBUF_X8 | 80 | 6.5 | 9.9 |
+
 ## Tools
 
 The project needs these on the machine:
@@ -19,7 +26,8 @@ The project needs these on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, models and benches |
 | IHP SG13G2 0.3.0 in `$PDK_ROOT/ihp-sg13g2` | rules, models, kit cells |
-| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| KLayout, Magic, Netgen | run by `signoff` |
+| ngspice | run by `wisket.char` and by `signoff` |
 | Python 3.11 | both virtual environments |
 
 Only a run of `signoff run signoff/wisket.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
@@ -32,9 +40,11 @@ On a fresh machine with `PDK_ROOT` set:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs both virtual environments and builds CDL, stick diagrams, GDS and LEF of every cell under `build/` |
+| `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/` |
 | `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
-| `make views` | copies the built CDL and LEF to `views/`, where they are committed |
+| `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
+
+`make JOBS=N` sets the number of ngspice runs at a time, which is the number of cores by default.
 
 `make` took 44 s and 50 s for both cells in two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores. Most of that time installs the two virtual environments, and the build of both cells from CDL to LEF takes about 4 s. The whole `.ci/run` took 71 s and 79 s, of which the sign-off run took 19 s and 22 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
@@ -46,18 +56,24 @@ On a fresh machine with `PDK_ROOT` set:
 | stick | CDL | `build/stick/CELL.json`, `build/stick/CELL.svg` | `wisket.stick` |
 | layout | stick diagram, rule table | `build/gds/CELL.gds` | `wisket.draw` |
 | abstract | GDS | `build/lef/CELL.lef` | `wisket.lef` |
+| extraction | GDS, CDL | `build/extracted/CELL.spice` | `signoff extract` |
+| characterisation | extracted netlist, kit models | `build/char/CORNER/CELL.json` | `wisket.char` with ngspice |
+| Liberty | characterisation results, GDS | `build/lib/wisket_CORNER.lib` | `wisket.liberty` |
+| model | typical Liberty | `build/verilog/CELL.v` | `wisket.verilog` |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
-The row template, the pin tracks and the tap policy are in doc/row_template.rst. The findings of the design review and their state are in doc/design_review.rst.
+The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The findings of the design review and their state are in doc/design_review.rst.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
-| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report |
+| `hdl/library.toml` | function and drive of each cell, for the Liberty and Verilog views |
+| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report, characteriser, Liberty and Verilog writers |
 | `rules/sg13g2.toml` | the rule table |
-| `views/` | committed CDL and LEF, each generated, with its generator named in its first line |
+| `benches/` | SPICE testbenches that `signoff` runs |
+| `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | row template and design review |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for planted faults |
