@@ -51,6 +51,13 @@ def test_corner_without_supply_fails(tmp_path):
         char.signoff_settings(config)
 
 
+def test_corner_without_name_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(CharError, match="a corner has no name"):
+        char.signoff_settings(config)
+
+
 def test_garbled_configuration_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text("[[corner]\n")

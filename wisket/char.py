@@ -19,7 +19,7 @@ KIT = "ihp-sg13g2"
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-# the kit's 7 by 7 grid in ns and pF; every load but the first scales with the drive
+# the kit's 7 by 7 grid in ns and pF, with every load but the first scaled by the drive
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 UNIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
@@ -86,10 +86,11 @@ def signoff_settings(config):
     table = read_toml(config)
     included = table.get("include", [])
     merged = {}
-    for part in [included] if isinstance(included, str) else included:
-        for corner in read_toml(ROOT / part).get("corner", []):
-            merged.setdefault(corner["name"], {}).update(corner)
-    for corner in table.get("corner", []):
+    entries = [corner for part in ([included] if isinstance(included, str) else included)
+               for corner in read_toml(ROOT / part).get("corner", [])]
+    for corner in [*entries, *table.get("corner", [])]:
+        if "name" not in corner:
+            raise CharError(f"{config}: a corner has no name")
         merged.setdefault(corner["name"], {}).update(corner)
 
     corners = {}
@@ -248,7 +249,7 @@ def measure_table_point(wave, cell, corner, slew_ns, load_pf):
         result[f"cell_{edge}"] = measure.delay(time, source, output, vdd, input_rises, output_rises, start, end)
         result[f"{edge}_transition"] = measure.transition(time, output, vdd, output_rises, start, end)
 
-        # energy from VDD less the load's charge; assemble() takes off the leakage
+        # energy from VDD less the load's charge, with the leakage taken off in assemble()
         energy = -vdd * measure.integral(time, supply, start, end)
         if output_rises:
             swing = measure.value_at(time, output, end) - measure.value_at(time, output, start)
@@ -257,8 +258,9 @@ def measure_table_point(wave, cell, corner, slew_ns, load_pf):
         result[f"{edge}_seconds"] = end - start
         result[f"{edge}_state"] = "A" if input_rises else "!A"
 
+        # i(va) is negative while the source drives charge into A
         charge = measure.integral(time, drive, start, end)
-        result[f"{'rise' if input_rises else 'fall'}_capacitance"] = abs(charge) / vdd
+        result[f"{'rise' if input_rises else 'fall'}_capacitance"] = (-charge if input_rises else charge) / vdd
     return result
 
 
@@ -282,7 +284,7 @@ def table_point(cell, setup, slew_ns, load_pf, folder):
     except MeasureError as error:
         raise MeasureError(f"{folder}: {error}") from None
 
-    # keep the waveform only where a measurement failed, because sign-off copies the build for each fault
+    # Delete the measured waveform, because sign-off copies the build for each fault. A failed one stays.
     (folder / "wave.txt").unlink()
     return result
 
@@ -318,7 +320,7 @@ def assemble(cell, corner, results):
                 "fall_energy", "rise_capacitance", "fall_capacitance"):
         tables[key] = [[results[("table", i, j)][key] for j in range(size[1])] for i in range(size[0])]
 
-    # ns, pJ, pF and pW, as the Liberty writes them
+    # ns, pJ and pF, as the Liberty writes them
     scale = {"cell": 1e9, "transition": 1e9, "energy": 1e12, "capacitance": 1e12}
     for key, rows in tables.items():
         factor = next(value for word, value in scale.items() if word in key)

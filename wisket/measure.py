@@ -15,7 +15,7 @@ def read_wrdata(path, names):
     except UnicodeDecodeError:
         raise MeasureError(f"{path} is not text") from None
 
-    # wrdata with wr_singlescale and wr_vecnames: one time column, then each vector
+    # wrdata with wr_singlescale and wr_vecnames writes one time column, then each vector
     wanted = ["time", *names]
     if [name.lower() for name in header] != [name.lower() for name in wanted]:
         raise MeasureError(f"{path}: columns {header}, expected {wanted}")
