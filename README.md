@@ -46,7 +46,7 @@ On a fresh machine with `PDK_ROOT` set:
 
 `make JOBS=N` sets the number of ngspice runs at a time, which is the number of cores by default.
 
-`make` took 44 s and 50 s for both cells in two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores. Most of that time installs the two virtual environments, and the build of both cells from CDL to LEF takes about 4 s. The whole `.ci/run` took 71 s and 79 s, of which the sign-off run took 19 s and 22 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores, `make cells` took 52 s and 56 s, most of which installs the two virtual environments. `make models` took 18 s and 19 s, of which the 204 ngspice runs of the characteriser took 12.5 s and 14.3 s on 8 workers. The whole `.ci/run` took 111 s and 117 s, of which the sign-off run took 29 s and 32 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -75,7 +75,7 @@ The row template, the pin tracks and the tap policy are in doc/row_template.rst.
 | `benches/` | SPICE testbenches that `signoff` runs |
 | `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | row template and design review |
+| `doc/` | row template, characterisation and design review |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for planted faults |
 
 Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
