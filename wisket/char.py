@@ -309,16 +309,18 @@ def tasks(cell, setup):
 def assemble(cell, corner, results):
     size = (len(SLEWS_NS), len(cell.loads))
     leakage = {"!A": results[("leakage", False)], "A": results[("leakage", True)]}
-    for i in range(size[0]):
-        for j in range(size[1]):
-            point = results[("table", i, j)]
-            for edge in ("rise", "fall"):
-                point[f"{edge}_energy"] -= leakage[point[f"{edge}_state"]] * point[f"{edge}_seconds"]
+
+    # energy of each edge less the leakage of the state after it
+    def value(point, key):
+        if not key.endswith("_energy"):
+            return point[key]
+        edge = key.removesuffix("_energy")
+        return point[key] - leakage[point[f"{edge}_state"]] * point[f"{edge}_seconds"]
 
     tables = {}
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy",
                 "fall_energy", "rise_capacitance", "fall_capacitance"):
-        tables[key] = [[results[("table", i, j)][key] for j in range(size[1])] for i in range(size[0])]
+        tables[key] = [[value(results[("table", i, j)], key) for j in range(size[1])] for i in range(size[0])]
 
     # ns, pJ and pF, as the Liberty writes them
     scale = {"cell": 1e9, "transition": 1e9, "energy": 1e12, "capacitance": 1e12}
