@@ -25,16 +25,8 @@ def setup(tmp_path_factory):
 @pytest.fixture(scope="module")
 def bench(setup):
     title, *body = BENCH.read_text().splitlines()
-    corner = setup.corner
-    deck = [
-        title,
-        f'.lib "{setup.pdk / char.MODELS}" mos_{corner.process}',
-        *(f'.include "{BUILT / "extracted" / cell}.spice"' for cell in LOADS_PF),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f".option {setup.options}",
-        *body,
-    ]
+    netlists = [BUILT / "extracted" / f"{cell}.spice" for cell in LOADS_PF]
+    deck = [title, *char.preamble(setup, netlists), f".param vdd={setup.corner.vdd:g}", *body]
     text = char.run_ngspice(setup.runs / "bench", "\n".join(deck) + "\n", setup.pdk)
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
 

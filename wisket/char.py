@@ -9,6 +9,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from wisket import measure
@@ -154,14 +155,21 @@ def edges(slew_ns, load_pf, largest_pf):
     return ramp, rise, fall, round(fall + ramp + hold, 4)
 
 
+def preamble(setup, netlists):
+    corner = setup.corner
+    return [
+        f'.lib "{setup.pdk / MODELS}" mos_{corner.process}',
+        *(f'.include "{Path(netlist).resolve()}"' for netlist in netlists),
+        f".temp {corner.temp:g}",
+        *([f".option {setup.options}"] if setup.options else []),
+    ]
+
+
 def header(cell, setup, what):
     corner = setup.corner
     return [
         f"* {cell.name} at {corner.name}, {what}",
-        f'.lib "{setup.pdk / MODELS}" mos_{corner.process}',
-        f'.include "{cell.netlist.resolve()}"',
-        f".temp {corner.temp:g}",
-        *([f".option {setup.options}"] if setup.options else []),
+        *preamble(setup, [cell.netlist]),
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
         f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
@@ -301,9 +309,9 @@ def tasks(cell, setup):
     folder = setup.runs / setup.corner.name / cell.name
     for i, slew in enumerate(SLEWS_NS):
         for j, load in enumerate(cell.loads):
-            yield ("table", i, j), lambda slew=slew, load=load, at=folder / f"t{i}_l{j}": table_point(cell, setup, slew, load, at)
+            yield ("table", i, j), partial(table_point, cell, setup, slew, load, folder / f"t{i}_l{j}")
     for high in (False, True):
-        yield ("leakage", high), lambda high=high, at=folder / f"leakage_{int(high)}": leakage_point(cell, setup, high, at)
+        yield ("leakage", high), partial(leakage_point, cell, setup, high, folder / f"leakage_{int(high)}")
 
 
 def assemble(cell, corner, results):
