@@ -21,19 +21,24 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/wisket_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := wisket/char.py wisket/measure.py hdl/library.toml signoff/wisket.toml signoff/wisket.limits.toml
+BLOCK := block/config.mk block/demonstrator.v block/constraint.sdc block/keep.tcl block/release.tcl
+FLOW_RESULTS := build/block/flow/results/ihp-sg13g2/demonstrator/base
 
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "$(2) took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells models views test pytest signoff clean
+.PHONY: all cells models block views test pytest signoff clean
 .SECONDARY:
 
 all:
 	@$(call TIMED,$(MAKE) --no-print-directory cells,make cells)
 	@$(call TIMED,$(MAKE) --no-print-directory models,make models)
+	@$(call TIMED,$(MAKE) --no-print-directory block,make block)
 
 cells: $(CDL) $(STICK) $(GDS) $(LEF)
 
 models: $(LIB) $(VERILOG)
+
+block: build/block/6_final.odb
 
 .venv/done: requirements.txt
 	rm -rf .venv
@@ -72,6 +77,14 @@ build/lib/wisket_%.lib: build/char/done $(GDS) wisket/liberty.py wisket/area.py
 build/verilog/%.v: build/lib/wisket_$(TYPICAL).lib wisket/verilog.py
 	$(PYTHON) -m wisket.verilog $< $*
 
+build/block/6_final.odb: $(GDS) $(LEF) $(LIB) $(BLOCK) wisket/block.py .venv/done
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/flow \
+		LIBRARY_CELLS="$(CELLS)" NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb build/block/
+	$(PYTHON) -m wisket.block build/block/6_final.odb --cells $(CELLS) --registers 64
+
 views: cells models
 	mkdir -p views/cdl views/lef views/lib views/verilog
 	cp $(CDL) views/cdl/
@@ -79,10 +92,10 @@ views: cells models
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
 
-pytest: cells models
+pytest: cells models block
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells models
+signoff: cells models block
 	signoff run signoff/wisket.toml
 
 test: all

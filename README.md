@@ -29,6 +29,7 @@ The project needs these on the machine:
 | KLayout, Magic, Netgen | run by `signoff` |
 | ngspice | run by `wisket.char` and by `signoff` |
 | Python 3.11 | both virtual environments |
+| OpenROAD flow scripts in `$FLOW_HOME`, with its `ihp-sg13g2` platform, OpenROAD and Yosys | the demonstrator block |
 
 Only a run of `signoff run signoff/wisket.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
@@ -40,11 +41,12 @@ On a fresh machine with `PDK_ROOT` set:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/` |
+| `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
+| `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
 | `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
-`make JOBS=N` sets the number of ngspice runs at a time, which is the number of cores by default.
+`make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
 In two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores, `make cells` took 52 s and 56 s, most of which installs the two virtual environments. `make models` took 18 s and 19 s, of which the 204 ngspice runs of the characteriser took 12.5 s and 14.3 s on 8 workers. The whole `.ci/run` took 111 s and 117 s, of which the sign-off run took 29 s and 32 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
@@ -60,9 +62,10 @@ In two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores,
 | characterisation | extracted netlist, kit models | `build/char/CORNER/CELL.json` | `wisket.char` with ngspice |
 | Liberty | characterisation results, GDS | `build/lib/wisket_CORNER.lib` | `wisket.liberty` |
 | model | typical Liberty | `build/verilog/CELL.v` | `wisket.verilog` |
+| block | `block/`, LEF, GDS, Liberty | `build/block/6_final.odb`, `build/block/6_final.gds` | OpenROAD flow scripts, then `wisket.block` |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
-The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The findings of the design review and their state are in doc/design_review.rst.
+The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The demonstrator block, its flow settings and its connection check are described in doc/block.rst. The findings of the design review and their state are in doc/design_review.rst.
 
 ## Layout of the repository
 
@@ -70,12 +73,13 @@ The row template, the pin tracks and the tap policy are in doc/row_template.rst.
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
 | `hdl/library.toml` | function and drive of each cell, for the Liberty and Verilog views |
-| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report, characteriser, Liberty and Verilog writers |
+| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report, characteriser, Liberty and Verilog writers, block connection check |
 | `rules/sg13g2.toml` | the rule table |
 | `benches/` | SPICE testbenches that `signoff` runs |
+| `block/` | demonstrator design, constraints, flow configuration and flow hooks |
 | `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | row template, characterisation and design review |
+| `doc/` | row template, characterisation, demonstrator block and design review |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for planted faults |
 
 Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
