@@ -78,10 +78,11 @@ Findings
        Edge keep-out).
      - Abutment check of ``signoff`` with the kit's cells. DRC of the routed
        block.
-     - Abutment check built and run. The layout tool draws the
-       rails and tap diffusion over the full cell width, and the abutment
-       check judges them with the kit's cells. DRC of the routed block not run
-       yet, part not built.
+     - Built and run. The layout tool draws the rails and tap diffusion over
+       the full cell width, and the abutment check judges them with the kit's
+       cells. In the routed demonstrator block, CKBUF_X8 (flipped) and both
+       CKINV_X6 stand between the kit's fill and decap cells, and the routed
+       check of ``signoff`` finds no DRC violation there.
    * - 4
      - One early tap for each NAND input cannot time both edges of the bridge
      - With 25 ps a chain stage and a NAND2 of 35 ps rise and 40 ps fall, the
@@ -195,7 +196,12 @@ Findings
        buffering. The block build fails if the routed load of that net is
        below the min_capacitance of the Liberty.
      - Load check of the block build on the routed output net of CRBUF_X16.
-     - Not built yet.
+       Connection check of the block build, which fails when anything but
+       the last cell of the chain drives the register's clock net.
+     - Partly built and run. The demonstrator block keeps the clock nets of
+       its chain out of clock tree synthesis and buffering (Demonstrator
+       block, section Flow), and the connection check runs in every block
+       build. The load check is not built, because CRBUF_X16 is not drawn.
    * - S2
      - An early phase signal taken from the chains cannot tell the edges
        apart with a slow input
@@ -296,15 +302,14 @@ Findings
 States
 ------
 
-The states are those after the characteriser, the Liberty and Verilog views
-and the balance testbench of CKINV_X6 and CKBUF_X8 were added. Built and run
-means that the test or run is in the repository and runs in CI.
-Partly built and run, for finding 9, names the part that was run and the part
-that was not.
-Not run yet, part not built, means that the test or run belongs to a part that
-does not exist yet, which for these findings is the crowbar, overlap, energy
-and monotonic testbenches, the probe step, SCEBUF_X16, CRBUF_X16 or the
-demonstrator block. Not built yet marks the rules of the second review and of
-R5, which stand in the table so that the later part is built to them. The rule
-table and its test against the kit's DRC deck, the characteriser and the
-balance testbench answer no finding, and all of them are built and run.
+The states are those after the demonstrator block was placed and routed with
+CKINV_X6 and CKBUF_X8. Built and run means that the test or run is in the
+repository and runs in CI. Partly built and run, for finding 9 and S1, names
+the part that was run and the part that was not. Not run yet, part not built,
+means that the test or run belongs to a part that does not exist yet, which
+for these findings is the crowbar, overlap, energy and monotonic testbenches,
+the probe step, SCEBUF_X16 or CRBUF_X16. Not built yet marks the rules of the
+second review and of R5, which stand in the table so that the later part is
+built to them. The rule table and its test against the kit's DRC deck, the
+characteriser and the balance testbench answer no finding, and all of them are
+built and run.

@@ -48,7 +48,7 @@ On a fresh machine with `PDK_ROOT` set:
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores, `make cells` took 52 s and 56 s, most of which installs the two virtual environments. `make models` took 18 s and 19 s, of which the 204 ngspice runs of the characteriser took 12.5 s and 14.3 s on 8 workers. The whole `.ci/run` took 111 s and 117 s, of which the sign-off run took 29 s and 32 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit 8d7e29d, started on 2026-12-19 on a machine of 8 cores, `make cells` took 55 s, most of which installs the two virtual environments. `make models` took 17 s, `make block` 86 s, pytest 15 s and the sign-off run 48 s. The whole `.ci/run` took 226 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -66,6 +66,23 @@ In two runs of `.ci/run` on clean clones on 2026-12-19, on a machine of 8 cores,
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
 The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The demonstrator block, its flow settings and its connection check are described in doc/block.rst. The findings of the design review and their state are in doc/design_review.rst.
+
+## Demonstrator block
+
+The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops through CKBUF_X8 and two CKINV_X6 in series, placed and routed by OpenROAD flow scripts on the kit's platform with its own tracks. `signoff` judges it in its routed check, which passes. These figures are from the flow's final report in the `.ci/run` on a clean clone of commit 8d7e29d, started on 2026-12-19 on a machine of 8 cores:
+
+| figure | value |
+| --- | --- |
+| die | 160 um by 160 um |
+| core area | 14,005 um2 |
+| cells, not counting fill | 157 |
+| cell area | 4,536 um2 |
+| utilisation | 32.4 % |
+| clock skew at the register | 29 ps |
+| worst setup slack at 10 ns | 7.22 ns |
+| `make block` | 86 s |
+
+The same flow alone, held to two cores with `taskset` and `NUM_CORES=2`, took 141 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in doc/block.rst.
 
 ## Layout of the repository
 
