@@ -1,5 +1,4 @@
 export DESIGN_NAME = demonstrator
-export DESIGN_NICKNAME = demonstrator
 export PLATFORM = ihp-sg13g2
 
 BLOCK := $(dir $(abspath $(DESIGN_CONFIG)))
@@ -17,7 +16,6 @@ export DONT_USE_CELLS = $(LIBRARY_CELLS) sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140
-export PLACE_DENSITY = 0.6
 
 export POST_SYNTH_TCL = $(BLOCK)keep.tcl
 export PRE_PDN_TCL = $(BLOCK)release.tcl

@@ -59,7 +59,7 @@ def read(odb_path):
         command = ["openroad", "-python", "-exit", str(Path(__file__).resolve()),
                    "--dump", str(odb_path.resolve()), str(json_path)]
         try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+            result = subprocess.run(command, capture_output=True, text=True)
         except FileNotFoundError as error:
             raise BlockError("openroad is not on PATH") from error
         if result.returncode != 0 or not json_path.is_file():
@@ -71,13 +71,10 @@ def read(odb_path):
             raise BlockError(f"{odb_path}: the database dump is not JSON") from error
 
 
-def sinks(design, net, exclude=None):
-    found = []
-    for name, instance in design["instances"].items():
-        for pin, pin_net in instance["pins"].items():
-            if pin_net == net and pin not in instance["outputs"] and name != exclude:
-                found.append((name, pin))
-    return found
+def sinks(design, net):
+    return [(name, pin) for name, instance in design["instances"].items()
+            for pin, pin_net in instance["pins"].items()
+            if pin_net == net and pin not in instance["outputs"]]
 
 
 def drivers(design, net):
