@@ -48,7 +48,7 @@ On a fresh machine with `PDK_ROOT` set:
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In the `.ci/run` on a clean clone of commit 8d7e29d, started on 2026-12-19 on a machine of 8 cores, `make cells` took 55 s, most of which installs the two virtual environments. `make models` took 17 s, `make block` 86 s, pytest 15 s and the sign-off run 48 s. The whole `.ci/run` took 226 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit 49e29f5, on 2026-12-20 on a machine of 8 cores, `make cells` took 57 s, most of which installs the two virtual environments. `make models` took 20 s, `make block` 96 s, pytest 16 s and the sign-off run 53 s. The whole `.ci/run` took 247 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -69,7 +69,7 @@ The row template, the pin tracks and the tap policy are in doc/row_template.rst.
 
 ## Demonstrator block
 
-The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops through CKBUF_X8 and two CKINV_X6 in series, placed and routed by OpenROAD flow scripts on the kit's platform with its own tracks. `signoff` judges it in its routed check, which passes. These figures are from the flow's final report in the `.ci/run` on a clean clone of commit 8d7e29d, started on 2026-12-19 on a machine of 8 cores:
+The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops through CKBUF_X8 and two CKINV_X6 in series, placed and routed by OpenROAD flow scripts on the kit's platform with its own tracks. `signoff` judges it in its routed check, which passes. These figures are from the flow's final report in the `.ci/run` on a clean clone of commit 49e29f5, on 2026-12-20 on a machine of 8 cores:
 
 | figure | value |
 | --- | --- |
@@ -78,11 +78,11 @@ The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops th
 | cells, not counting fill | 157 |
 | cell area | 4,536 um2 |
 | utilisation | 32.4 % |
-| clock skew at the register | 29 ps |
-| worst setup slack at 10 ns | 7.22 ns |
-| `make block` | 86 s |
+| clock skew at the register | 38 ps |
+| worst setup slack at 10 ns | 7.37 ns |
+| `make block` | 96 s |
 
-The same flow alone, held to two cores with `taskset` and `NUM_CORES=2`, took 141 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in doc/block.rst.
+The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in doc/block.rst.
 
 ## Layout of the repository
 
