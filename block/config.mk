@@ -11,7 +11,6 @@ export LIBRARY_CELLS
 export ADDITIONAL_LEFS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT)/build/lib/wisket_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(PROJECT)/build/lib/wisket_slow_1p08V_125C.lib
 export DONT_USE_CELLS = $(LIBRARY_CELLS) sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 export DIE_AREA = 0 0 160 160

@@ -69,9 +69,9 @@ Flow
 
 ``make block`` runs OpenROAD flow scripts on the kit's platform
 ``ihp-sg13g2`` with the platform's own routing tracks and power grid, in
-``build/block/flow``. The project's LEF, GDS and typical and slow Liberty are
-added to the platform's through ``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS``,
-``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``. The routed database and
+``build/block/flow``. The project's LEF, GDS and typical Liberty are added to
+the platform's through ``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS`` and
+``ADDITIONAL_TYP_LIBS``, and the block is timed at the typical corner only. The routed database and
 GDS are copied to ``build/block/6_final.odb`` and ``build/block/6_final.gds``,
 which the ``[routed]`` entry of ``signoff/wisket.toml`` names. The flow's own
 ``make lvs`` fails as installed and is not used.
