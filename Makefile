@@ -77,7 +77,7 @@ build/lib/wisket_%.lib: build/char/done $(GDS) wisket/liberty.py wisket/area.py
 build/verilog/%.v: build/lib/wisket_$(TYPICAL).lib wisket/verilog.py
 	$(PYTHON) -m wisket.verilog $< $*
 
-build/block/6_final.odb: $(GDS) $(LEF) $(LIB) $(BLOCK) wisket/block.py .venv/done
+build/block/6_final.odb: $(GDS) $(LEF) build/lib/wisket_$(TYPICAL).lib $(BLOCK) wisket/block.py .venv/done
 	rm -rf build/block
 	mkdir -p build/block
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/flow \

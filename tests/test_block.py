@@ -105,14 +105,15 @@ def test_second_driver_on_the_register_net_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("registers", [REGISTERS - 1, REGISTERS + 1])
-def test_register_count_just_off_fails(registers, capsys):
-    assert run(ROUTED, registers=registers) == 1
-    assert f"64 of 64 sg13g2_dfrbp_1 are on clk_register, not {registers}" in capsys.readouterr().err
+def test_register_count_just_off_fails(routed, registers):
+    _, _, problems = block.check(routed, CELLS, registers)
+    assert problems == [f"64 of 64 sg13g2_dfrbp_1 are on clk_register, "
+                        f"not {registers} of {registers}"]
 
 
-def test_cell_missing_from_the_block_fails(capsys):
-    assert run(ROUTED, cells=[*CELLS, "CKINV_X3"]) == 1
-    assert "CKINV_X3 is not used in the block" in capsys.readouterr().err
+def test_cell_missing_from_the_block_fails(routed):
+    _, _, problems = block.check(routed, [*CELLS, "CKINV_X3"], REGISTERS)
+    assert "CKINV_X3 is not used in the block" in problems
 
 
 def test_missing_database_fails(tmp_path):
