@@ -24,9 +24,11 @@ CHARACTERISER := wisket/char.py wisket/measure.py hdl/library.toml signoff/wiske
 BLOCK := block/config.mk block/demonstrator.v block/constraint.sdc block/keep.tcl block/release.tcl
 FLOW_RESULTS := build/block/flow/results/ihp-sg13g2/demonstrator/base
 
+CASE_CHECKS := drc,lvs,lef
+
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "$(2) took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells models block views test pytest signoff clean
+.PHONY: all cells models block views test pytest signoff cases clean
 .SECONDARY:
 
 all:
@@ -98,10 +100,14 @@ pytest: cells models block
 signoff: cells models block
 	signoff run signoff/wisket.toml
 
+cases: .venv/done $(TOOL) $(wildcard tests/fixtures/*.cdl)
+	$(PYTHON) -m wisket.cases
+
 test: all
 	@$(call TIMED,$(MAKE) --no-print-directory pytest,pytest)
 	@$(call TIMED,signoff run signoff/wisket.toml | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0,signoff run)
 	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)'
+	@$(call TIMED,$(MAKE) --no-print-directory cases && { signoff run signoff/cases.toml --only $(CASE_CHECKS) | tee build/signoff-cases.txt; test $${PIPESTATUS[0]} -eq 0; },cases and their sign-off)
 	$(PYTHON) -m wisket.area signoff/wisket.limits.toml $(CELLS)
 
 clean:
