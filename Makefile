@@ -11,7 +11,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 
-TOOL := wisket/rules.py wisket/netlist.py wisket/geometry.py wisket/stick.py wisket/draw.py wisket/lef.py rules/sg13g2.toml
+TOOL := wisket/rules.py wisket/netlist.py wisket/geometry.py wisket/stick.py wisket/shapes.py wisket/draw.py wisket/route.py wisket/lef.py rules/sg13g2.toml
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
 STICK := $(CELLS:%=build/stick/%.json)

@@ -1,41 +1,19 @@
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from wisket.geometry import Geometry, GeometryError
+from wisket import route as maze
+from wisket.shapes import Box, DrawError, nm
+from wisket.stick import StickError, check_connections
 from wisket.rules import RuleTableError
 
 
-class DrawError(Exception):
-    pass
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-class Box:
-    __slots__ = ("left", "bottom", "right", "top")
-
-    def __init__(self, left, bottom, right, top):
-        self.left, self.bottom, self.right, self.top = left, bottom, right, top
-
-    def gap(self, other):
-        dx = max(other.left - self.right, self.left - other.right, 0)
-        dy = max(other.bottom - self.top, self.bottom - other.top, 0)
-        if dx == 0 and dy == 0:
-            overlap_x = min(self.right, other.right) - max(self.left, other.left)
-            overlap_y = min(self.top, other.top) - max(self.bottom, other.bottom)
-            if overlap_x >= 0 and overlap_y >= 0:
-                return -1
-        return math.hypot(dx, dy)
-
-    def db(self):
-        return db.Box(self.left, self.bottom, self.right, self.top)
+MAZE_SHIFT = 8
+MAZE_ATTEMPTS = 2
 
 
 class Plan:
@@ -43,29 +21,38 @@ class Plan:
         self.g = geometry
         self.r = geometry.rules
         self.stick = stick
-        self.shapes = {"metal1": [], "gatpoly": [], "activ": [], "cont": []}
+        self.shapes = {"metal1": [], "gatpoly": [], "activ": [], "cont": [], "via1": [], "metal2": []}
         self.pins = {}
+        self.labels = {}
         self.first_column = first_column
         self.place_columns()
-        self.sites = geometry.sites_for(first_column, stick["diffusion_columns"])
         self.width = nm(self.sites * geometry.site)
+        self.add_rails()
 
     def place_columns(self):
-        pitch = nm(self.g.pitch)
-        x = nm(self.first_column) - pitch
+        offsets, places = self.g.place(self.stick["slots"])
+        self.sites = self.g.sites_for(self.first_column, offsets[-1])
         self.columns, self.gates = [], []
         for slot in self.stick["slots"]:
             if slot["type"] == "diffusion":
-                x += pitch
-                self.columns.append(dict(slot, x=x))
+                self.columns.append(dict(slot, x=nm(self.first_column + offsets[len(self.columns)])))
             elif slot["type"] == "gate":
-                self.gates.append(dict(slot, column=len(self.columns) - 1))
+                place = places[len(self.gates)]
+                self.gates.append(dict(slot, column=len(self.columns) - 1,
+                                       edge=nm(self.first_column + place["left"]), length=nm(place["length"])))
 
         # a gate sits midway between its diffusion columns
         for gate in self.gates:
             gate["left"] = self.columns[gate["column"]]
             gate["right"] = self.columns[gate["column"] + 1]
-            gate["x"] = (gate["left"]["x"] + gate["right"]["x"]) // 2
+            gate["x"] = gate["edge"] + gate["length"] // 2
+
+    def add_rails(self):
+        r = self.r
+        for net, bottom, top in (("VSS", r.vss_rail_bottom, r.vss_rail_top), ("VDD", r.vdd_rail_bottom, r.vdd_rail_top)):
+            box = Box(0, nm(bottom), self.width, nm(top))
+            self.add("metal1", net, box)
+            self.pins[net] = [box]
 
     def add(self, layer, net, box):
         self.shapes[layer].append((net, box))
@@ -82,6 +69,13 @@ class Plan:
         keep = nm(self.r.edge_keepout)
         return box.left >= keep and box.right <= self.width - keep
 
+    def plain(self):
+        return all(
+            gate["p"] and gate["n"] and not gate["split"]
+            and nm(gate["p"]["length"]) == nm(gate["n"]["length"]) == nm(self.r.gate_length)
+            for gate in self.gates
+        )
+
 
 def supply(stick, side):
     return stick["supplies"][side]
@@ -95,7 +89,8 @@ def nets_of(plan):
             if net and net != supply(plan.stick, side):
                 nets.setdefault(net, {"p": [], "n": [], "gates": []})[side].append(column["x"])
     for gate in plan.gates:
-        nets.setdefault(gate["p"]["gate"], {"p": [], "n": [], "gates": []})["gates"].append(gate["x"])
+        for net in {gate[side]["gate"] for side in ("p", "n") if gate[side]}:
+            nets.setdefault(net, {"p": [], "n": [], "gates": []})["gates"].append(gate["x"])
     return nets
 
 
@@ -104,12 +99,6 @@ def draw_template(plan, cell, layers):
     width = plan.width
     rect = lambda layer, l, b, rt, t: cell.shapes(layers[layer]).insert(db.Box(l, b, rt, t))
 
-    rect("metal1", 0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top))
-    rect("metal1", 0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top))
-    plan.add("metal1", "VSS", Box(0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top)))
-    plan.add("metal1", "VDD", Box(0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top)))
-    plan.pins["VSS"] = [Box(0, nm(r.vss_rail_bottom), width, nm(r.vss_rail_top))]
-    plan.pins["VDD"] = [Box(0, nm(r.vdd_rail_bottom), width, nm(r.vdd_rail_top))]
 
     rect("activ", 0, nm(r.ptap_bottom), width, nm(r.ptap_top))
     rect("activ", 0, nm(r.ntap_bottom), width, nm(r.ntap_top))
@@ -134,20 +123,42 @@ def strip_edges(plan, side, width):
     return nm(r.pmos_top) - nm(width), nm(r.pmos_top)
 
 
+def half_edges(gate, side):
+    length = nm(gate[side]["length"])
+    left = gate["edge"] + (gate["length"] - length) // 2
+    return left, left + length
+
+
 def draw_devices(plan):
-    r = plan.r
-    half_diffusion = nm(plan.g.diffusion_half)
+    r, g = plan.r, plan.g
+    half_diffusion = nm(g.diffusion_half)
+    bottom_end = nm(r.nmos_bottom) - nm(r.poly_endcap)
+    top_end = nm(r.pmos_top) + nm(r.poly_endcap)
+    middle = (nm(g.gate_contact[0]) + nm(g.gate_contact[1])) // 2
     for gate in plan.gates:
-        if gate["split"] or not (gate["p"] and gate["n"]):
-            raise DrawError(f"{plan.stick['cell']}: split and one-sided gate columns are not drawn yet")
         for side in ("p", "n"):
-            bottom, top = strip_edges(plan, side, gate[side]["width"])
-            plan.add("activ", None, Box(gate["left"]["x"] - half_diffusion, bottom,
-                                        gate["right"]["x"] + half_diffusion, top))
-        left = gate["x"] - nm(r.gate_length) // 2
-        box = Box(left, nm(r.nmos_bottom) - nm(r.poly_endcap), left + nm(r.gate_length),
-                  nm(r.pmos_top) + nm(r.poly_endcap))
-        plan.add("gatpoly", gate["p"]["gate"], box)
+            if gate[side]:
+                bottom, top = strip_edges(plan, side, gate[side]["width"])
+                plan.add("activ", None, Box(gate["left"]["x"] - half_diffusion, bottom,
+                                            gate["right"]["x"] + half_diffusion, top))
+
+        # each half runs to the far end of the gap, to its strap or to the other half
+        if gate["p"] and gate["n"] and not gate["split"] and half_edges(gate, "p") == half_edges(gate, "n"):
+            left, right = half_edges(gate, "p")
+            plan.add("gatpoly", gate["p"]["gate"], Box(left, bottom_end, right, top_end))
+            continue
+        if gate["p"] and gate["n"] and not gate["split"]:
+            n_reach, p_reach = middle, middle
+        elif gate["p"] and gate["n"]:
+            n_reach, p_reach = nm(g.low_strap[1]), nm(g.high_strap[0])
+        else:
+            n_reach, p_reach = nm(g.high_strap[1]), nm(g.low_strap[0])
+        if gate["n"]:
+            left, right = half_edges(gate, "n")
+            plan.add("gatpoly", gate["n"]["gate"], Box(left, bottom_end, right, n_reach))
+        if gate["p"]:
+            left, right = half_edges(gate, "p")
+            plan.add("gatpoly", gate["p"]["gate"], Box(left, p_reach, right, top_end))
 
 
 def column_width(plan, column, side):
@@ -156,8 +167,9 @@ def column_width(plan, column, side):
     return min(widths) if widths else 0
 
 
-def draw_contacts(plan, nets):
+def draw_contacts(plan, nets, bars=True):
     r, g = plan.r, plan.g
+    straps = {}
     half = nm(r.cont_size) // 2
     endcap = nm(r.metal1_cont_endcap)
     for column in plan.columns:
@@ -183,11 +195,15 @@ def draw_contacts(plan, nets):
                 low = nm(r.vss_rail_bottom)
             elif is_supply:
                 high = nm(r.vdd_rail_top)
-            elif side == "n":
+            elif bars and side == "n":
                 high = max(high, nm(g.bar["n"][1]))
-            else:
+            elif bars:
                 low = min(low, nm(g.bar["p"][0]))
-            plan.add("metal1", net, Box(column["x"] - half, low, column["x"] + half, high))
+            box = Box(column["x"] - half, low, column["x"] + half, high)
+            plan.add("metal1", net, box)
+            if not is_supply:
+                straps.setdefault(net, []).append(box)
+    return straps
 
 
 def needs_contact(info):
@@ -313,12 +329,15 @@ def route(plan, nets):
 
 
 def plan_cell(stick, geometry):
+    check_connections(stick)
     step = geometry.grid
     start = geometry.first_column
     tried = []
     for index in range(int(round(geometry.site / step)) + 1):
         first = round(start + index * step, 6)
         plan = Plan(geometry, stick, first)
+        if not plan.plain():
+            break
         nets = nets_of(plan)
         for net in nets:
             nets[net]["port"] = net in stick["ports"]
@@ -330,6 +349,34 @@ def plan_cell(stick, geometry):
             tried.append(str(error))
             continue
         return plan
+
+    # cells that the bar routing cannot close go to the maze router
+    for index in range(0, int(round(geometry.site / step)) + 1, MAZE_SHIFT):
+        first = round(start + index * step, 6)
+        plan = Plan(geometry, stick, first)
+        nets = nets_of(plan)
+        for net in nets:
+            nets[net]["port"] = net in stick["ports"]
+        draw_devices(plan)
+        straps = draw_contacts(plan, nets, bars=False)
+        terminals = maze.terminals_of(plan, straps)
+        order = maze.first_order(plan, terminals)
+        base = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
+
+        # a net that cannot be routed goes first in the next attempt
+        for _ in range(MAZE_ATTEMPTS * len(order)):
+            plan.shapes = {layer: list(shapes) for layer, shapes in base.items()}
+            plan.pins = {net: boxes for net, boxes in plan.pins.items() if net in plan.stick["supplies"].values()}
+            try:
+                maze.route(plan, terminals, order)
+            except maze.RouteError as error:
+                tried.append(str(error))
+                order = [error.net] + [net for net in order if net != error.net]
+                continue
+            except DrawError as error:
+                tried.append(str(error))
+                break
+            return plan
     raise DrawError(tried[-1] if tried else f"{stick['cell']}: nothing to draw")
 
 
@@ -373,7 +420,7 @@ def main(argv=None):
         geometry = Geometry()
         stick = json.loads(Path(args.stick).read_text())
         plan = plan_cell(stick, geometry)
-    except (DrawError, GeometryError, RuleTableError, OSError, json.JSONDecodeError) as error:
+    except (DrawError, StickError, GeometryError, RuleTableError, OSError, json.JSONDecodeError) as error:
         print(f"wisket.draw: {error}", file=sys.stderr)
         return 1
     write(plan, args.gds)

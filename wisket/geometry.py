@@ -11,6 +11,10 @@ def snap_up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
+def snap_down(value, grid):
+    return round(math.floor(round(value / grid, 6)) * grid, 6)
+
+
 def snap(value, grid):
     return round(round(value / grid) * grid, 6)
 
@@ -106,6 +110,64 @@ class Geometry:
         if r.pmos_bottom - self.gate_contact[1] < r.poly_cont_activ_space - 1e-9:
             raise GeometryError("the gate contact is too near the PMOS strip")
 
-    def sites_for(self, first_column, diffusion_columns):
-        right = first_column + (diffusion_columns - 1) * self.pitch + self.diffusion_half + self.edge_margin
+        # straps of split and one-sided gates keep Gat.d from the strips
+        low = r.nmos_top + r.poly_activ_space
+        high = r.pmos_bottom - r.poly_activ_space
+        self.low_strap = (round(low, 6), round(low + r.gate_length, 6))
+        self.high_strap = (round(high - r.gate_length, 6), round(high, 6))
+        if self.low_strap[1] - r.nmos_top < r.poly_endcap - 1e-9 or r.pmos_bottom - self.high_strap[0] < r.poly_endcap - 1e-9:
+            raise GeometryError("a strap leaves a gate half shorter than its end cap")
+
+        # gate contacts at three heights in the gap
+        lowest = r.nmos_top + r.poly_cont_activ_space
+        highest = r.pmos_bottom - r.poly_cont_activ_space
+        self.contact_levels = {
+            "low": (round(lowest, 6), round(lowest + r.cont_size, 6)),
+            "middle": self.gate_contact,
+            "high": (round(highest - r.cont_size, 6), round(highest, 6)),
+        }
+
+        # a split run's end column is widened so that a strap contact fits beside the other strap
+        pad = r.cont_size + 2 * r.poly_cont_enclosure
+        self.poly_pad = round(pad, 6)
+        self.split_room = snap_up(
+            max(0.0, 2 * r.poly_space + pad - (2 * r.activ_cont_poly_space + r.cont_size)), g
+        )
+
+    def gate_span(self, length):
+        r = self.rules
+        return max(self.pitch, snap_up(length + 2 * r.activ_cont_poly_space + r.cont_size, self.grid))
+
+    def place(self, slots):
+        def pair(slot):
+            if slot.get("type") != "gate" or not slot.get("split"):
+                return None
+            return (slot["p"]["gate"], slot["n"]["gate"])
+
+        def neighbour(index, step):
+            other = index + 2 * step
+            if 0 <= other < len(slots) and slots[index + step]["type"] == "diffusion":
+                return slots[other]
+            return {}
+
+        columns, gates = [], []
+        x = 0.0
+        for index, slot in enumerate(slots):
+            if slot["type"] == "diffusion":
+                if columns and slots[index - 1]["type"] == "break":
+                    x = round(x + self.pitch, 6)
+                columns.append(x)
+            elif slot["type"] == "gate":
+                length = max(slot[side]["length"] for side in ("p", "n") if slot[side])
+                span = self.gate_span(length)
+                own = pair(slot)
+                left = self.split_room if own and pair(neighbour(index, -1)) != own else 0.0
+                right = self.split_room if own and pair(neighbour(index, 1)) != own else 0.0
+                edge = round(x + left + snap_down((span - length) / 2, self.grid), 6)
+                gates.append({"left": edge, "length": length})
+                x = round(x + left + span + right, 6)
+        return columns, gates
+
+    def sites_for(self, first_column, last_column):
+        right = first_column + last_column + self.diffusion_half + self.edge_margin
         return math.ceil(round(right / self.site, 6))

@@ -24,9 +24,10 @@ class Finger:
     left: str
     right: str
     width: float
+    length: float
 
     def flipped(self):
-        return Finger(self.device, self.gate, self.right, self.left, self.width)
+        return Finger(self.device, self.gate, self.right, self.left, self.width, self.length)
 
 
 def strip_width(geometry, kind):
@@ -48,6 +49,8 @@ def check_bounds(cell, geometry):
         where = f"{cell.name}: device {device.name}"
         if device.length < r.gate_length - 1e-9:
             raise StickError(f"{where}: length {device.length:g} um is below {r.gate_length} um")
+        if abs(device.length / r.grid - round(device.length / r.grid)) > 1e-6:
+            raise StickError(f"{where}: length {device.length:g} um is off the {r.grid} um grid and cannot be drawn")
         if device.width < r.activ_width - 1e-9:
             raise StickError(f"{where}: width {device.width:g} um is below {r.activ_width} um")
         fingers = max(device.fingers, math.ceil(round(device.width / strip_width(geometry, device.kind), 6)))
@@ -120,20 +123,22 @@ def pair_columns(devices, fingers):
         count, width = fingers[device.name]
         for _ in range(count):
             sides[device.kind].setdefault(device.gate, []).append(
-                Finger(device.name, device.gate, device.drain, device.source, width)
+                Finger(device.name, device.gate, device.drain, device.source, width, device.length)
             )
 
     columns = []
     for gate in list(sides["p"]):
         while sides["p"][gate] and sides["n"].get(gate):
             columns.append((sides["p"][gate].pop(0), sides["n"][gate].pop(0)))
-    rest_p = [f for gate in sides["p"] for f in sides["p"][gate]]
-    rest_n = [f for gate in sides["n"] for f in sides["n"][gate]]
 
-    # split gate columns: a P finger and an N finger on different gate nets
-    while rest_p and rest_n:
-        columns.append((rest_p.pop(0), rest_n.pop(0)))
-    columns += [(f, None) for f in rest_p] + [(None, f) for f in rest_n]
+    # split gate columns pay for their strap contacts, so only a run of two or more is split
+    for p_gate, p_rest in sides["p"].items():
+        for n_gate, n_rest in sides["n"].items():
+            if min(len(p_rest), len(n_rest)) >= 2:
+                while p_rest and n_rest:
+                    columns.append((p_rest.pop(0), n_rest.pop(0)))
+    columns += [(f, None) for rest in sides["p"].values() for f in rest]
+    columns += [(None, f) for rest in sides["n"].values() for f in rest]
     return columns
 
 
@@ -207,6 +212,10 @@ def reverse(sequence):
     return [(p.flipped() if p else None, n.flipped() if n else None) for p, n in reversed(sequence)]
 
 
+def fits(right, left):
+    return all(a is None or b is None or a == b for a, b in zip(right, left))
+
+
 def orient_stages(ordered):
     ends = [
         {False: (left_nets(seq), right_nets(seq)), True: (right_nets(seq), left_nets(seq))}
@@ -218,7 +227,7 @@ def orient_stages(ordered):
         step_cost, step_choice = {}, {}
         for flip in (False, True):
             options = [
-                (cost[before] + (ends[index - 1][before][1] != ends[index][flip][0]), before)
+                (cost[before] + (not fits(ends[index - 1][before][1], ends[index][flip][0])), before)
                 for before in (False, True)
             ]
             step_cost[flip], step_choice[flip] = min(options)
@@ -229,7 +238,41 @@ def orient_stages(ordered):
     for index in range(len(ordered) - 1, 0, -1):
         flip = choice[index][flip]
         flips.append(flip)
-    return list(reversed(flips))
+    return list(enumerate(reversed(flips)))
+
+
+def arrange(ordered, most):
+    count = len(ordered)
+    if count > most:
+        return orient_stages(ordered)
+    ends = [
+        {False: (left_nets(seq), right_nets(seq)), True: (right_nets(seq), left_nets(seq))}
+        for seq, _ in ordered
+    ]
+
+    # fewest breaks first, then nearest the netlist order, then fewest flips
+    best = {}
+    for index in range(count):
+        for flip in (False, True):
+            best[(1 << index, index, flip)] = ((0, index, int(flip)), None)
+    for size in range(1, count):
+        for (mask, last, flip), (cost, _) in [item for item in best.items() if bin(item[0][0]).count("1") == size]:
+            for following in range(count):
+                if mask & (1 << following):
+                    continue
+                for turn in (False, True):
+                    joined = fits(ends[last][flip][1], ends[following][turn][0])
+                    step = (cost[0] + (not joined), cost[1] + abs(size - following), cost[2] + int(turn))
+                    key = (mask | (1 << following), following, turn)
+                    if key not in best or step < best[key][0]:
+                        best[key] = (step, (mask, last, flip))
+    full = (1 << count) - 1
+    key = min((k for k in best if k[0] == full), key=lambda k: (best[k][0], k[1], k[2]))
+    order = []
+    while key:
+        order.append((key[1], key[2]))
+        key = best[key][1]
+    return list(reversed(order))
 
 
 def diffusion(p, n):
@@ -241,10 +284,77 @@ def gate(column, stage):
     entry = {"type": "gate", "stage": stage}
     for side, finger in (("p", p), ("n", n)):
         entry[side] = (
-            {"device": finger.device, "gate": finger.gate, "width": finger.width} if finger else None
+            {"device": finger.device, "gate": finger.gate, "width": finger.width, "length": finger.length}
+            if finger else None
         )
     entry["split"] = bool(p and n and p.gate != n.gate)
     return entry
+
+
+def check_connections(stick):
+    cell = stick.get("cell", "?")
+    try:
+        devices = stick["devices"]
+        slots = stick["slots"]
+        found = {name: 0 for name in devices}
+        for index, slot in enumerate(slots):
+            kind = slot["type"]
+            if kind == "diffusion":
+                for side in ("p", "n"):
+                    beside = [slots[k][side] for k in (index - 1, index + 1)
+                              if 0 <= k < len(slots) and slots[k]["type"] == "gate"]
+                    if slot[side] is not None and not any(beside):
+                        raise StickError(
+                            f"{cell}: diffusion column at slot {index} carries {side} net {slot[side]} "
+                            f"with no {side} finger beside it"
+                        )
+                continue
+            if kind == "break":
+                continue
+            if kind != "gate":
+                raise StickError(f"{cell}: slot {index} is of unknown type {kind!r}")
+            if not (0 < index < len(slots) - 1) or not all(
+                slots[k]["type"] == "diffusion" for k in (index - 1, index + 1)
+            ):
+                raise StickError(f"{cell}: gate column at slot {index} has no diffusion column on each side")
+            if not slot["p"] and not slot["n"]:
+                raise StickError(f"{cell}: gate column at slot {index} holds no finger")
+            for side in ("p", "n"):
+                finger = slot[side]
+                if not finger:
+                    continue
+                name = finger["device"]
+                if name not in devices:
+                    raise StickError(f"{cell}: slot {index} holds device {name}, which is not in the netlist")
+                device = devices[name]
+                channel = {slots[index - 1][side], slots[index + 1][side]}
+                if device["kind"] != side:
+                    raise StickError(f"{cell}: device {name} stands in the {side} strip but is of kind {device['kind']}")
+                if finger["gate"] != device["gate"]:
+                    raise StickError(
+                        f"{cell}: device {name}: the stick diagram drives its gate from {finger['gate']}, "
+                        f"the netlist from {device['gate']}"
+                    )
+                if channel != {device["drain"], device["source"]}:
+                    shown = ", ".join(str(net) for net in sorted(channel, key=str))
+                    raise StickError(
+                        f"{cell}: device {name}: the stick diagram joins its channel to {shown}, "
+                        f"the netlist to {device['drain']}, {device['source']}"
+                    )
+                if abs(finger["length"] - device["length"]) > 1e-9:
+                    raise StickError(
+                        f"{cell}: device {name}: the stick diagram has length {finger['length']:g} um, "
+                        f"the netlist {device['length']:g} um"
+                    )
+                found[name] += 1
+        for name, device in devices.items():
+            if found[name] != device["fingers"]:
+                raise StickError(
+                    f"{cell}: device {name}: the stick diagram holds {found[name]} fingers, "
+                    f"the folding {device['fingers']}"
+                )
+    except (KeyError, TypeError, AttributeError) as error:
+        raise StickError(f"{cell}: the stick diagram cannot be read: {error!r}") from None
 
 
 def build(cell, geometry):
@@ -257,7 +367,7 @@ def build(cell, geometry):
     count = max(stages.values()) + 1
 
     # fewest sites before any search, since ordering a stage is exponential
-    least = geometry.sites_for(geometry.first_column, sum(n for n, _ in fingers.values()) // 2 + 1)
+    least = geometry.sites_for(geometry.first_column, (sum(n for n, _ in fingers.values()) // 2) * geometry.pitch)
     if least > geometry.rules.most_sites:
         raise StickError(f"{cell.name}: at least {least} sites, more than {int(geometry.rules.most_sites)}")
 
@@ -276,12 +386,12 @@ def build(cell, geometry):
         breaks += inner
         ordered.append((sequence, joined))
 
-    flips = orient_stages(ordered)
     slots = []
-    for index, ((sequence, joined), flip) in enumerate(zip(ordered, flips)):
+    for index, flip in arrange(ordered, geometry.rules.most_ordered_stages):
+        sequence, joined = ordered[index]
         if flip:
             sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
-        share = bool(slots) and left_nets(sequence) == (slots[-1]["p"], slots[-1]["n"])
+        share = bool(slots) and fits((slots[-1]["p"], slots[-1]["n"]), left_nets(sequence))
         if slots and not share:
             slots.append({"type": "break"})
             breaks += 1
@@ -290,15 +400,20 @@ def build(cell, geometry):
                 slots.append({"type": "break"})
             if (position == 0 and not share) or (position and not joined[position]):
                 slots.append(diffusion(*left_nets([column])))
+
+            # a side left empty by a one-sided column takes the net of the finger that follows
+            for side, net in zip(("p", "n"), left_nets([column])):
+                if slots[-1][side] is None:
+                    slots[-1][side] = net
             slots.append(gate(column, index))
             slots.append(diffusion(*right_nets([column])))
 
-    diffusions = sum(1 for s in slots if s["type"] == "diffusion")
-    sites = geometry.sites_for(geometry.first_column, diffusions)
+    columns, _ = geometry.place(slots)
+    sites = geometry.sites_for(geometry.first_column, columns[-1])
     if sites > geometry.rules.most_sites:
         raise StickError(f"{cell.name}: {sites} sites, more than {int(geometry.rules.most_sites)}")
 
-    return {
+    stick = {
         "cell": cell.name,
         "ports": cell.ports,
         "supplies": SUPPLY,
@@ -312,13 +427,15 @@ def build(cell, geometry):
             for d in cell.devices
         },
         "slots": slots,
-        "diffusion_columns": diffusions,
+        "diffusion_columns": len(columns),
         "gate_columns": sum(1 for s in slots if s["type"] == "gate"),
         "breaks": breaks,
         "pitch": geometry.pitch,
         "predicted_sites": sites,
         "predicted_width": round(sites * geometry.site, 6),
     }
+    check_connections(stick)
+    return stick
 
 
 def svg(stick, geometry):
