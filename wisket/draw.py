@@ -350,10 +350,11 @@ def plan_cell(stick, geometry):
             continue
         return plan
 
-    # cells that the bar routing cannot close go to the maze router
-    for index in range(0, int(round(geometry.site / step)) + 1, MAZE_SHIFT):
-        first = round(start + index * step, 6)
-        plan = Plan(geometry, stick, first)
+    # cells that the bar routing cannot close go to the maze router, at the predicted width first
+    shifts = range(0, int(round(geometry.site / step)) + 1, MAZE_SHIFT)
+    plans = [Plan(geometry, stick, round(start + index * step, 6)) for index in shifts]
+    least = min(plan.sites for plan in plans)
+    for plan in sorted(plans, key=lambda plan: plan.sites > least):
         nets = nets_of(plan)
         for net in nets:
             nets[net]["port"] = net in stick["ports"]
@@ -363,15 +364,17 @@ def plan_cell(stick, geometry):
         order = maze.first_order(plan, terminals)
         base = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
 
-        # a net that cannot be routed goes first in the next attempt
+        # a net that cannot be routed is routed whole and first in the next attempt
+        early = []
         for _ in range(MAZE_ATTEMPTS * len(order)):
             plan.shapes = {layer: list(shapes) for layer, shapes in base.items()}
             plan.pins = {net: boxes for net, boxes in plan.pins.items() if net in plan.stick["supplies"].values()}
             try:
-                maze.route(plan, terminals, order)
+                maze.route(plan, terminals, order, early)
             except maze.RouteError as error:
                 tried.append(str(error))
                 order = [error.net] + [net for net in order if net != error.net]
+                early = [error.net] + [net for net in early if net != error.net]
                 continue
             except DrawError as error:
                 tried.append(str(error))
@@ -386,14 +389,15 @@ def write(plan, path):
     cell = layout.create_cell(plan.stick["cell"])
     layers = {name: layout.layer(*r_layer) for name, r_layer in
               ((n, plan.r.layer(n)) for n in
-               ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "metal1_pin", "metal1_text", "boundary"))}
+               ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "metal1_pin", "metal1_text",
+                "via1", "metal2", "boundary"))}
 
     draw_template(plan, cell, layers)
-    for layer in ("activ", "gatpoly", "metal1", "cont"):
+    for layer in ("activ", "gatpoly", "metal1", "cont", "via1", "metal2"):
         region = db.Region()
         for _, box in plan.shapes[layer]:
             region.insert(box.db())
-        if layer != "cont":
+        if layer not in ("cont", "via1"):
             region.merge()
         cell.shapes(layers[layer]).insert(region)
     for net, boxes in plan.pins.items():

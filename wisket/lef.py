@@ -24,7 +24,7 @@ def rectangles(polygon):
     for part in polygon.decompose_trapezoids(db.Polygon.TD_simple):
         box = part.bbox()
         if part.num_points() != 4 or db.Polygon(box).area() != part.area():
-            raise LefError(f"a Metal1 shape at {box} is not Manhattan")
+            raise LefError(f"a metal shape at {box} is not Manhattan")
         boxes.append(box)
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
@@ -120,12 +120,20 @@ def abstract(gds, stick, rules):
                 f"        RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} {um(box.top, dbu)} ;"
             )
         lines += ["    END", f"  END {port}"]
-    if obstructions:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in obstructions:
-            lines.append(
-                f"      RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} {um(box.top, dbu)} ;"
-            )
+    second = []
+    metal2 = index("metal2")
+    if metal2 is not None:
+        for polygon in db.Region(cell.shapes(metal2)).merged().each():
+            second += rectangles(polygon)
+    if obstructions or second:
+        lines.append("  OBS")
+        for layer, boxes in (("Metal1", obstructions), ("Metal2", second)):
+            if boxes:
+                lines.append(f"    LAYER {layer} ;")
+            for box in boxes:
+                lines.append(
+                    f"      RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} {um(box.top, dbu)} ;"
+                )
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

@@ -1,3 +1,4 @@
+import heapq
 from collections import deque
 
 import klayout.db as db
@@ -6,6 +7,7 @@ import numpy as np
 from wisket.shapes import Box, DrawError, nm
 
 STEP = 40
+VIA_COST = 1000
 
 
 class RouteError(DrawError):
@@ -102,8 +104,12 @@ def pad_options(plan, run):
     reach = 2 * nm(g.pitch)
     band = strap_band(plan, run)
     options = []
-    x = (left - reach) // STEP * STEP
-    while x <= right + reach:
+    places = set(range((left - reach) // STEP * STEP, right + reach + 1, STEP))
+
+    # the widened end column of a split run leaves no slack, so its exact places are tried too
+    space = nm(r.poly_space)
+    places |= {left - space - pad, right + space + pad}
+    for x in sorted(places):
         for level in levels:
             low, high = (nm(v) for v in g.contact_levels[level])
             middle = (low + high) // 2
@@ -115,7 +121,6 @@ def pad_options(plan, run):
             shapes.append(("cont", Box(x - contact, low, x + contact, high)))
             shapes.append(("metal1", Box(x - contact, low - endcap, x + contact, high + endcap)))
             options.append(shapes)
-        x += STEP
     return options
 
 
@@ -137,39 +142,93 @@ def pin_options(plan):
 
 
 class Router:
-    def __init__(self, plan):
+    def __init__(self, plan, marks=()):
         self.plan = plan
         r = plan.r
         self.half = nm(r.metal1_width) // 2
         self.space = {"metal1": nm(r.metal1_space), "gatpoly": nm(r.poly_space)}
         keep = nm(r.edge_keepout)
         lowest, highest = keep + self.half, plan.width - keep - self.half
-        marks = {column["x"] for column in plan.columns}
+        marks = set(marks) | {column["x"] for column in plan.columns}
         marks |= {k * nm(r.metal2_pitch) for k in range(1, plan.sites)}
         xs = set(range(-(-lowest // STEP) * STEP, highest + 1, STEP))
         xs |= {x for x in marks if lowest <= x <= highest}
         self.xs = np.array(sorted(xs))
         self.ys = np.arange(0, nm(r.row_height) + 1, STEP)
         self.nx, self.ny = len(self.xs), len(self.ys)
-        self.wires = {}
+        self.metal2_half = nm(r.metal2_width) // 2
+        self.space["metal2"] = nm(r.metal2_space)
+        self.space["via1"] = nm(r.via1_space)
+        via = nm(r.via1_size) // 2
+        self.via = via
+        self.landing1 = (via + nm(r.metal1_via1_enclosure), via + nm(r.metal1_via1_endcap))
+        self.landing2 = (via + nm(r.metal2_via_enclosure), via + nm(r.metal2_via1_endcap))
 
-    def blocked(self, net):
+    def blocked(self, net, layer="metal1", half_x=None, half_y=None, shapes=None):
         grid = np.zeros((self.ny, self.nx), dtype=bool)
-        space, half = self.space["metal1"], self.half
-        reach = space + half
-        for other, box in self.plan.shapes["metal1"]:
-            if other == net:
+        space = self.space[layer]
+        half_x = self.half if half_x is None else half_x
+        half_y = half_x if half_y is None else half_y
+        for other, box in (self.plan.shapes[layer] if shapes is None else shapes):
+            if other == net and layer != "via1":
                 continue
-            columns = np.nonzero((self.xs > box.left - reach) & (self.xs < box.right + reach))[0]
-            rows = np.nonzero((self.ys > box.bottom - reach) & (self.ys < box.top + reach))[0]
+            columns = np.nonzero((self.xs > box.left - space - half_x) & (self.xs < box.right + space + half_x))[0]
+            rows = np.nonzero((self.ys > box.bottom - space - half_y) & (self.ys < box.top + space + half_y))[0]
             if not len(columns) or not len(rows):
                 continue
             xs, ys = self.xs[columns], self.ys[rows]
-            dx = np.maximum(np.maximum(box.left - (xs + half), (xs - half) - box.right), 0)
-            dy = np.maximum(np.maximum(box.bottom - (ys + half), (ys - half) - box.top), 0)
+            dx = np.maximum(np.maximum(box.left - (xs + half_x), (xs - half_x) - box.right), 0)
+            dy = np.maximum(np.maximum(box.bottom - (ys + half_y), (ys - half_y) - box.top), 0)
             near = dy[:, None] ** 2 + dx[None, :] ** 2 < space ** 2
             grid[rows[0]:rows[-1] + 1, columns[0]:columns[-1] + 1] |= near
         return grid.ravel()
+
+    def second_layer(self, net):
+        r = self.plan.r
+        keep = nm(r.edge_keepout)
+        inside = np.zeros((self.ny, self.nx), dtype=bool)
+        inside[:, (self.xs - self.metal2_half >= keep) & (self.xs + self.metal2_half <= self.plan.width - keep)] = True
+        inside = inside.ravel()
+        pins = [(owner, box) for owner, boxes in self.plan.pins.items() for box in boxes if owner != net]
+        free2 = inside & ~self.blocked(net, "metal2", self.metal2_half)
+        free2 &= ~self.blocked(net, "metal2", self.metal2_half, shapes=pins)
+        vias = inside & ~self.blocked(net, "metal1", *self.landing1)
+        vias &= ~self.blocked(net, "metal2", *self.landing2)
+        vias &= ~self.blocked(net, "via1", self.via)
+        vias &= ~self.blocked(net, "metal2", *self.landing2, shapes=pins)
+        return free2, vias
+
+    def search_two(self, free, free2, vias, sources, targets):
+        count = self.nx * self.ny
+        nx = self.nx
+        distance = {index: 0 for index in sources}
+        parent = {index: None for index in sources}
+        heap = [(0, index) for index in sources]
+        heapq.heapify(heap)
+        while heap:
+            cost, node = heapq.heappop(heap)
+            if cost > distance[node]:
+                continue
+            if node < count and node in targets:
+                path = [node]
+                while parent[path[-1]] is not None:
+                    path.append(parent[path[-1]])
+                return path
+            layer, index = divmod(node, count)
+            open_map = free if layer == 0 else free2
+            row, column = divmod(index, nx)
+            steps = [(index + 1, column + 1 < nx), (index - 1, column > 0),
+                     (index + nx, row + 1 < self.ny), (index - nx, row > 0)]
+            moves = [(layer * count + i, 1) for i, ok in steps if ok and open_map[i]]
+            if vias[index] and free[index] and free2[index] and self.far_from_via(parent, node):
+                moves.append(((1 - layer) * count + index, VIA_COST))
+            for following, step in moves:
+                total = cost + step
+                if total < distance.get(following, total + 1):
+                    distance[following] = total
+                    parent[following] = node
+                    heapq.heappush(heap, (total, following))
+        return None
 
     def touching(self, boxes, free):
         # a wire joins a shape only with its full width, so that no neck narrower than a wire is left
@@ -213,8 +272,40 @@ class Router:
                     queue.append(following)
         return None
 
+    def far_from_via(self, parent, node):
+        count = self.nx * self.ny
+        step = node
+        while parent[step] is not None and parent[step] // count == node // count:
+            step = parent[step]
+        if parent[step] is None:
+            return True
+        here, there = node % count, step % count
+        dx = int(self.xs[here % self.nx]) - int(self.xs[there % self.nx])
+        dy = int(self.ys[here // self.nx]) - int(self.ys[there // self.nx])
+        return dx * dx + dy * dy >= (2 * self.via + self.space["via1"]) ** 2
+
     def wire(self, net, path):
-        half = self.half
+        count = self.nx * self.ny
+        pieces, layer = [[]], path[0] // count
+        for node in path:
+            if node // count != layer:
+                self.via_at(net, node % count)
+                pieces.append([])
+                layer = node // count
+            pieces[-1].append((layer, node % count))
+        for piece in pieces:
+            name = "metal1" if piece[0][0] == 0 else "metal2"
+            self.segments(net, [index for _, index in piece], name)
+
+    def via_at(self, net, index):
+        x, y = int(self.xs[index % self.nx]), int(self.ys[index // self.nx])
+        via = self.via
+        self.plan.add("via1", net, Box(x - via, y - via, x + via, y + via))
+        self.plan.add("metal1", net, Box(x - self.landing1[0], y - self.landing1[1], x + self.landing1[0], y + self.landing1[1]))
+        self.plan.add("metal2", net, Box(x - self.landing2[0], y - self.landing2[1], x + self.landing2[0], y + self.landing2[1]))
+
+    def segments(self, net, path, layer):
+        half = self.half if layer == "metal1" else self.metal2_half
         points = [(int(self.xs[i % self.nx]), int(self.ys[i // self.nx])) for i in path]
         start = 0
         for end in range(1, len(points) + 1):
@@ -224,11 +315,11 @@ class Router:
                 run = points[start:end]
                 xs = [p[0] for p in run]
                 ys = [p[1] for p in run]
-                self.plan.add("metal1", net, Box(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half))
+                self.plan.add(layer, net, Box(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half))
                 start = end - 1
         if len(points) == 1:
             x, y = points[0]
-            self.plan.add("metal1", net, Box(x - half, y - half, x + half, y + half))
+            self.plan.add(layer, net, Box(x - half, y - half, x + half, y + half))
 
     def commit(self, net, terminal, shapes):
         for layer, box in shapes:
@@ -263,6 +354,7 @@ class Router:
             for node in nodes:
                 start.setdefault(node, option)
         tree = set(start)
+        second = None
         started = choices[first][0][0] is None
         pending = set(order[1:])
         while pending:
@@ -273,8 +365,12 @@ class Router:
                         targets.setdefault(node, (k, option))
             path = self.search(free, list(tree), targets)
             if path is None:
+                if second is None:
+                    second = self.second_layer(net)
+                path = self.search_two(free, *second, list(tree), targets)
+            if path is None:
                 names = ", ".join(terminals[k].name for k in sorted(pending))
-                raise RouteError(f"{self.plan.stick['cell']}: Metal1 cannot join {names} of {net}", net)
+                raise RouteError(f"{self.plan.stick['cell']}: Metal1 and Metal2 cannot join {names} of {net}", net)
             if not started:
                 shapes, nodes = choices[first][start[path[-1]]]
                 self.commit(net, terminals[first], shapes)
@@ -285,7 +381,9 @@ class Router:
             if shapes is not None:
                 self.commit(net, terminals[k], shapes)
             self.wire(net, path)
-            tree |= nodes | set(path)
+            if any(node >= self.nx * self.ny for node in path):
+                second = None
+            tree |= nodes | {node for node in path if node < self.nx * self.ny}
             pending.discard(k)
         if not started:
             self.commit(net, terminals[first], choices[first][0][0])
@@ -305,6 +403,27 @@ def close_gaps(plan, layer, space):
             for part in polygon.decompose_trapezoids(db.Polygon.TD_simple):
                 box = part.bbox()
                 plan.add(layer, net, Box(box.left, box.bottom, box.right, box.top))
+
+
+def grow_small(plan, layer, width, area):
+    least = area * 1e6
+    nets = {}
+    for net, box in plan.shapes[layer]:
+        nets.setdefault(net, db.Region()).insert(box.db())
+    for net, region in nets.items():
+        for polygon in region.merged().each():
+            if polygon.area() >= least - 1e-6:
+                continue
+
+            # a short piece is lengthened along its longer side, which keeps it one wire wide
+            box = polygon.bbox()
+            if box.height() >= box.width():
+                need = -(-int(least - polygon.area()) // (10 * box.width())) * 10
+                grown = Box(box.left, box.bottom - need // 2, box.right, box.top + need // 2)
+            else:
+                need = -(-int(least - polygon.area()) // (10 * box.height())) * 10
+                grown = Box(box.left - need // 2, box.bottom, box.right + need // 2, box.top)
+            plan.add(layer, net, grown)
 
 
 def check_layer(plan, layer, space, width):
@@ -363,14 +482,38 @@ def first_order(plan, terminals):
     return sorted(terminals, key=lambda net: (net not in ports, -len(terminals[net])))
 
 
-def route(plan, terminals, order):
+def route(plan, terminals, order, early=()):
     r = plan.r
-    router = Router(plan)
+    marks = {(box.left + box.right) // 2 for options in terminals.values() for terminal in options
+             for shapes in terminal.options for layer, box in shapes if layer == "metal1"}
+    router = Router(plan, marks)
+
+    # pins have many places, so nets are joined before pins are placed, except a net that failed before
     for net in order:
-        if len(terminals[net]) > 1:
+        if net in early and len(terminals[net]) > 1:
             router.route_net(net, terminals[net])
+    for net in order:
+        inner = [t for t in terminals[net] if not t.pin]
+        if net not in early and len(inner) > 1:
+            router.route_net(net, inner)
+    for net in order:
+        pins = [t for t in terminals[net] if t.pin]
+        if net in early:
+            continue
+        if not pins:
+            continue
+        inner = [t for t in terminals[net] if not t.pin]
+        if len(inner) > 1:
+            drawn = [("metal1", box) for owner, box in plan.shapes["metal1"] if owner == net]
+            inner = [Terminal(f"the drawn {net}", fixed=drawn)]
+        router.route_net(net, inner + pins)
 
     close_gaps(plan, "metal1", nm(r.metal1_space))
+    close_gaps(plan, "metal2", nm(r.metal2_space))
     close_gaps(plan, "gatpoly", nm(r.poly_space))
+    grow_small(plan, "metal2", nm(r.metal2_width), r.metal2_area)
+    grow_small(plan, "metal1", nm(r.metal1_width), r.metal1_area)
     check_layer(plan, "metal1", nm(r.metal1_space), nm(r.metal1_width))
+    check_layer(plan, "metal2", nm(r.metal2_space), nm(r.metal2_width))
+    check_layer(plan, "via1", nm(r.via1_space), nm(r.via1_size))
     check_layer(plan, "gatpoly", nm(r.poly_space), nm(r.gate_length))
