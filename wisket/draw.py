@@ -365,16 +365,21 @@ def plan_cell(stick, geometry):
         base = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
 
         # a net that cannot be routed is routed whole and first in the next attempt
-        early = []
-        for _ in range(MAZE_ATTEMPTS * len(order)):
+        # in the second round a gate run that found no room takes its contact before any wire
+        early, reserved, missing = [], [], []
+        for attempt in range(MAZE_ATTEMPTS * len(order)):
+            if attempt == len(order):
+                reserved = missing
             plan.shapes = {layer: list(shapes) for layer, shapes in base.items()}
             plan.pins = {net: boxes for net, boxes in plan.pins.items() if net in plan.stick["supplies"].values()}
             try:
-                maze.route(plan, terminals, order, early)
+                maze.route(plan, terminals, order, early, reserved)
             except maze.RouteError as error:
                 tried.append(str(error))
                 order = [error.net] + [net for net in order if net != error.net]
                 early = [error.net] + [net for net in early if net != error.net]
+                if error.terminal is not None and error.terminal.options and not error.terminal.pin:
+                    missing.append(error.terminal)
                 continue
             except DrawError as error:
                 tried.append(str(error))

@@ -1,5 +1,4 @@
 import heapq
-from collections import deque
 
 import klayout.db as db
 import numpy as np
@@ -7,13 +6,15 @@ import numpy as np
 from wisket.shapes import Box, DrawError, nm
 
 STEP = 40
-VIA_COST = 1000
+VIA_COST = 100
+TURN_COST = 8
 
 
 class RouteError(DrawError):
-    def __init__(self, message, net):
+    def __init__(self, message, net, terminal=None):
         super().__init__(message)
         self.net = net
+        self.terminal = terminal
 
 
 class Run:
@@ -24,8 +25,9 @@ class Run:
 
 
 class Terminal:
-    def __init__(self, name, fixed=None, options=None, pin=False):
+    def __init__(self, name, fixed=None, options=None, pin=False, centre=0):
         self.name = name
+        self.centre = centre
         self.fixed = fixed or []
         self.options = options or []
         self.pin = pin
@@ -94,34 +96,64 @@ def draw_straps(plan, runs):
         plan.add("gatpoly", run.net, Box(left, bottom, right, top))
 
 
-def pad_options(plan, run):
+def pad_shapes(plan, run, x, level):
     r, g = plan.r, plan.g
     pad = nm(g.poly_pad) // 2
     contact = nm(r.cont_size) // 2
     endcap = nm(r.metal1_cont_endcap)
+    left, right = run_extent(run)
+    low, high = (nm(v) for v in g.contact_levels[level])
+    middle = (low + high) // 2
+    pad_box = Box(x - pad, middle - pad, x + pad, middle + pad)
+    shapes = [("gatpoly", pad_box)]
+    if x + pad < left or x - pad > right or run.kind in ("n", "p"):
+        bottom, top = strap_band(plan, run) if run.kind in ("n", "p") else (pad_box.bottom, pad_box.top)
+        shapes.append(("gatpoly", Box(min(x, left), bottom, max(x, right), top)))
+    shapes.append(("cont", Box(x - contact, low, x + contact, high)))
+    shapes.append(("metal1", Box(x - contact, low - endcap, x + contact, high + endcap)))
+    return shapes
+
+
+def split_ends(plan, run):
+    pad = nm(plan.g.poly_pad) // 2
+    space = nm(plan.r.poly_space)
+    left, right = run_extent(run)
+    return left - space - pad, right + space + pad
+
+
+def pad_options(plan, run):
     levels = {"n": ["low"], "p": ["high"]}.get(run.kind, ["low", "middle", "high"])
     left, right = run_extent(run)
-    reach = 2 * nm(g.pitch)
-    band = strap_band(plan, run)
-    options = []
+    reach = 2 * nm(plan.g.pitch)
     places = set(range((left - reach) // STEP * STEP, right + reach + 1, STEP))
+    return [pad_shapes(plan, run, x, level) for x in sorted(places) for level in levels]
 
-    # the widened end column of a split run leaves no slack, so its exact places are tried too
-    space = nm(r.poly_space)
-    places |= {left - space - pad, right + space + pad}
-    for x in sorted(places):
-        for level in levels:
-            low, high = (nm(v) for v in g.contact_levels[level])
-            middle = (low + high) // 2
-            pad_box = Box(x - pad, middle - pad, x + pad, middle + pad)
-            shapes = [("gatpoly", pad_box)]
-            if x + pad < left or x - pad > right or run.kind in ("n", "p"):
-                bottom, top = band if run.kind in ("n", "p") else (pad_box.bottom, pad_box.top)
-                shapes.append(("gatpoly", Box(min(x, left), bottom, max(x, right), top)))
-            shapes.append(("cont", Box(x - contact, low, x + contact, high)))
-            shapes.append(("metal1", Box(x - contact, low - endcap, x + contact, high + endcap)))
-            options.append(shapes)
-    return options
+
+def place_split_pads(plan, runs, straps):
+    # the two straps of a split run take their contacts at opposite ends, each at the end nearer its own net
+    placed = {}
+    halves = {}
+    for run in runs:
+        if run.kind in ("n", "p"):
+            halves.setdefault(tuple(gate["x"] for gate in run.gates), {})[run.kind] = run
+    for pair in halves.values():
+        if set(pair) != {"n", "p"}:
+            raise DrawError(f"{plan.stick['cell']}: a split run lacks one of its straps")
+
+        def reach(run, x):
+            points = [(box.left + box.right) // 2 for box in straps.get(run.net, [])]
+            points += [gate["x"] for other in runs if other.net == run.net and other is not run for gate in other.gates]
+            return min((abs(point - x) for point in points), default=0)
+
+        ends = split_ends(plan, pair["n"])
+        assignments = [(ends[0], ends[1]), (ends[1], ends[0])]
+        n_x, p_x = min(assignments, key=lambda a: reach(pair["n"], a[0]) + reach(pair["p"], a[1]))
+        for run, x, level in ((pair["n"], n_x, "low"), (pair["p"], p_x, "high")):
+            shapes = pad_shapes(plan, run, x, level)
+            for layer, box in shapes:
+                plan.add(layer, run.net, box)
+            placed[id(run)] = [(layer, box) for layer, box in shapes if layer == "metal1"]
+    return placed
 
 
 def pin_options(plan):
@@ -170,16 +202,24 @@ class Router:
         half_x = self.half if half_x is None else half_x
         half_y = half_x if half_y is None else half_y
         for other, box in (self.plan.shapes[layer] if shapes is None else shapes):
-            if other == net and layer != "via1":
-                continue
             columns = np.nonzero((self.xs > box.left - space - half_x) & (self.xs < box.right + space + half_x))[0]
             rows = np.nonzero((self.ys > box.bottom - space - half_y) & (self.ys < box.top + space + half_y))[0]
             if not len(columns) or not len(rows):
                 continue
             xs, ys = self.xs[columns], self.ys[rows]
-            dx = np.maximum(np.maximum(box.left - (xs + half_x), (xs - half_x) - box.right), 0)
-            dy = np.maximum(np.maximum(box.bottom - (ys + half_y), (ys - half_y) - box.top), 0)
-            near = dy[:, None] ** 2 + dx[None, :] ** 2 < space ** 2
+            gap_x = np.maximum(box.left - (xs + half_x), (xs - half_x) - box.right)[None, :]
+            gap_y = np.maximum(box.bottom - (ys + half_y), (ys - half_y) - box.top)[:, None]
+            near = np.maximum(gap_y, 0) ** 2 + np.maximum(gap_x, 0) ** 2 < space ** 2
+            if other == net and layer != "via1":
+                # a piece of the own net is met with the full width of a wire or kept a space away, so that
+                # closing the gap between them leaves no neck
+                within_x = (((xs - half_x >= box.left) & (xs + half_x <= box.right))
+                            | ((box.left >= xs - half_x) & (box.right <= xs + half_x)))[None, :]
+                within_y = (((ys - half_y >= box.bottom) & (ys + half_y <= box.top))
+                            | ((box.bottom >= ys - half_y) & (box.top <= ys + half_y)))[:, None]
+                meets = (gap_x <= 0) & (gap_y <= 0)
+                aligned = ((gap_x > 0) & (gap_y <= 0) & within_y) | ((gap_y > 0) & (gap_x <= 0) & within_x)
+                near = (meets & ~(within_x | within_y)) | (near & ~meets & ~aligned)
             grid[rows[0]:rows[-1] + 1, columns[0]:columns[-1] + 1] |= near
         return grid.ravel()
 
@@ -197,38 +237,6 @@ class Router:
         vias &= ~self.blocked(net, "via1", self.via)
         vias &= ~self.blocked(net, "metal2", *self.landing2, shapes=pins)
         return free2, vias
-
-    def search_two(self, free, free2, vias, sources, targets):
-        count = self.nx * self.ny
-        nx = self.nx
-        distance = {index: 0 for index in sources}
-        parent = {index: None for index in sources}
-        heap = [(0, index) for index in sources]
-        heapq.heapify(heap)
-        while heap:
-            cost, node = heapq.heappop(heap)
-            if cost > distance[node]:
-                continue
-            if node < count and node in targets:
-                path = [node]
-                while parent[path[-1]] is not None:
-                    path.append(parent[path[-1]])
-                return path
-            layer, index = divmod(node, count)
-            open_map = free if layer == 0 else free2
-            row, column = divmod(index, nx)
-            steps = [(index + 1, column + 1 < nx), (index - 1, column > 0),
-                     (index + nx, row + 1 < self.ny), (index - nx, row > 0)]
-            moves = [(layer * count + i, 1) for i, ok in steps if ok and open_map[i]]
-            if vias[index] and free[index] and free2[index] and self.far_from_via(parent, node):
-                moves.append(((1 - layer) * count + index, VIA_COST))
-            for following, step in moves:
-                total = cost + step
-                if total < distance.get(following, total + 1):
-                    distance[following] = total
-                    parent[following] = node
-                    heapq.heappush(heap, (total, following))
-        return None
 
     def touching(self, boxes, free):
         # a wire joins a shape only with its full width, so that no neck narrower than a wire is left
@@ -248,41 +256,94 @@ class Router:
         plan = self.plan
         for layer, box in shapes:
             if layer == "cont":
+                # contacts of one net keep Cnt.b too, since touching contacts would form a bar
+                space = nm(plan.r.cont_space)
+                if any(box.gap(other) < space for _, other in plan.shapes["cont"]):
+                    return False
                 continue
             if not plan.inside(box) or plan.conflict(layer, net, box, self.space[layer] / 1000):
                 return False
         return True
 
-    def search(self, free, sources, targets):
-        parent = {index: None for index in sources}
-        queue = deque(sources)
-        nx = self.nx
-        while queue:
-            index = queue.popleft()
-            if index in targets:
-                path = [index]
-                while parent[path[-1]] is not None:
-                    path.append(parent[path[-1]])
-                return path
-            row, column = divmod(index, nx)
-            for step, ok in ((1, column + 1 < nx), (-1, column > 0), (nx, row + 1 < self.ny), (-nx, row > 0)):
-                following = index + step
-                if ok and free[following] and following not in parent:
-                    parent[following] = index
-                    queue.append(following)
-        return None
+    def reachable(self, free, sources, targets):
+        seen = set(sources)
+        frontier = list(sources)
+        nx, ny = self.nx, self.ny
+        while frontier:
+            following = []
+            for index in frontier:
+                if index in targets:
+                    return True
+                row, column = divmod(index, nx)
+                for step, ok in ((1, column + 1 < nx), (-1, column > 0), (nx, row + 1 < ny), (-nx, row > 0)):
+                    other = index + step
+                    if ok and free[other] and other not in seen:
+                        seen.add(other)
+                        following.append(other)
+            frontier = following
+        return False
 
-    def far_from_via(self, parent, node):
+    def search(self, free, sources, targets, free2=None, vias=None):
+        # a turn costs as much as several steps, so wires run straight and leave no staircase
         count = self.nx * self.ny
-        step = node
-        while parent[step] is not None and parent[step] // count == node // count:
-            step = parent[step]
-        if parent[step] is None:
-            return True
-        here, there = node % count, step % count
-        dx = int(self.xs[here % self.nx]) - int(self.xs[there % self.nx])
-        dy = int(self.ys[here // self.nx]) - int(self.ys[there // self.nx])
-        return dx * dx + dy * dy >= (2 * self.via + self.space["via1"]) ** 2
+        nx, ny = self.nx, self.ny
+        maps = (free, free2)
+        reach = (2 * self.via + self.space["via1"]) ** 2
+        xs, ys = self.xs.tolist(), self.ys.tolist()
+        distance = {}
+        parent = {}
+        origin = {}
+        heap = []
+
+        # the grid steps to the box around all targets never overestimate the cost, so the search is A*
+        rows = [index // nx for index in targets]
+        columns = [index % nx for index in targets]
+        low_row, high_row, low_column, high_column = min(rows), max(rows), min(columns), max(columns)
+
+        def estimate(index):
+            row, column = divmod(index % count, nx)
+            return (max(low_row - row, row - high_row, 0) + max(low_column - column, column - high_column, 0))
+
+        for index in sources:
+            state = index * 5 + 4
+            distance[state] = 0
+            parent[state] = None
+            origin[state] = None
+            heap.append((estimate(index), state))
+        heapq.heapify(heap)
+        while heap:
+            guess, state = heapq.heappop(heap)
+            cost = distance[state]
+            node, direction = divmod(state, 5)
+            if guess > cost + estimate(node):
+                continue
+            if node < count and node in targets:
+                path = [node]
+                while parent[state] is not None:
+                    state = parent[state]
+                    path.append(state // 5)
+                return path
+            layer, index = divmod(node, count)
+            row, column = divmod(index, nx)
+            open_map = maps[layer]
+            moves = []
+            for way, following, ok in ((0, index + 1, column + 1 < nx), (1, index - 1, column > 0),
+                                       (2, index + nx, row + 1 < ny), (3, index - nx, row > 0)):
+                if ok and open_map[following]:
+                    step = 1 if direction in (4, way) else 1 + TURN_COST
+                    moves.append(((layer * count + following) * 5 + way, step, origin[state]))
+            if free2 is not None and vias[index] and free[index] and free2[index]:
+                last = origin[state]
+                if last is None or (xs[index % nx] - xs[last % nx]) ** 2 + (ys[index // nx] - ys[last // nx]) ** 2 >= reach:
+                    moves.append((((1 - layer) * count + index) * 5 + 4, VIA_COST, index))
+            for following, step, start in moves:
+                total = cost + step
+                if total < distance.get(following, total + 1):
+                    distance[following] = total
+                    parent[following] = state
+                    origin[following] = start
+                    heapq.heappush(heap, (total + estimate(following // 5), following))
+        return None
 
     def wire(self, net, path):
         count = self.nx * self.ny
@@ -344,7 +405,7 @@ class Router:
                         if nodes:
                             options.append((shapes, nodes))
                 if not options:
-                    raise RouteError(f"{self.plan.stick['cell']}: no room for {terminal.name} of {net}", net)
+                    raise RouteError(f"{self.plan.stick['cell']}: no room for {terminal.name} of {net}", net, terminal)
                 choices.append(options)
 
         order = sorted(range(len(terminals)), key=lambda k: bool(terminals[k].options))
@@ -363,11 +424,13 @@ class Router:
                 for option, (_, nodes) in enumerate(choices[k]):
                     for node in nodes:
                         targets.setdefault(node, (k, option))
-            path = self.search(free, list(tree), targets)
+            path = None
+            if self.reachable(free, tree, targets):
+                path = self.search(free, list(tree), targets)
             if path is None:
                 if second is None:
                     second = self.second_layer(net)
-                path = self.search_two(free, *second, list(tree), targets)
+                path = self.search(free, list(tree), targets, *second)
             if path is None:
                 names = ", ".join(terminals[k].name for k in sorted(pending))
                 raise RouteError(f"{self.plan.stick['cell']}: Metal1 and Metal2 cannot join {names} of {net}", net)
@@ -399,13 +462,14 @@ def close_gaps(plan, layer, space):
             continue
         region.merge()
         filled = region.sized(half, half, 2).sized(-half, -half, 2) - region
+
         for polygon in filled.each():
             for part in polygon.decompose_trapezoids(db.Polygon.TD_simple):
                 box = part.bbox()
                 plan.add(layer, net, Box(box.left, box.bottom, box.right, box.top))
 
 
-def grow_small(plan, layer, width, area):
+def grow_small(plan, layer, space, area):
     least = area * 1e6
     nets = {}
     for net, box in plan.shapes[layer]:
@@ -415,15 +479,22 @@ def grow_small(plan, layer, width, area):
             if polygon.area() >= least - 1e-6:
                 continue
 
-            # a short piece is lengthened along its longer side, which keeps it one wire wide
+            # a short piece is lengthened along one side, to whichever end keeps clear of other nets
             box = polygon.bbox()
-            if box.height() >= box.width():
-                need = -(-int(least - polygon.area()) // (10 * box.width())) * 10
-                grown = Box(box.left, box.bottom - need // 2, box.right, box.top + need // 2)
+            vertical = -(-int(least - polygon.area()) // (10 * box.width())) * 10
+            across = -(-int(least - polygon.area()) // (10 * box.height())) * 10
+            options = []
+            for step in range(0, vertical + 1, 10):
+                options.append(Box(box.left, box.bottom - step, box.right, box.top + vertical - step))
+            for step in range(0, across + 1, 10):
+                options.append(Box(box.left - step, box.bottom, box.right + across - step, box.top))
+            for grown in options:
+                if plan.inside(grown) and not plan.conflict(layer, net, grown, space / 1000):
+                    plan.add(layer, net, grown)
+                    break
             else:
-                need = -(-int(least - polygon.area()) // (10 * box.height())) * 10
-                grown = Box(box.left - need // 2, box.bottom, box.right + need // 2, box.top)
-            plan.add(layer, net, grown)
+                raise DrawError(f"{plan.stick['cell']}: a piece of {layer} on {net} is below its least area "
+                                f"and cannot grow at x = {box.center().x / 1000:g} um")
 
 
 def check_layer(plan, layer, space, width):
@@ -440,12 +511,11 @@ def check_layer(plan, layer, space, width):
                   if not region.interacting(db.Region(polygon)).is_empty()]
         if len(owners) > 1:
             raise DrawError(f"{cell}: {layer} joins the nets {sorted(map(str, owners))}")
-    if not merged.space_check(space).is_empty():
-        box = merged.space_check(space).bbox()
-        raise DrawError(f"{cell}: {layer} shapes nearer than {space} nm near {box}")
-    if not merged.width_check(width).is_empty():
-        box = merged.width_check(width).bbox()
-        raise DrawError(f"{cell}: {layer} narrower than {width} nm near {box}")
+    for found, what in ((merged.space_check(space), f"shapes nearer than {space} nm"),
+                        (merged.width_check(width), f"narrower than {width} nm")):
+        for pair in found.each():
+            box = pair.bbox()
+            raise DrawError(f"{cell}: {layer} {what} at x = {box.center().x / 1000:g} um, y = {box.center().y / 1000:g} um")
     return merged
 
 
@@ -457,12 +527,18 @@ def terminals_of(plan, straps):
     ports = plan.stick["ports"]
     supplies = set(plan.stick["supplies"].values())
     terminals = {}
+    placed = place_split_pads(plan, runs, straps)
     for run in runs:
         if run.net in supplies:
             raise DrawError(f"{cell}: a gate on {run.net} is not drawn yet")
-        terminals.setdefault(run.net, []).append(
-            Terminal(f"the gates at x = {run.gates[0]['x'] / 1000:g} um", options=pad_options(plan, run))
-        )
+        name = f"the gates at x = {run.gates[0]['x'] / 1000:g} um"
+        if id(run) in placed:
+            terminals.setdefault(run.net, []).append(Terminal(name, fixed=placed[id(run)]))
+        else:
+            left, right = run_extent(run)
+            terminals.setdefault(run.net, []).append(
+                Terminal(name, options=pad_options(plan, run), centre=(left + right) // 2)
+            )
     for net, boxes in straps.items():
         for box in boxes:
             terminals.setdefault(net, []).append(
@@ -482,11 +558,34 @@ def first_order(plan, terminals):
     return sorted(terminals, key=lambda net: (net not in ports, -len(terminals[net])))
 
 
-def route(plan, terminals, order, early=()):
+def reserve(plan, router, terminals, reserved):
+    middle = (nm(plan.g.gate_contact[0]) + nm(plan.g.gate_contact[1])) // 2
+    chosen = {}
+    for net, group in terminals.items():
+        for terminal in group:
+            if not any(terminal is other for other in reserved):
+                continue
+            best = None
+            for shapes in terminal.options:
+                box = next(box for layer, box in shapes if layer == "cont")
+                key = (abs((box.left + box.right) // 2 - terminal.centre), abs((box.bottom + box.top) // 2 - middle))
+                if (best is None or key < best[0]) and router.feasible(net, shapes):
+                    best = (key, shapes)
+            if best is None:
+                raise DrawError(f"{plan.stick['cell']}: no room for {terminal.name} of {net} in an empty cell")
+            router.commit(net, terminal, best[1])
+            chosen[id(terminal)] = Terminal(terminal.name, fixed=[item for item in best[1] if item[0] == "metal1"])
+    return {net: [chosen.get(id(terminal), terminal) for terminal in group] for net, group in terminals.items()}
+
+
+def route(plan, terminals, order, early=(), reserved=()):
     r = plan.r
     marks = {(box.left + box.right) // 2 for options in terminals.values() for terminal in options
              for shapes in terminal.options for layer, box in shapes if layer == "metal1"}
     router = Router(plan, marks)
+
+    # a gate run that found no room for its contact before takes it before any wire is drawn
+    terminals = reserve(plan, router, terminals, reserved)
 
     # pins have many places, so nets are joined before pins are placed, except a net that failed before
     for net in order:
@@ -511,8 +610,8 @@ def route(plan, terminals, order, early=()):
     close_gaps(plan, "metal1", nm(r.metal1_space))
     close_gaps(plan, "metal2", nm(r.metal2_space))
     close_gaps(plan, "gatpoly", nm(r.poly_space))
-    grow_small(plan, "metal2", nm(r.metal2_width), r.metal2_area)
-    grow_small(plan, "metal1", nm(r.metal1_width), r.metal1_area)
+    grow_small(plan, "metal2", nm(r.metal2_space), r.metal2_area)
+    grow_small(plan, "metal1", nm(r.metal1_space), r.metal1_area)
     check_layer(plan, "metal1", nm(r.metal1_space), nm(r.metal1_width))
     check_layer(plan, "metal2", nm(r.metal2_space), nm(r.metal2_width))
     check_layer(plan, "via1", nm(r.via1_space), nm(r.via1_size))
