@@ -94,14 +94,17 @@ views: cells models
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
 
-pytest: cells models block
+pytest: cells models block cases
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells models block
 	signoff run signoff/wisket.toml
 
-cases: .venv/done $(TOOL) $(wildcard tests/fixtures/*.cdl)
+cases: build/cases/done
+
+build/cases/done: $(TOOL) wisket/cases.py $(wildcard tests/fixtures/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
 	$(PYTHON) -m wisket.cases
+	touch $@
 
 test: all
 	@$(call TIMED,$(MAKE) --no-print-directory pytest,pytest)

@@ -4,7 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from wisket.draw import nm
+from wisket import route as maze
+from wisket.draw import Plan, draw_contacts, draw_devices, nets_of
+from wisket.shapes import Box, DrawError, nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
 
@@ -21,14 +23,21 @@ def rules(geometry):
     return geometry.rules
 
 
-# the views that make built, not a second drawing of them
-@pytest.fixture(scope="module", params=["CKINV_X6", "CKBUF_X8"])
-def drawn(request):
-    name = request.param
-    stick = json.loads((BUILT / "stick" / f"{name}.json").read_text())
+CASES = ["AOI21_X1", "BRIDGE", "BUF3", "NAND2_X1", "NAND3_X1", "SPLIT", "WEAK"]
+
+
+def read_drawn(folder, name):
+    stick = json.loads((folder / "stick" / f"{name}.json").read_text())
     layout = db.Layout()
-    layout.read(str(BUILT / "gds" / f"{name}.gds"))
+    layout.read(str(folder / "gds" / f"{name}.gds"))
     return stick, layout, layout.cell(name)
+
+
+# the views and cases that make built, not a second drawing of them
+@pytest.fixture(scope="module", params=["CKINV_X6", "CKBUF_X8"] + [f"cases/{name}" for name in CASES])
+def drawn(request):
+    folder, _, name = request.param.rpartition("/")
+    return read_drawn(BUILT / folder, name)
 
 
 def shapes(layout, cell, rules, name):
@@ -136,3 +145,37 @@ def test_abstract_refuses_a_port_without_label(tmp_path, rules):
     labels = [label for label in LABELS if label[0] != "A"]
     with pytest.raises(LefError, match="port A has no labelled Metal1"):
         abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)
+
+
+# drawn gate length
+
+def test_weak_gate_is_drawn_at_its_netlist_length(rules):
+    _, layout, cell = read_drawn(BUILT / "cases", "WEAK")
+    gates = db.Region(shapes(layout, cell, rules, "gatpoly")) & db.Region(shapes(layout, cell, rules, "activ"))
+    lengths = {}
+    for gate in gates.each():
+        box = gate.bbox()
+        side = "n" if box.top <= nm(rules.nmos_top) else "p"
+        lengths[side] = box.width()
+    assert lengths == {"n": 500, "p": 130}
+
+
+# an input pin with no room
+
+def test_input_pin_on_a_full_strip_names_cell_and_net(geometry):
+    stick = json.loads((BUILT / "cases" / "stick" / "NAND2_X1.json").read_text())
+    plan = Plan(geometry, stick, geometry.first_column)
+    nets = nets_of(plan)
+    for net in nets:
+        nets[net]["port"] = net in stick["ports"]
+    draw_devices(plan)
+    straps = draw_contacts(plan, nets, bars=False)
+    terminals = maze.terminals_of(plan, straps)
+
+    # another net's Metal1 over every Metal2 track leaves room for a gate contact but not for a pin
+    for k in range(1, plan.sites):
+        x = k * nm(geometry.rules.metal2_pitch)
+        plan.add("metal1", "blockage", Box(x - 80, 400, x + 80, 1300))
+        plan.add("metal1", "blockage", Box(x - 80, 2010, x + 80, 3380))
+    with pytest.raises(DrawError, match=r"^NAND2_X1: no room for the pin of A$"):
+        maze.Router(plan).route_net("A", terminals["A"])

@@ -1,4 +1,6 @@
+import copy
 import itertools
+import json
 import subprocess
 import sys
 import time
@@ -8,7 +10,7 @@ import pytest
 
 from wisket.geometry import Geometry
 from wisket.netlist import NetlistError, read_cdl
-from wisket.stick import StickError, build, finger_width, strip_width
+from wisket.stick import StickError, build, check_connections, finger_width, strip_width
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -222,3 +224,143 @@ def test_middle_stage_with_one_finger_needs_a_break(geometry):
     stick = build(cell, geometry)
     assert stick["breaks"] == 1
     check_trail(stick, cell)
+
+
+# connections of the stick diagram
+
+FIXTURES = ROOT / "tests" / "fixtures"
+
+
+def channels(stick):
+    slots = stick["slots"]
+    found = {}
+    for index, slot in enumerate(slots):
+        if slot["type"] != "gate":
+            continue
+        for side in ("p", "n"):
+            if slot[side]:
+                nets = frozenset((slots[index - 1][side], slots[index + 1][side]))
+                found.setdefault(slot[side]["device"], set()).add(nets)
+    return found
+
+
+def test_bridge_keeps_every_channel_net(geometry):
+    cell = read_cdl(FIXTURES / "BRIDGE.cdl")["BRIDGE"]
+    stick = build(cell, geometry)
+    found = channels(stick)
+    for device in cell.devices:
+        assert found[device.name] == {device.channel()}, device.name
+
+
+def test_connection_check_finds_the_nets_that_bridge_lost():
+    stick = json.loads((CASES / "bridge_lost_nets.json").read_text())
+    with pytest.raises(StickError, match=r"^BRIDGE: device MN2: the stick diagram joins its channel to NA, nothing"):
+        check_connections(stick)
+
+
+@pytest.fixture
+def nand2(geometry):
+    return build(read_cdl(FIXTURES / "NAND2_X1.cdl")["NAND2_X1"], geometry)
+
+
+def test_connection_check_names_a_swapped_diffusion_net(nand2):
+    stick = copy.deepcopy(nand2)
+    column = next(slot for slot in stick["slots"] if slot["type"] == "diffusion" and slot["n"] == "VSS")
+    column["n"] = "Y"
+    with pytest.raises(StickError, match=r"^NAND2_X1: device MN\d: the stick diagram joins its channel"):
+        check_connections(stick)
+
+
+def test_connection_check_names_a_wrong_gate(nand2):
+    stick = copy.deepcopy(nand2)
+    gate = next(slot for slot in stick["slots"] if slot["type"] == "gate" and slot["p"]["gate"] == "A")
+    gate["p"]["gate"] = "B"
+    with pytest.raises(StickError, match=r"^NAND2_X1: device MP\d: the stick diagram drives its gate from B"):
+        check_connections(stick)
+
+
+def test_connection_check_names_a_length_five_nanometres_off(nand2):
+    stick = copy.deepcopy(nand2)
+    gate = next(slot for slot in stick["slots"] if slot["type"] == "gate")
+    gate["n"]["length"] = 0.135
+    with pytest.raises(StickError, match=r"^NAND2_X1: device MN\d: the stick diagram has length 0.135 um"):
+        check_connections(stick)
+
+
+def test_connection_check_counts_fingers(nand2):
+    stick = copy.deepcopy(nand2)
+    stick["devices"]["MP0"]["fingers"] = 2
+    with pytest.raises(StickError, match=r"^NAND2_X1: device MP0: the stick diagram holds 1 fingers, the folding 2"):
+        check_connections(stick)
+
+
+def test_connection_check_refuses_a_garbled_diagram(nand2):
+    stick = copy.deepcopy(nand2)
+    del stick["slots"][1]["n"]
+    with pytest.raises(StickError, match=r"^NAND2_X1: the stick diagram cannot be read"):
+        check_connections(stick)
+
+
+def test_draw_refuses_a_planted_broken_stick(tmp_path, nand2):
+    stick = copy.deepcopy(nand2)
+    column = next(slot for slot in stick["slots"] if slot["type"] == "diffusion" and slot["n"] == "VSS")
+    column["n"] = "Y"
+    path = tmp_path / "NAND2_X1.json"
+    path.write_text(json.dumps(stick))
+    result = subprocess.run(
+        [sys.executable, "-m", "wisket.draw", str(path), str(tmp_path / "NAND2_X1.gds")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 1
+    assert "NAND2_X1: device MN" in result.stderr
+    assert not (tmp_path / "NAND2_X1.gds").exists()
+
+
+# lengths
+
+def test_length_off_the_grid_is_refused(geometry):
+    with pytest.raises(StickError, match=r"^OFF_GRID: device MN0: length 0.1325 um is off the 0.005 um grid"):
+        build(cell_of("lengths.cdl", "OFF_GRID"), geometry)
+
+
+def test_length_on_the_grid_is_kept(geometry):
+    stick = build(cell_of("lengths.cdl", "ON_GRID"), geometry)
+    gate = next(slot for slot in stick["slots"] if slot["type"] == "gate")
+    assert (gate["p"]["length"], gate["n"]["length"]) == (0.13, 0.135)
+
+
+def test_long_gate_widens_its_column_pitch(geometry):
+    stick = build(read_cdl(FIXTURES / "WEAK.cdl")["WEAK"], geometry)
+    columns, gates = geometry.place(stick["slots"])
+
+    # hand count: 0.5 um of gate, two Cnt.f spaces of 0.11 um and one contact of 0.16 um
+    assert columns == [0, 0.88]
+    assert gates == [{"left": 0.19, "length": 0.5}]
+    assert stick["predicted_sites"] == 4
+
+
+# stage order
+
+@pytest.mark.parametrize("name", ["SPLIT_OUTPUT_FIRST", "SPLIT_OUTPUT_LAST"])
+def test_both_inverters_share_supply_columns_with_the_output_stage(geometry, name):
+    stick = build(cell_of("split_order.cdl", name), geometry)
+    assert stick["breaks"] == 0
+    stages = [slot["stage"] for slot in stick["slots"] if slot["type"] == "gate"]
+    output = max(set(stages), key=stages.count)
+    assert stages[0] != output and stages[-1] != output
+    assert all(slot["split"] for slot in stick["slots"] if slot["type"] == "gate" and slot["stage"] == output)
+
+
+def test_split_run_ends_are_widened(geometry):
+    stick = build(cell_of("split_order.cdl", "SPLIT_OUTPUT_LAST"), geometry)
+    columns, _ = geometry.place(stick["slots"])
+    steps = [round(b - a, 6) for a, b in zip(columns, columns[1:])]
+
+    # hand count: a split run of four gates between two inverters, its two end gates 0.28 um wider
+    assert steps == [0.51, 0.79, 0.51, 0.51, 0.79, 0.51]
+
+
+def test_single_split_pair_stays_one_sided(geometry):
+    stick = build(read_cdl(FIXTURES / "BRIDGE.cdl")["BRIDGE"], geometry)
+    assert not any(slot.get("split") for slot in stick["slots"])
+    assert any(slot["type"] == "gate" and not slot["n"] for slot in stick["slots"])

@@ -1,15 +1,16 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
 
-from wisket.geometry import Geometry, GeometryError
 from wisket import route as maze
+from wisket.geometry import Geometry, GeometryError
+from wisket.rules import RuleTableError
 from wisket.shapes import Box, DrawError, nm
 from wisket.stick import StickError, check_connections
-from wisket.rules import RuleTableError
 
 
 MAZE_SHIFT = 8
@@ -425,6 +426,7 @@ def main(argv=None):
     parser.add_argument("gds")
     args = parser.parse_args(argv)
 
+    start = time.perf_counter()
     try:
         geometry = Geometry()
         stick = json.loads(Path(args.stick).read_text())
@@ -433,7 +435,8 @@ def main(argv=None):
         print(f"wisket.draw: {error}", file=sys.stderr)
         return 1
     write(plan, args.gds)
-    print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um")
+    print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um, "
+          f"in {time.perf_counter() - start:.2f} s")
     return 0
 
 

@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
@@ -146,6 +147,7 @@ def main(argv=None):
     parser.add_argument("lef")
     args = parser.parse_args(argv)
 
+    start = time.perf_counter()
     try:
         stick = json.loads(Path(args.stick).read_text())
         text = abstract(args.gds, stick, rule_table.load())
@@ -154,6 +156,7 @@ def main(argv=None):
         return 1
     Path(args.lef).parent.mkdir(parents=True, exist_ok=True)
     Path(args.lef).write_text(text)
+    print(f"{stick['cell']}: LEF written in {time.perf_counter() - start:.2f} s")
     return 0
 
 

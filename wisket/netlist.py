@@ -108,7 +108,7 @@ def _device(path, cell, words):
     try:
         multiplier = metres(params.get("m", "1"))
         fingers = metres(params.get("ng", "1"))
-        width, length = microns(params["w"]), microns(params["l"])
+        width, length = round(microns(params["w"]), 6), round(microns(params["l"]), 6)
     except NetlistError as error:
         raise NetlistError(f"{path}: {cell}: device {name}: {error}") from None
     if multiplier != 1:

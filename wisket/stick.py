@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -336,17 +337,20 @@ def check_connections(stick):
                         f"the netlist from {device['gate']}"
                     )
                 if channel != {device["drain"], device["source"]}:
-                    shown = ", ".join(str(net) for net in sorted(channel, key=str))
+                    shown = ", ".join(net or "nothing" for net in sorted(channel, key=str))
                     raise StickError(
                         f"{cell}: device {name}: the stick diagram joins its channel to {shown}, "
                         f"the netlist to {device['drain']}, {device['source']}"
                     )
-                if abs(finger["length"] - device["length"]) > 1e-9:
-                    raise StickError(
-                        f"{cell}: device {name}: the stick diagram has length {finger['length']:g} um, "
-                        f"the netlist {device['length']:g} um"
-                    )
                 found[name] += 1
+        for slot in slots:
+            for side in ("p", "n"):
+                finger = slot.get(side) if slot["type"] == "gate" else None
+                if finger and abs(finger["length"] - devices[finger["device"]]["length"]) > 1e-9:
+                    raise StickError(
+                        f"{cell}: device {finger['device']}: the stick diagram has length {finger['length']:g} um, "
+                        f"the netlist {devices[finger['device']]['length']:g} um"
+                    )
         for name, device in devices.items():
             if found[name] != device["fingers"]:
                 raise StickError(
@@ -497,6 +501,7 @@ def main(argv=None):
     parser.add_argument("svg")
     args = parser.parse_args(argv)
 
+    start = time.perf_counter()
     try:
         geometry = Geometry()
         cells = read_cdl(args.cdl)
@@ -510,7 +515,8 @@ def main(argv=None):
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(stick, indent=1) + "\n")
     Path(args.svg).write_text(svg(stick, geometry))
-    print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted")
+    print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted, "
+          f"in {time.perf_counter() - start:.2f} s")
     return 0
 
 
