@@ -163,13 +163,14 @@ Findings
        step predicts each cell's width from its column count.
      - Stick-model test of the column count and predicted width of both
        netlists. Area stretch rows of every sign-off run.
-     - Partly built and run. The stick model pairs a P and an
-       N finger on different gate nets into one split column, but the layout
-       tool does not draw split columns yet and stops with an error. The
-       column count and predicted width of CKINV_X6 and CKBUF_X8 are tested
-       against the drawn width. The predictions for SCEBUF_X16 and CRBUF_X16
-       and their area rows are not run yet, because their netlists are not
-       written.
+     - Partly built and run. The layout tool draws split columns, with the
+       two straps at their own heights and the strap contacts at opposite ends
+       of the run. The topology case SPLIT, an X16 output stage with separate
+       gate nets, passes drc, lvs and lef in ``signoff/cases.toml`` at its
+       predicted 22 sites. The predicted width of CKINV_X6, CKBUF_X8 and every
+       topology case is tested against the drawn width. The predictions for
+       SCEBUF_X16 and CRBUF_X16 and their area rows are not run yet, because
+       their netlists are not written.
    * - 10
      - Binding energy savings cannot be met
      - A conventional X16 output stage conducts only 0.98 fC of crowbar charge
@@ -297,19 +298,21 @@ Findings
        cells that pass are listed in that configuration. The others are on
        a printed list of misses.
      - The test-cell run ends in SIGNOFF PARTIAL with exit 0.
-     - Not built yet.
+     - Built and run. ``make test`` runs ``signoff run signoff/cases.toml
+       --only drc,lvs,lef`` on the seven topology cases, which all pass, and
+       prints the list of misses.
 
 States
 ------
 
-The states are those after the demonstrator block was placed and routed with
-CKINV_X6 and CKBUF_X8. Built and run means that the test or run is in the
+The states are those after the layout tool learned the topologies of the
+central cells and the topology cases were signed off. Built and run means that the test or run is in the
 repository and runs in CI. Partly built and run, for finding 9 and S1, names
 the part that was run and the part that was not. Not run yet, part not built,
 means that the test or run belongs to a part that does not exist yet, which
 for these findings is the crowbar, overlap, energy and monotonic testbenches,
 the probe step, SCEBUF_X16 or CRBUF_X16. Not built yet marks the rules of the
-second review and of R5, which stand in the table so that the later part is
-built to them. The rule table and its test against the kit's DRC deck, the
+second review, which stand in the table so that the later part is built to
+them. The rule table and its test against the kit's DRC deck, the
 characteriser and the balance testbench answer no finding, and all of them are
 built and run.

@@ -130,19 +130,82 @@ Layout in the cell
 
 Gate columns are vertical GatPoly at a contacted pitch of 0.51 um, which is
 the gate length of 0.13 um, twice the Cnt.f spacing of 0.11 um and one contact
-of 0.16 um. Source and drain columns between the gates carry the contacts.
+of 0.16 um. A longer device widens the pitch of its own column by the extra
+length, so every gate is drawn at the length of its netlist device. Where the
+P and N fingers of one column differ in length, each half is drawn at its own
+length and the two meet in the gap. Source and drain columns between the gates
+carry the contacts. The stick step refuses a length off the 5 nm grid.
+
+A column crosses both strips where its P and N fingers share a gate net. A
+split column holds a P finger and an N finger on different gate nets. Its N
+half ends on a strap just above the NMOS strip and its P half on a strap just
+below the PMOS strip, as the table gives, and the two straps run the length of
+the split run. Their contacts stand at opposite ends of the run, each beyond
+the end of the other strap, and the diffusion column at each end of a split
+run is 0.28 um wider to make room for them. A run of one split pair costs more
+than it saves, so a single pair is drawn as two one-sided columns instead. A
+one-sided column has a finger in one strip only. Its poly reaches across the
+gap, and the other strip has no diffusion under it, so the diffusion on either
+side of it in that strip is cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Feature in the gap
+     - y from (um)
+     - y to (um)
+   * - Strap of split N halves
+     - 1.40
+     - 1.53
+   * - Strap of split P halves
+     - 1.86
+     - 1.99
+   * - Gate contact, low
+     - 1.47
+     - 1.63
+   * - Gate contact, middle
+     - 1.615
+     - 1.775
+   * - Gate contact, high
+     - 1.76
+     - 1.92
 
 A column on VDD or VSS is joined to its rail by Metal1 and keeps its contacts
-near the rail. Every other net that spans columns is joined by a horizontal
-Metal1 bar at the inner edge of its strip. Where such a net has devices in
-both strips, a vertical Metal1 link through the gap between the strips joins
-the two bars. Gates are contacted on a poly strap in the 0.73 um gap between
-the strips.
+near the rail. Every other contacted column carries contacts at each row that
+its fingers allow, under a vertical Metal1 strap. Before anything is drawn,
+the tool checks that the drain, gate and source of every finger in the stick
+diagram are those of its netlist device, and stops naming the device where
+they differ.
 
-The input pin sits over the first source column of its stage, so that it
-covers the Metal1 tracks at y = 1.26 and 1.68 um, and the gate contact of the
-input lies under it on the poly strap. The first diffusion column is placed
-as far left as the pin allows and is moved right in 5 nm steps until every
-net fits, so a cell takes the fewest sites that its columns need. The output pin is the
-vertical link of the output net, placed on the drain column nearest a Metal2
-track.
+Cells whose gate columns all cross both strips at 0.13 um are routed first
+with bars. Every net that spans columns is joined by a
+horizontal Metal1 bar at the inner edge of its strip. Where such a net has
+devices in both strips, a vertical Metal1 link through the gap joins the two
+bars. Gates are contacted on a poly strap at the middle height. The input pin
+sits over the first source column of its stage, so that it covers the Metal1
+tracks at y = 1.26 and 1.68 um, and the gate contact of the input lies under
+it. The output pin is the vertical link of the output net, placed on the drain
+column nearest a Metal2 track. CKINV_X6 and CKBUF_X8 are drawn this way.
+
+Every other cell, and a cell whose bars cannot close a net, goes to the maze
+router. It routes on a grid of 40 nm that also holds every diffusion column and
+Metal2 track, and joins the columns, gate runs and pin of each net in turn.
+Metal1 comes first, and a turn costs eight grid steps, so wires run straight.
+Where Metal1 cannot close a net, the path climbs to Metal2 through Via1 and
+the LEF declares that Metal2 as an obstruction. A gate run takes one contact,
+at any of the three heights and anywhere along its strap within two column
+pitches of it, wherever its net reaches it best. The contacts of split runs
+are placed first, each at the end nearer the rest of its net. Pins come after
+every net is joined. A wire meets a piece of its own net with its full width
+or keeps a space from it, and the gaps of less than a space that remain within
+a net are filled.
+
+A net that cannot be routed is routed whole and first in the next attempt,
+and after one attempt for each net, a gate run that found no room takes its
+contact before any wire. The tool moves the first column right in 40 nm steps
+over one site, tries the positions that keep the predicted width first, and
+stops after two attempts for each net at each position. A drawn cell is then
+checked for spacing, width and shorts on Metal1, Metal2, Via1 and GatPoly, and
+a piece below its least area is lengthened where it keeps clear of other
+nets.

@@ -35,7 +35,7 @@ class Terminal:
 
 def runs_of(plan):
     parts = []
-    for index, gate in enumerate(plan.gates):
+    for gate in plan.gates:
         if gate["p"] and gate["n"] and not gate["split"]:
             keys = [("full", gate["p"]["gate"])]
         elif gate["p"] and gate["n"]:
@@ -89,7 +89,7 @@ def run_extent(run):
 
 def draw_straps(plan, runs):
     for run in runs:
-        if len(run.gates) < 2 and run.kind != "n" and run.kind != "p":
+        if len(run.gates) < 2 and run.kind not in ("n", "p"):
             continue
         left, right = run_extent(run)
         bottom, top = strap_band(plan, run)

@@ -477,7 +477,7 @@ def svg(stick, geometry):
                         f'<line x1="{x * scale:.1f}" y1="{y(top):.1f}" x2="{x * scale:.1f}" y2="{y(bottom):.1f}" '
                         f'stroke="#c00000" stroke-width="4"/>'
                     )
-            label = slot["p"]["gate"] if slot["p"] else slot["n"]["gate"]
+            label = "/".join(dict.fromkeys(slot[side]["gate"] for side in ("p", "n") if slot[side]))
             out.append(
                 f'<text x="{x * scale:.1f}" y="{y((r.nmos_top + r.pmos_bottom) / 2) + 4:.1f}" '
                 f'text-anchor="middle" fill="#c00000">{label}</text>'

@@ -43,12 +43,13 @@ On a fresh machine with `PDK_ROOT` set:
 | --- | --- |
 | `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
 | `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
-| `make test` | builds what is missing, runs pytest and `signoff run signoff/wisket.toml`, then prints the boundary areas |
+| `make cases` | draws the topology cases of `tests/fixtures/` into `build/cases/` and prints their areas, step times and list of misses |
+| `make test` | builds what is missing, runs pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In the `.ci/run` on a clean clone of commit 49e29f5, on 2026-12-20 on a machine of 8 cores, `make cells` took 57 s, most of which installs the two virtual environments. `make models` took 20 s, `make block` 96 s, pytest 16 s and the sign-off run 53 s. The whole `.ci/run` took 247 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit beaa7d1, on 2026-12-20 on a machine of 8 cores, `make cells` took 58 s, most of which installs the two virtual environments. `make models` took 24 s, `make block` 98 s, pytest 45 s with the topology cases that it draws first, the library's sign-off run 55 s and the cases' sign-off run 10 s. `make test` took 291 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -63,6 +64,7 @@ In the `.ci/run` on a clean clone of commit 49e29f5, on 2026-12-20 on a machine 
 | Liberty | characterisation results, GDS | `build/lib/wisket_CORNER.lib` | `wisket.liberty` |
 | model | typical Liberty | `build/verilog/CELL.v` | `wisket.verilog` |
 | block | `block/`, LEF, GDS, Liberty | `build/block/6_final.odb`, `build/block/6_final.gds` | OpenROAD flow scripts, then `wisket.block` |
+| topology cases | `tests/fixtures/*.cdl` | `build/cases/` | `wisket.cases`, which runs the stick, layout and abstract steps |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
 The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The demonstrator block, its flow settings and its connection check are described in doc/block.rst. The findings of the design review and their state are in doc/design_review.rst.
@@ -84,19 +86,37 @@ The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops th
 
 The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in doc/block.rst.
 
+## Topology cases
+
+Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases that came with the plan. They are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in `tests/fixtures/`, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI.
+
+All seven pass drc, lvs and lef, each at the width that its stick diagram predicts. These figures are from the `.ci/run` on a clean clone of commit beaa7d1, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
+
+| case | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
+| --- | --- | --- | --- | --- | --- |
+| AOI21_X1 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.62 |
+| BRIDGE | 9 | 16.330 | | | 2.57 |
+| BUF3 | 24 | 43.546 | | | 2.86 |
+| NAND2_X1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.20 |
+| NAND3_X1 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 2.87 |
+| SPLIT | 22 | 39.917 | | | 21.94 |
+| WEAK | 4 | 7.258 | | | 0.03 |
+
+In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the seven cases took 31.1 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The routing is described in doc/row_template.rst, section Layout in the cell.
+
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
 | `hdl/library.toml` | function and drive of each cell, for the Liberty and Verilog views |
-| `wisket/` | rule table loader, stick model, layout, LEF writer, boundary area report, characteriser, Liberty and Verilog writers, block connection check |
+| `wisket/` | rule table loader, stick model, layout and its maze router, LEF writer, topology case runner, boundary area report, characteriser, Liberty and Verilog writers, block connection check |
 | `rules/sg13g2.toml` | the rule table |
 | `benches/` | SPICE testbenches that `signoff` runs |
 | `block/` | demonstrator design, constraints, flow configuration and flow hooks |
 | `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | row template, characterisation, demonstrator block and design review |
-| `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for planted faults |
+| `tests/` | pytest, with `tests/cases/` for inputs written here, `tests/fixtures/` for the topology cases and `tests/faults/` for planted faults |
 
 Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
