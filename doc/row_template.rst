@@ -136,6 +136,16 @@ P and N fingers of one column differ in length, each half is drawn at its own
 length and the two meet in the gap. Source and drain columns between the gates
 carry the contacts. The stick step refuses a length off the 5 nm grid.
 
+The stick step places the stages of a cell side by side, each a run of
+columns on shared diffusion. For a cell of up to ten stages it tries every
+order and orientation and keeps the one with the fewest diffusion breaks.
+Among those it prefers one in which no input gate stands at a cell edge whose
+outer column carries signal contacts in both strips, because the straps of
+that column leave the gate contact little room. The order nearest the netlist
+and then the fewest flips decide what remains. A cell of more than ten stages
+keeps the netlist order, and each stage is flipped where that lets it share
+diffusion with the one before.
+
 A column crosses both strips where its P and N fingers share a gate net. A
 split column holds a P finger and an N finger on different gate nets. Its N
 half ends on a strap just above the NMOS strip and its P half on a strap just

@@ -10,7 +10,9 @@ import pytest
 
 from wisket.geometry import Geometry
 from wisket.netlist import NetlistError, read_cdl
-from wisket.stick import StickError, build, check_connections, finger_width, strip_width
+from wisket.stick import (
+    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, strip_width,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -364,3 +366,25 @@ def test_single_split_pair_stays_one_sided(geometry):
     stick = build(read_cdl(FIXTURES / "BRIDGE.cdl")["BRIDGE"], geometry)
     assert not any(slot.get("split") for slot in stick["slots"])
     assert any(slot["type"] == "gate" and not slot["n"] for slot in stick["slots"])
+
+
+# pin access in the stage order
+
+def column(gate, left, right):
+    return (Finger(f"MP_{gate}", gate, left[0], right[0], 1.12, 0.13),
+            Finger(f"MN_{gate}", gate, left[1], right[1], 0.74, 0.13))
+
+
+def test_input_gate_turns_away_from_an_edge_of_two_signal_columns():
+    first = ([column("A", ("X", "X"), ("VDD", "VSS"))], [True])
+    second = ([column("B", ("Y", "Y"), ("Z", "Z"))], [True])
+    assert arrange([first, second], 10) == [(0, False), (1, False)]
+    assert arrange([first, second], 10, {"A"}) == [(0, True), (1, False)]
+
+
+@pytest.mark.parametrize("nets, closed", [
+    (("X", "X"), 1), (("VDD", "X"), 0), (("X", "VSS"), 0), (("X", None), 0),
+])
+def test_closed_edge_needs_signal_contacts_in_both_strips(nets, closed):
+    assert closed_edge(nets, column("A", nets, ("VDD", "VSS")), {"A"}) == closed
+    assert closed_edge(nets, column("A", nets, ("VDD", "VSS")), {"B"}) == 0

@@ -242,7 +242,13 @@ def orient_stages(ordered):
     return list(enumerate(reversed(flips)))
 
 
-def arrange(ordered, most):
+def closed_edge(nets, column, inputs):
+    gates = {finger.gate for finger in column if finger}
+    p, n = nets
+    return int(bool(gates & inputs) and p not in (None, SUPPLY["p"]) and n not in (None, SUPPLY["n"]))
+
+
+def arrange(ordered, most, inputs=frozenset()):
     count = len(ordered)
     if count > most:
         return orient_stages(ordered)
@@ -250,12 +256,16 @@ def arrange(ordered, most):
         {False: (left_nets(seq), right_nets(seq)), True: (right_nets(seq), left_nets(seq))}
         for seq, _ in ordered
     ]
+    outer = [{False: (seq[0], seq[-1]), True: (seq[-1], seq[0])} for seq, _ in ordered]
 
-    # fewest breaks first, then nearest the netlist order, then fewest flips
+    def edge(index, flip, end):
+        return closed_edge(ends[index][flip][end], outer[index][flip][end], inputs)
+
+    # fewest breaks first, then inputs kept from an edge closed by two signal contacts, then the netlist order
     best = {}
     for index in range(count):
         for flip in (False, True):
-            best[(1 << index, index, flip)] = ((0, index, int(flip)), None)
+            best[(1 << index, index, flip)] = ((0, edge(index, flip, 0), index, int(flip)), None)
     for size in range(1, count):
         for (mask, last, flip), (cost, _) in [item for item in best.items() if bin(item[0][0]).count("1") == size]:
             for following in range(count):
@@ -263,12 +273,17 @@ def arrange(ordered, most):
                     continue
                 for turn in (False, True):
                     joined = fits(ends[last][flip][1], ends[following][turn][0])
-                    step = (cost[0] + (not joined), cost[1] + abs(size - following), cost[2] + int(turn))
+                    step = (cost[0] + (not joined), cost[1], cost[2] + abs(size - following), cost[3] + int(turn))
                     key = (mask | (1 << following), following, turn)
                     if key not in best or step < best[key][0]:
                         best[key] = (step, (mask, last, flip))
     full = (1 << count) - 1
-    key = min((k for k in best if k[0] == full), key=lambda k: (best[k][0], k[1], k[2]))
+
+    def total(key):
+        cost = best[key][0]
+        return (cost[0], cost[1] + edge(key[1], key[2], 1), cost[2], cost[3], key[1], key[2])
+
+    key = min((k for k in best if k[0] == full), key=total)
     order = []
     while key:
         order.append((key[1], key[2]))
@@ -391,7 +406,9 @@ def build(cell, geometry):
         ordered.append((sequence, joined))
 
     slots = []
-    for index, flip in arrange(ordered, geometry.rules.most_ordered_stages):
+    inputs = {d.gate for d in cell.devices} & set(cell.ports)
+    inputs -= {net for d in cell.devices for net in (d.drain, d.source)}
+    for index, flip in arrange(ordered, geometry.rules.most_ordered_stages, inputs):
         sequence, joined = ordered[index]
         if flip:
             sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
