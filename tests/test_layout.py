@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from wisket import route as maze
-from wisket.draw import Plan, draw_contacts, draw_devices, nets_of
+from wisket.draw import Plan, maze_terminals
 from wisket.shapes import Box, DrawError, nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
@@ -165,12 +165,7 @@ def test_weak_gate_is_drawn_at_its_netlist_length(rules):
 def test_input_pin_on_a_full_strip_names_cell_and_net(geometry):
     stick = json.loads((BUILT / "cases" / "stick" / "NAND2_X1.json").read_text())
     plan = Plan(geometry, stick, geometry.first_column)
-    nets = nets_of(plan)
-    for net in nets:
-        nets[net]["port"] = net in stick["ports"]
-    draw_devices(plan)
-    straps = draw_contacts(plan, nets, bars=False)
-    terminals = maze.terminals_of(plan, straps)
+    terminals = maze_terminals(plan)
 
     # another net's Metal1 over every Metal2 track leaves room for a gate contact but not for a pin
     for k in range(1, plan.sites):

@@ -24,7 +24,6 @@ class Plan:
         self.stick = stick
         self.shapes = {"metal1": [], "gatpoly": [], "activ": [], "cont": [], "via1": [], "metal2": []}
         self.pins = {}
-        self.labels = {}
         self.first_column = first_column
         self.place_columns()
         self.width = nm(self.sites * geometry.site)
@@ -99,7 +98,6 @@ def draw_template(plan, cell, layers):
     r = plan.r
     width = plan.width
     rect = lambda layer, l, b, rt, t: cell.shapes(layers[layer]).insert(db.Box(l, b, rt, t))
-
 
     rect("activ", 0, nm(r.ptap_bottom), width, nm(r.ptap_top))
     rect("activ", 0, nm(r.ntap_bottom), width, nm(r.ntap_top))
@@ -356,12 +354,7 @@ def plan_cell(stick, geometry):
     plans = [Plan(geometry, stick, round(start + index * step, 6)) for index in shifts]
     least = min(plan.sites for plan in plans)
     for plan in sorted(plans, key=lambda plan: plan.sites > least):
-        nets = nets_of(plan)
-        for net in nets:
-            nets[net]["port"] = net in stick["ports"]
-        draw_devices(plan)
-        straps = draw_contacts(plan, nets, bars=False)
-        terminals = maze.terminals_of(plan, straps)
+        terminals = maze_terminals(plan)
         order = maze.first_order(plan, terminals)
         base = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
 
@@ -387,6 +380,15 @@ def plan_cell(stick, geometry):
                 break
             return plan
     raise DrawError(tried[-1] if tried else f"{stick['cell']}: nothing to draw")
+
+
+def maze_terminals(plan):
+    nets = nets_of(plan)
+    for net in nets:
+        nets[net]["port"] = net in plan.stick["ports"]
+    draw_devices(plan)
+    straps = draw_contacts(plan, nets, bars=False)
+    return maze.terminals_of(plan, straps)
 
 
 def write(plan, path):

@@ -178,7 +178,8 @@ class Router:
         self.plan = plan
         r = plan.r
         self.half = nm(r.metal1_width) // 2
-        self.space = {"metal1": nm(r.metal1_space), "gatpoly": nm(r.poly_space)}
+        self.space = {"metal1": nm(r.metal1_space), "gatpoly": nm(r.poly_space),
+                      "metal2": nm(r.metal2_space), "via1": nm(r.via1_space)}
         keep = nm(r.edge_keepout)
         lowest, highest = keep + self.half, plan.width - keep - self.half
         marks = set(marks) | {column["x"] for column in plan.columns}
@@ -189,8 +190,6 @@ class Router:
         self.ys = np.arange(0, nm(r.row_height) + 1, STEP)
         self.nx, self.ny = len(self.xs), len(self.ys)
         self.metal2_half = nm(r.metal2_width) // 2
-        self.space["metal2"] = nm(r.metal2_space)
-        self.space["via1"] = nm(r.via1_space)
         via = nm(r.via1_size) // 2
         self.via = via
         self.landing1 = (via + nm(r.metal1_via1_enclosure), via + nm(r.metal1_via1_endcap))
