@@ -49,7 +49,7 @@ On a fresh machine with `PDK_ROOT` set:
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In the `.ci/run` on a clean clone of commit beaa7d1, on 2026-12-20 on a machine of 8 cores, `make cells` took 58 s, most of which installs the two virtual environments. `make models` took 24 s, `make block` 98 s, pytest 45 s with the topology cases that it draws first, the library's sign-off run 55 s and the cases' sign-off run 10 s. `make test` took 291 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine of 8 cores, `make cells` took 43 s, most of which installs the two virtual environments. `make models` took 16 s, `make block` 79 s, pytest 47 s with the topology cases that it draws first, the library's sign-off run 54 s and the cases' sign-off run 11 s. `make test` took 250 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -67,7 +67,7 @@ In the `.ci/run` on a clean clone of commit beaa7d1, on 2026-12-20 on a machine 
 | topology cases | `tests/fixtures/*.cdl` | `build/cases/` | `wisket.cases`, which runs the stick, layout and abstract steps |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
-The row template, the pin tracks and the tap policy are in doc/row_template.rst. The characteriser, the Liberty and Verilog views and the balance testbench are described in doc/characterisation.rst. The demonstrator block, its flow settings and its connection check are described in doc/block.rst. The findings of the design review and their state are in doc/design_review.rst.
+The documents under `doc/` are reStructuredText. The row template, the pin tracks and the tap policy are described in Row template. The characteriser, the Liberty and Verilog views and the balance testbench are described in Characterisation. The demonstrator block, its flow settings and its connection check are described in Demonstrator block. The findings of the design review and their state are in Design review.
 
 ## Demonstrator block
 
@@ -84,25 +84,25 @@ The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops th
 | worst setup slack at 10 ns | 7.37 ns |
 | `make block` | 96 s |
 
-The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in doc/block.rst.
+The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in Demonstrator block.
 
 ## Topology cases
 
 Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases that came with the plan. They are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in `tests/fixtures/`, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI.
 
-All seven pass drc, lvs and lef, each at the width that its stick diagram predicts. These figures are from the `.ci/run` on a clean clone of commit beaa7d1, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
+All seven pass drc, lvs and lef, each at the width that its stick diagram predicts. These figures are from the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
 
 | case | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
 | --- | --- | --- | --- | --- | --- |
-| AOI21_X1 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.62 |
-| BRIDGE | 9 | 16.330 | | | 2.57 |
-| BUF3 | 24 | 43.546 | | | 2.86 |
-| NAND2_X1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.20 |
-| NAND3_X1 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 2.87 |
-| SPLIT | 22 | 39.917 | | | 21.94 |
-| WEAK | 4 | 7.258 | | | 0.03 |
+| AOI21_X1 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.42 |
+| BRIDGE | 9 | 16.330 | | | 1.93 |
+| BUF3 | 24 | 43.546 | | | 2.18 |
+| NAND2_X1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.28 |
+| NAND3_X1 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 4.18 |
+| SPLIT | 22 | 39.917 | | | 23.40 |
+| WEAK | 4 | 7.258 | | | 0.02 |
 
-In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the seven cases took 31.1 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The routing is described in doc/row_template.rst, section Layout in the cell.
+In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the seven cases took 32.5 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The routing is described in Row template, section Layout in the cell.
 
 ## Layout of the repository
 
