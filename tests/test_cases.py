@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from wisket.cases import main
+from wisket.cases import CasesError, kit_areas, main
 
 SHORT = """.SUBCKT SHORT Y A VDD VSS
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.12u
@@ -69,3 +69,45 @@ def test_area_by_hand(folder, capsys):
     row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("INV "))
     sites, area = row.split()[5:7]
     assert float(area) == pytest.approx(int(sites) * 0.48 * 3.78, abs=5e-4)
+
+
+# areas of the kit's cells
+
+LIBERTY = """library (kit) {
+  cell (small) {
+    area : 7.2576;
+  }
+  cell (wide) {
+    area : 9.072;
+  }
+}
+"""
+
+
+def test_kit_areas_are_read_per_cell(tmp_path):
+    liberty = tmp_path / "kit.lib"
+    liberty.write_text(LIBERTY)
+    assert kit_areas(["wide", "small"], liberty) == {"wide": 9.072, "small": 7.2576}
+
+
+@pytest.mark.parametrize("text, names, message", [
+    (LIBERTY, ["ghost"], "0 cells ghost"),
+    (LIBERTY.replace("area : 9.072;", ""), ["wide"], "0 attributes area"),
+    (LIBERTY.replace("9.072", "wide"), ["wide"], "could not convert"),
+    (LIBERTY[:-3], ["small"], "ends early"),
+])
+def test_kit_liberty_faults_fail(tmp_path, text, names, message):
+    liberty = tmp_path / "kit.lib"
+    liberty.write_text(text)
+    with pytest.raises(CasesError, match=message):
+        kit_areas(names, liberty)
+
+
+def test_missing_kit_liberty_fails(tmp_path):
+    with pytest.raises(CasesError, match="missing"):
+        kit_areas(["small"], tmp_path / "none.lib")
+
+
+# the kit's NAND2 is four sites of 0.48 um by a row of 3.78 um
+def test_kit_nand2_area_by_hand():
+    assert kit_areas(["sg13g2_nand2_1"]) == {"sg13g2_nand2_1": pytest.approx(4 * 0.48 * 3.78, abs=1e-6)}

@@ -2,7 +2,6 @@ import argparse
 import contextlib
 import io
 import os
-import re
 import sys
 import time
 import tomllib
@@ -15,6 +14,7 @@ from wisket import draw, lef, stick
 from wisket import rules as rule_table
 from wisket.area import AreaError, boundary_area
 from wisket.lef import LefError, placement_boundary
+from wisket.liberty import LibertyError, attribute, cell_group, read_library
 
 KIT_CELLS = {
     "NAND2_X1": "sg13g2_nand2_1",
@@ -75,30 +75,19 @@ def fixtures(folder):
     return found
 
 
-def kit_areas(names):
+def kit_areas(names, liberty=None):
     if not names:
         return {}
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CasesError("PDK_ROOT is not set, so the kit's Liberty cannot be read")
-    liberty = Path(root) / KIT_LIBERTY
+    if liberty is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CasesError("PDK_ROOT is not set, so the kit's Liberty cannot be read")
+        liberty = Path(root) / KIT_LIBERTY
     try:
-        text = liberty.read_text()
-    except OSError as error:
-        raise CasesError(f"cannot read the kit's Liberty {liberty}: {error}") from None
-
-    found = {}
-    for name in names:
-        start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text, re.M)
-        if start is None:
-            raise CasesError(f"{liberty} has no cell {name}")
-        following = re.compile(r"^\s*cell\s*\(", re.M).search(text, start.end())
-        end = following.start() if following else len(text)
-        area = re.compile(r"^\s*area\s*:\s*([0-9.]+)\s*;", re.M).search(text, start.end(), end)
-        if area is None:
-            raise CasesError(f"{liberty}: the cell {name} has no area")
-        found[name] = float(area.group(1))
-    return found
+        library = read_library(liberty)
+        return {name: float(attribute(cell_group(library, name), "area")) for name in names}
+    except (LibertyError, ValueError) as error:
+        raise CasesError(f"the kit's Liberty: {error}") from None
 
 
 def run_step(main, argv):

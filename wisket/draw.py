@@ -13,7 +13,6 @@ from wisket.shapes import Box, DrawError, nm
 from wisket.stick import StickError, check_connections
 
 
-MAZE_SHIFT = 8
 MAZE_ATTEMPTS = 2
 
 
@@ -350,7 +349,7 @@ def plan_cell(stick, geometry):
         return plan
 
     # cells that the bar routing cannot close go to the maze router, at the predicted width first
-    shifts = range(0, int(round(geometry.site / step)) + 1, MAZE_SHIFT)
+    shifts = range(0, int(round(geometry.site / step)) + 1, maze.STEP // nm(step))
     plans = [Plan(geometry, stick, round(start + index * step, 6)) for index in shifts]
     least = min(plan.sites for plan in plans)
     for plan in sorted(plans, key=lambda plan: plan.sites > least):

@@ -84,11 +84,11 @@ The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops th
 | worst setup slack at 10 ns | 7.37 ns |
 | `make block` | 96 s |
 
-The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the plan's 6 minutes. The design, the flow settings that keep the cells and the connection check are described in Demonstrator block.
+The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the same machine and day, took 132 s, against the 6 minutes that Wisket architecture allows the block in its section Budgets. The design, the flow settings that keep the cells and the connection check are described in Demonstrator block.
 
 ## Topology cases
 
-Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases that came with the plan. They are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in `tests/fixtures/`, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI.
+Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. They are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in `tests/fixtures/`, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI.
 
 All seven pass drc, lvs and lef, each at the width that its stick diagram predicts. These figures are from the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
 
