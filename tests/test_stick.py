@@ -99,10 +99,94 @@ def test_fold_at_strip_height(geometry, name, device, fingers):
     assert folded["fingers"] == fingers
 
 
+# 0.61 um in three fingers is 0.2033 um each, which the 5 nm step would round to 0.615 um in all, within 1 %
 def test_narrow_finger_takes_the_coarse_step(geometry):
-    devices = build(cell_of("fold.cdl", "NARROW"), geometry)["devices"]
-    assert (devices["MN0"]["fingers"], devices["MN0"]["finger_width"]) == (3, 0.21)
-    assert (devices["MP0"]["fingers"], devices["MP0"]["finger_width"]) == (3, 0.375)
+    with pytest.raises(StickError, match=r"^NARROW: device MN0: width 0.61 um folds into 3 fingers of 0.21 um, "
+                                         r"0.63 um in all, more than 1% over"):
+        build(cell_of("fold.cdl", "NARROW"), geometry)
+
+
+# folding by device
+
+@pytest.mark.parametrize("name, count", [("BESIDE_TWO", 2), ("BESIDE_FOUR", 4), ("BESIDE_SIXTEEN", 16)])
+def test_weak_device_keeps_one_finger_beside_a_strong_one(geometry, name, count):
+    stick = build(cell_of("shaper.cdl", name), geometry)
+    devices = stick["devices"]
+    assert (devices["MN0"]["fingers"], devices["MN0"]["finger_width"]) == (1, 0.3)
+    assert (devices["MP0"]["fingers"], devices["MP0"]["finger_width"]) == (count, 1.12)
+    gates = [slot for slot in stick["slots"] if slot["type"] == "gate"]
+    assert sum(bool(slot["p"] and slot["n"]) for slot in gates) == 1
+    assert sum(bool(slot["p"] and not slot["n"]) for slot in gates) == count - 1
+    assert all(slot["n"]["length"] == 0.5 for slot in gates if slot["n"])
+
+
+@pytest.mark.parametrize("name, pmos, nmos", [
+    ("WEAK_PMOS", (1, 0.3), (2, 0.74)),
+    ("SHARED_AT_CONTACT", (2, 1.12), (2, 0.3)),
+    ("OWN_BELOW_CONTACT", (2, 1.12), (1, 0.58)),
+    ("SHARED_BY_NMOS", (2, 0.3), (2, 0.74)),
+    ("OWN_PAST_ROUNDING", (2, 1.12), (1, 0.59)),
+])
+def test_devices_share_a_finger_count_only_where_each_finger_takes_a_contact(geometry, name, pmos, nmos):
+    devices = build(cell_of("shaper.cdl", name), geometry)["devices"]
+    assert (devices["MP0"]["fingers"], devices["MP0"]["finger_width"]) == pmos
+    assert (devices["MN0"]["fingers"], devices["MN0"]["finger_width"]) == nmos
+
+
+# rounding to the finger grid
+
+def test_study_output_widths_print_their_rounding(tmp_path, capsys):
+    from wisket.stick import main
+    assert main([str(CASES / "rounding.cdl"), "STUDY_OUTPUT", str(tmp_path / "s.json"), str(tmp_path / "s.svg")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "STUDY_OUTPUT: device MP0: netlist width 14.336 um, drawn 14.365 um in 13 fingers of 1.105 um" in lines
+    assert "STUDY_OUTPUT: device MN0: netlist width 9.472 um, drawn 9.49 um in 13 fingers of 0.73 um" in lines
+
+
+def test_width_on_the_grid_prints_no_rounding(tmp_path, capsys):
+    from wisket.stick import main
+    assert main([str(CASES / "inv.cdl"), "INV", str(tmp_path / "s.json"), str(tmp_path / "s.svg")]) == 0
+    assert "netlist width" not in capsys.readouterr().out
+
+
+# 0.2971 um rounds to 0.30 um, 0.98 % over; 0.297 um rounds to 0.30 um, 1.01 % over
+def test_rounding_within_the_tolerance_is_kept(geometry):
+    devices = build(cell_of("rounding.cdl", "WITHIN_TOLERANCE"), geometry)["devices"]
+    assert (devices["MP0"]["fingers"], devices["MP0"]["finger_width"]) == (1, 0.3)
+
+
+def test_rounding_past_the_tolerance_is_refused(geometry):
+    with pytest.raises(StickError, match=r"^PAST_TOLERANCE: device MP0: width 0.297 um folds into 1 finger of 0.3 um"):
+        build(cell_of("rounding.cdl", "PAST_TOLERANCE"), geometry)
+
+
+# broken netlists
+
+REFUSED = [
+    ("EMPTY", r"^EMPTY: the subcircuit holds no device$"),
+    ("TWIN", r"^TWIN: device MP0: the name stands twice$"),
+    ("FLOATING", r"^FLOATING: device MN1: gate net G floats, being neither a port nor a channel net of any device$"),
+    ("PMOS_BODY", r"^PMOS_BODY: device MP0: PMOS body on Y, but the row template ties it to VDD$"),
+    ("NMOS_BODY", r"^NMOS_BODY: device MN0: NMOS body on VDD, but the row template ties it to VSS$"),
+]
+
+
+@pytest.mark.parametrize("name, message", REFUSED)
+def test_broken_netlist_is_refused_with_its_cause(geometry, name, message):
+    with pytest.raises(StickError, match=message):
+        build(cell_of("refused.cdl", name), geometry)
+
+
+@pytest.mark.parametrize("name, message", REFUSED)
+def test_broken_netlist_writes_no_view(tmp_path, name, message):
+    json_path, svg_path = tmp_path / f"{name}.json", tmp_path / f"{name}.svg"
+    result = subprocess.run(
+        [sys.executable, "-m", "wisket.stick", str(CASES / "refused.cdl"), name, str(json_path), str(svg_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=5,
+    )
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"wisket.stick: {name}: ")
+    assert not json_path.exists() and not svg_path.exists()
 
 
 def test_finger_widths_are_on_their_step_and_never_short(geometry):
@@ -339,6 +423,43 @@ def test_long_gate_widens_its_column_pitch(geometry):
     assert columns == [0, 0.88]
     assert gates == [{"left": 0.19, "length": 0.5}]
     assert stick["predicted_sites"] == 4
+
+
+# a finger lower than its column's diffusion
+
+def gate_slot(p_width, n_width, length=0.13):
+    return {"type": "gate", "split": False,
+            "p": {"device": "MP", "gate": "A", "width": p_width, "length": length},
+            "n": {"device": "MN", "gate": "A", "width": n_width, "length": length}}
+
+
+def diffusion_slot(net):
+    return {"type": "diffusion", "p": net, "n": net}
+
+
+# hand count: a low finger's gate keeps 0.15 um of half a contact column and 0.07 um of Gat.d, 0.03 um more
+# than the 0.19 um of a contacted pitch, on each side where its column stands higher than it
+@pytest.mark.parametrize("first, second, columns, gates", [
+    ((0.15, 0.15), (1.12, 0.74), [0, 0.57, 1.08], [0.22, 0.76]),
+    ((1.12, 0.74), (0.15, 0.15), [0, 0.51, 1.08], [0.19, 0.73]),
+])
+def test_low_finger_keeps_gat_d_from_a_higher_column(geometry, first, second, columns, gates):
+    slots = [diffusion_slot("a"), gate_slot(*first), diffusion_slot("b"), gate_slot(*second), diffusion_slot("c")]
+    placed_columns, placed_gates = geometry.place(slots)
+    assert placed_columns == columns
+    assert [gate["left"] for gate in placed_gates] == gates
+
+
+@pytest.mark.parametrize("n_width, step", [(0.3, 0.51), (0.29, 0.57)])
+def test_finger_as_high_as_a_contact_needs_no_room(geometry, n_width, step):
+    columns, _ = geometry.place([diffusion_slot("a"), gate_slot(1.12, n_width), diffusion_slot("b")])
+    assert columns == [0, step]
+
+
+def test_column_height_is_its_highest_finger_in_either_order(geometry):
+    for first, second in (((1.12, 0.3), (0.5, 0.74)), ((0.5, 0.74), (1.12, 0.3))):
+        slots = [diffusion_slot("a"), gate_slot(*first), diffusion_slot("b"), gate_slot(*second), diffusion_slot("c")]
+        assert geometry.column_heights(slots)[2] == {"p": 1.12, "n": 0.74}
 
 
 # stage order

@@ -30,11 +30,13 @@ class Plan:
 
     def place_columns(self):
         offsets, places = self.g.place(self.stick["slots"])
+        heights = self.g.column_heights(self.stick["slots"])
         self.sites = self.g.sites_for(self.first_column, offsets[-1])
         self.columns, self.gates = [], []
-        for slot in self.stick["slots"]:
+        for index, slot in enumerate(self.stick["slots"]):
             if slot["type"] == "diffusion":
-                self.columns.append(dict(slot, x=nm(self.first_column + offsets[len(self.columns)])))
+                self.columns.append(dict(slot, x=nm(self.first_column + offsets[len(self.columns)]),
+                                         height=heights[index]))
             elif slot["type"] == "gate":
                 place = places[len(self.gates)]
                 self.gates.append(dict(slot, column=len(self.columns) - 1,
@@ -133,6 +135,14 @@ def draw_devices(plan):
     bottom_end = nm(r.nmos_bottom) - nm(r.poly_endcap)
     top_end = nm(r.pmos_top) + nm(r.poly_endcap)
     middle = (nm(g.gate_contact[0]) + nm(g.gate_contact[1])) // 2
+
+    # a column beside a finger narrower than a contact widens to take one
+    for column in plan.columns:
+        for side in ("p", "n"):
+            if column["height"][side]:
+                bottom, top = strip_edges(plan, side, column["height"][side])
+                plan.add("activ", None, Box(column["x"] - half_diffusion, bottom, column["x"] + half_diffusion, top))
+
     for gate in plan.gates:
         for side in ("p", "n"):
             if gate[side]:
@@ -159,12 +169,6 @@ def draw_devices(plan):
             plan.add("gatpoly", gate["p"]["gate"], Box(left, p_reach, right, top_end))
 
 
-def column_width(plan, column, side):
-    widths = [g[side]["width"] for g in plan.gates
-              if (g["left"] is column or g["right"] is column) and g[side]]
-    return min(widths) if widths else 0
-
-
 def draw_contacts(plan, nets, bars=True):
     r, g = plan.r, plan.g
     straps = {}
@@ -175,7 +179,7 @@ def draw_contacts(plan, nets, bars=True):
             net = column[side]
             if not net:
                 continue
-            bottom, top = strip_edges(plan, side, column_width(plan, column, side))
+            bottom, top = strip_edges(plan, side, column["height"][side])
             is_supply = net == supply(plan.stick, side)
             if not is_supply and not needs_contact(nets[net]):
                 continue

@@ -29,6 +29,7 @@ class Geometry:
         self.site = r.site_width
         self.height = r.row_height
         self.diffusion_half = r.cont_size / 2 + r.activ_cont_enclosure
+        self.contact_diffusion = round(2 * self.diffusion_half, 6)
         self.pitch = snap_up(
             max(
                 r.gate_length + 2 * r.activ_cont_poly_space + r.cont_size,
@@ -138,6 +139,30 @@ class Geometry:
         r = self.rules
         return max(self.pitch, snap_up(length + 2 * r.activ_cont_poly_space + r.cont_size, self.grid))
 
+    def column_heights(self, slots):
+        # a column's diffusion is as high as its highest finger, and high enough for a contact
+        heights = {}
+        for index, slot in enumerate(slots):
+            if slot["type"] != "diffusion":
+                continue
+            heights[index] = {}
+            for side in ("p", "n"):
+                widths = [slots[k][side]["width"] for k in (index - 1, index + 1)
+                          if 0 <= k < len(slots) and slots[k]["type"] == "gate" and slots[k][side]]
+                heights[index][side] = max(widths + [self.contact_diffusion]) if widths else 0.0
+        return heights
+
+    def narrow_room(self, slot, column, length, offset):
+        # a finger lower than the diffusion of its column keeps Gat.d from the diffusion that stands above it
+        r = self.rules
+        room = 0.0
+        for side in ("p", "n"):
+            finger = slot[side]
+            if finger and finger["width"] < column[side] - 1e-9:
+                have = offset + snap_down((length - finger["length"]) / 2, self.grid)
+                room = max(room, self.diffusion_half + r.poly_activ_space - have)
+        return snap_up(room, self.grid) if room > 1e-9 else 0.0
+
     def place(self, slots):
         def pair(slot):
             if slot.get("type") != "gate" or not slot.get("split"):
@@ -150,6 +175,7 @@ class Geometry:
                 return slots[other]
             return {}
 
+        heights = self.column_heights(slots)
         columns, gates = [], []
         x = 0.0
         for index, slot in enumerate(slots):
@@ -160,10 +186,15 @@ class Geometry:
             elif slot["type"] == "gate":
                 length = max(slot[side]["length"] for side in ("p", "n") if slot[side])
                 span = self.gate_span(length)
+                offset = snap_down((span - length) / 2, self.grid)
                 own = pair(slot)
                 left = self.split_room if own and pair(neighbour(index, -1)) != own else 0.0
                 right = self.split_room if own and pair(neighbour(index, 1)) != own else 0.0
-                edge = round(x + left + snap_down((span - length) / 2, self.grid), 6)
+                if index - 1 in heights:
+                    left = max(left, self.narrow_room(slot, heights[index - 1], length, offset))
+                if index + 1 in heights:
+                    right = max(right, self.narrow_room(slot, heights[index + 1], length, span - length - offset))
+                edge = round(x + left + offset, 6)
                 gates.append({"left": edge, "length": length})
                 x = round(x + left + span + right, 6)
         return columns, gates

@@ -63,20 +63,30 @@ def check_bounds(cell, geometry):
 
 
 def fold(cell, geometry, stages):
+    r = geometry.rules
     counts = {}
     for device in cell.devices:
         counts[device.name] = max(
             device.fingers, math.ceil(round(device.width / strip_width(geometry, device.kind), 6))
         )
 
-    # give a P and an N device on one gate net the same finger count
+    def within(width, drawn):
+        return drawn <= width * (1 + r.width_tolerance) + 1e-9
+
+    # a P and an N device on one gate net share a finger count only where every finger still takes a contact
+    # and no width is rounded past the tolerance
+    def shares(device, count):
+        width = finger_width(geometry, device.width, count)
+        return width >= geometry.contact_diffusion - 1e-9 and within(device.width, count * width)
+
     by_gate = {}
     for device in cell.devices:
         by_gate.setdefault((stages[device.name], device.gate), []).append(device)
     for group in by_gate.values():
-        kinds = [d.kind for d in group]
-        if sorted(kinds) == ["n", "p"]:
-            most = max(counts[d.name] for d in group)
+        if sorted(d.kind for d in group) != ["n", "p"]:
+            continue
+        most = max(counts[d.name] for d in group)
+        if all(shares(d, most) for d in group):
             for d in group:
                 counts[d.name] = most
 
@@ -84,12 +94,62 @@ def fold(cell, geometry, stages):
     for device in cell.devices:
         count = counts[device.name]
         width = finger_width(geometry, device.width, count)
+        where = f"{cell.name}: device {device.name}"
         if width > strip_width(geometry, device.kind) + 1e-9:
-            raise StickError(f"{cell.name}: device {device.name}: finger of {width} um does not fit its strip")
-        if width < geometry.rules.activ_width - 1e-9:
-            raise StickError(f"{cell.name}: device {device.name}: finger of {width} um is too narrow")
+            raise StickError(f"{where}: finger of {width} um does not fit its strip")
+        if width < r.activ_width - 1e-9:
+            raise StickError(f"{where}: finger of {width} um is too narrow")
+        drawn = round(count * width, 6)
+        if not within(device.width, drawn):
+            raise StickError(
+                f"{where}: width {device.width:g} um folds into {fingers_of(count, width)}, "
+                f"{drawn:g} um in all, more than {r.width_tolerance:.0%} over"
+            )
         fingers[device.name] = (count, width)
     return fingers
+
+
+def fingers_of(count, width):
+    return f"{count} finger{'s' if count > 1 else ''} of {width:g} um"
+
+
+def roundings(stick):
+    lines = []
+    for name, device in stick["devices"].items():
+        drawn = round(device["fingers"] * device["finger_width"], 6)
+        if abs(drawn - device["width"]) > 1e-9:
+            lines.append(
+                f"{stick['cell']}: device {name}: netlist width {device['width']:g} um, drawn {drawn:g} um "
+                f"in {fingers_of(device['fingers'], device['finger_width'])}"
+            )
+    return lines
+
+
+def check_netlist(cell):
+    if not cell.devices:
+        raise StickError(f"{cell.name}: the subcircuit holds no device")
+    seen = set()
+    for device in cell.devices:
+        if device.name in seen:
+            raise StickError(f"{cell.name}: device {device.name}: the name stands twice")
+        seen.add(device.name)
+
+    # one well and one substrate in the row template
+    for device in cell.devices:
+        if device.bulk != SUPPLY[device.kind]:
+            kind = "PMOS" if device.kind == "p" else "NMOS"
+            raise StickError(
+                f"{cell.name}: device {device.name}: {kind} body on {device.bulk}, "
+                f"but the row template ties it to {SUPPLY[device.kind]}"
+            )
+
+    driven = set(cell.ports) | {net for d in cell.devices for net in (d.drain, d.source)}
+    for device in cell.devices:
+        if device.gate not in driven:
+            raise StickError(
+                f"{cell.name}: device {device.name}: gate net {device.gate} floats, "
+                f"being neither a port nor a channel net of any device"
+            )
 
 
 def stage_of(cell):
@@ -380,6 +440,7 @@ def build(cell, geometry):
     for port in SUPPLY.values():
         if port not in cell.ports:
             raise StickError(f"{cell.name}: the port {port} is missing")
+    check_netlist(cell)
     check_bounds(cell, geometry)
     stages = stage_of(cell)
     fingers = fold(cell, geometry, stages)
@@ -532,6 +593,8 @@ def main(argv=None):
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(stick, indent=1) + "\n")
     Path(args.svg).write_text(svg(stick, geometry))
+    for line in roundings(stick):
+        print(line)
     print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted, "
           f"in {time.perf_counter() - start:.2f} s")
     return 0
