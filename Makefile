@@ -102,7 +102,7 @@ signoff: cells models block
 
 cases: build/cases/done
 
-build/cases/done: $(TOOL) wisket/cases.py $(wildcard tests/fixtures/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
+build/cases/done: $(TOOL) wisket/cases.py $(wildcard tests/fixtures/*.cdl tests/cases/topology/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
 	$(PYTHON) -m wisket.cases
 	touch $@
 

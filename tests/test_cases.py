@@ -2,7 +2,8 @@ import shutil
 
 import pytest
 
-from wisket.cases import CasesError, kit_areas, main
+from wisket import rules as rule_table
+from wisket.cases import Case, CasesError, kit_areas, main, measure
 
 SHORT = """.SUBCKT SHORT Y A VDD VSS
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.12u
@@ -20,11 +21,11 @@ def folder(tmp_path):
     return tmp_path
 
 
-def cases(folder, listed, reasons="", fixtures="fixtures"):
-    (folder / "cases.toml").write_text(f"[library]\ncells = {listed}\n")
+def cases(folder, listed, reasons="", folders=("fixtures",), extra=""):
+    (folder / "cases.toml").write_text(f"[library]\ncells = {listed}\n{extra}")
     (folder / "misses.toml").write_text(reasons)
     return main([
-        "--fixtures", str(folder / fixtures),
+        "--folders", *(str(folder / name) for name in folders),
         "--cases", str(folder / "cases.toml"),
         "--misses", str(folder / "misses.toml"),
         "--build", str(folder / "build"),
@@ -48,9 +49,51 @@ def test_unlisted_drawn_case_needs_a_reason(folder, capsys):
     assert cases(folder, "[]", 'INV = "kept off the list to test the miss file"\n') == 0
 
 
-def test_missing_fixture_folder_fails(folder, capsys):
-    assert cases(folder, '["INV"]', fixtures="none") == 1
-    assert "fixture folder" in capsys.readouterr().err
+def test_missing_case_folder_fails(folder, capsys):
+    assert cases(folder, '["INV"]', folders=("fixtures", "none")) == 1
+    assert "case folder" in capsys.readouterr().err
+
+
+def test_cases_of_a_second_folder_are_drawn(folder, capsys):
+    (folder / "written").mkdir()
+    shutil.copy("tests/cases/inv.cdl", folder / "written" / "INV2.cdl")
+    (folder / "written" / "INV2.cdl").write_text((folder / "written" / "INV2.cdl").read_text().replace("INV ", "INV2 "))
+    extra = '[[cell]]\nname = "INV2"\n'
+    assert cases(folder, '["INV"]', folders=("fixtures", "written"), extra=extra) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert ["INV2", "drawn"] in [row[:2] for row in rows]
+
+
+def test_case_in_two_folders_fails(folder, capsys):
+    (folder / "written").mkdir()
+    shutil.copy("tests/cases/inv.cdl", folder / "written" / "INV.cdl")
+    assert cases(folder, '["INV"]', folders=("fixtures", "written")) == 1
+    assert "INV stands in" in capsys.readouterr().err
+
+
+# a case that the router draws one site wider than the stick step predicts
+def test_width_miss_is_printed(folder, capsys):
+    shutil.copy("tests/cases/topology/MINIMUM_CHAIN.cdl", folder / "fixtures")
+    assert cases(folder, '["INV", "MINIMUM_CHAIN"]', 'SHORT = "length below the model"\n') == 0
+    out = capsys.readouterr().out
+    assert "drawn at another width than predicted:\nMINIMUM_CHAIN  7 sites drawn, 6 predicted" in out
+
+
+def test_case_without_its_stick_diagram_fails(tmp_path):
+    with pytest.raises(CasesError, match="INV: the stick diagram gives no predicted width"):
+        measure(Case("INV"), tmp_path, rule_table.load())
+
+
+def test_case_with_a_garbled_stick_diagram_fails(tmp_path):
+    (tmp_path / "stick").mkdir()
+    (tmp_path / "stick" / "INV.json").write_text('{"cell": "INV"')
+    with pytest.raises(CasesError, match="INV: the stick diagram gives no predicted width"):
+        measure(Case("INV"), tmp_path, rule_table.load())
+
+
+def test_cell_entry_without_a_name_fails(folder, capsys):
+    assert cases(folder, '["INV"]', extra='[[cell]]\nschematic = "INV.cdl"\n') == 1
+    assert "needs a name" in capsys.readouterr().err
 
 
 def test_listed_case_without_fixture_fails(folder, capsys):
@@ -67,7 +110,7 @@ def test_garbled_cases_file_fails(folder, capsys):
 def test_area_by_hand(folder, capsys):
     assert cases(folder, '["INV"]') == 0
     row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("INV "))
-    sites, area = row.split()[5:7]
+    sites, area = row.split()[6:8]
     assert float(area) == pytest.approx(int(sites) * 0.48 * 3.78, abs=5e-4)
 
 

@@ -1,6 +1,7 @@
 import argparse
 import contextlib
 import io
+import json
 import os
 import sys
 import time
@@ -38,6 +39,7 @@ class Case:
     reason: str = ""
     seconds: dict = field(default_factory=dict)
     sites: int = 0
+    predicted: int = 0
     area: float = 0.0
 
 
@@ -54,7 +56,11 @@ def listed_cases(path):
     cells = table.get("library", {}).get("cells")
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise CasesError(f"{path} has no list of names in [library] cells")
-    return cells
+    extra = table.get("cell", [])
+    if not isinstance(extra, list) or not all(isinstance(cell, dict) and isinstance(cell.get("name"), str)
+                                              for cell in extra):
+        raise CasesError(f"{path}: every [[cell]] needs a name")
+    return cells + [cell["name"] for cell in extra if cell["name"] not in cells]
 
 
 def miss_reasons(path):
@@ -65,13 +71,18 @@ def miss_reasons(path):
     return table
 
 
-def fixtures(folder):
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise CasesError(f"the fixture folder {folder} is missing")
-    found = {path.stem: path for path in sorted(folder.glob("*.cdl"))}
-    if not found:
-        raise CasesError(f"the fixture folder {folder} holds no CDL")
+def case_netlists(folders):
+    found = {}
+    for folder in map(Path, folders):
+        if not folder.is_dir():
+            raise CasesError(f"the case folder {folder} is missing")
+        paths = sorted(folder.glob("*.cdl"))
+        if not paths:
+            raise CasesError(f"the case folder {folder} holds no CDL")
+        for path in paths:
+            if path.stem in found:
+                raise CasesError(f"the case {path.stem} stands in {found[path.stem].parent} and in {folder}")
+            found[path.stem] = path
     return found
 
 
@@ -134,7 +145,12 @@ def run_case(name, cdl, build):
     return case
 
 
-def measure(case, gds, rules):
+def measure(case, build, rules):
+    gds = build / "gds" / f"{case.name}.gds"
+    try:
+        case.predicted = json.loads((build / "stick" / f"{case.name}.json").read_text())["predicted_sites"]
+    except (OSError, ValueError, KeyError) as error:
+        raise CasesError(f"{case.name}: the stick diagram gives no predicted width: {error}") from None
     try:
         case.area = boundary_area(gds, case.name, rules)
         layout = db.Layout()
@@ -155,14 +171,15 @@ def columns(rows):
 
 
 def table(cases, kit):
-    rows = [["case", "result", "stick (s)", "draw (s)", "lef (s)", "sites", "area (um2)", "kit cell", "kit area (um2)"]]
+    rows = [["case", "result", "stick (s)", "draw (s)", "lef (s)", "predicted", "sites", "area (um2)", "kit cell",
+             "kit area (um2)"]]
     for case in cases:
         row = [case.name, case.failed or "drawn"]
         row += [f"{case.seconds[step]:.3f}" if step in case.seconds else "-" for step in STEPS]
         if case.failed:
-            row += ["-", "-"]
+            row += ["-", "-", "-"]
         else:
-            row += [str(case.sites), f"{case.area:.3f}"]
+            row += [str(case.predicted), str(case.sites), f"{case.area:.3f}"]
         if case.name in KIT_CELLS:
             row += [KIT_CELLS[case.name], f"{kit[KIT_CELLS[case.name]]:.3f}"]
         else:
@@ -171,8 +188,8 @@ def table(cases, kit):
     return columns(rows)
 
 
-def run(folder, cases_path, misses_path, build):
-    found = fixtures(folder)
+def run(folders, cases_path, misses_path, build):
+    found = case_netlists(folders)
     listed = listed_cases(cases_path)
     reasons = miss_reasons(misses_path)
     rules = rule_table.load()
@@ -180,10 +197,10 @@ def run(folder, cases_path, misses_path, build):
     # inputs that contradict each other
     for name in listed:
         if name not in found:
-            raise CasesError(f"{name} is listed in {cases_path} but has no fixture in {folder}")
+            raise CasesError(f"{name} is listed in {cases_path} but has no netlist in {', '.join(map(str, folders))}")
     for name in reasons:
         if name not in found:
-            raise CasesError(f"{misses_path} gives a reason for {name}, which has no fixture in {folder}")
+            raise CasesError(f"{misses_path} gives a reason for {name}, which has no netlist")
         if name in listed:
             raise CasesError(f"{misses_path} gives a reason for {name}, which is listed in {cases_path}")
     kit = kit_areas([KIT_CELLS[name] for name in found if name in KIT_CELLS])
@@ -192,7 +209,7 @@ def run(folder, cases_path, misses_path, build):
     for name, cdl in found.items():
         case = run_case(name, cdl, Path(build))
         if not case.failed:
-            measure(case, Path(build) / "gds" / f"{name}.gds", rules)
+            measure(case, Path(build), rules)
         cases.append(case)
 
     lines = table(cases, kit)
@@ -215,19 +232,23 @@ def run(folder, cases_path, misses_path, build):
         lines += [f"not listed in {cases_path}:"] + columns(misses)
     else:
         lines.append(f"every case is listed in {cases_path}")
+    wider = [[case.name, f"{case.sites} sites drawn, {case.predicted} predicted"]
+             for case in cases if not case.failed and case.sites != case.predicted]
+    if wider:
+        lines += ["drawn at another width than predicted:"] + columns(wider)
     return lines, errors
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wisket.cases")
-    parser.add_argument("--fixtures", default="tests/fixtures")
+    parser.add_argument("--folders", nargs="+", default=["tests/fixtures", "tests/cases/topology"])
     parser.add_argument("--cases", default="signoff/cases.toml")
     parser.add_argument("--misses", default="tests/cases/case_misses.toml")
     parser.add_argument("--build", default="build/cases")
     args = parser.parse_args(argv)
 
     try:
-        lines, errors = run(args.fixtures, args.cases, args.misses, args.build)
+        lines, errors = run(args.folders, args.cases, args.misses, args.build)
     except (CasesError, rule_table.RuleTableError) as error:
         print(f"wisket.cases: {error}", file=sys.stderr)
         return 1
