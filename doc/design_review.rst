@@ -19,7 +19,10 @@ Their severities are graded here on the scale of the first review. R1 to R5
 are the findings of Design review of the architecture, section Third review,
 after the first landing, which came from simulations made after the first
 cells landed and from one more reviewer. The locked limits and the pending
-list were changed with them.
+list were changed with them. T1 to T4 are the findings of Design review of the
+architecture, section Fourth review, after the characterisation, tool and
+block landings, which came from measurements of the characteriser, the
+topology cases and a schematic sizing study of CRBUF_X16.
 
 Findings
 --------
@@ -299,20 +302,71 @@ Findings
        a printed list of misses.
      - The test-cell run ends in SIGNOFF PARTIAL with exit 0.
      - Built and run. ``make test`` runs ``signoff run signoff/cases.toml
-       --only drc,lvs,lef`` on the seven topology cases, which all pass, and
-       prints the list of misses.
+       --only drc,lvs,lef`` on the fourteen topology cases, which all pass,
+       and prints the list of misses.
+   * - T1
+     - The starting sizing of CRBUF_X16 fails the bridge gap in mismatch
+     - The study's sizing has a nominal bridge gap of 25.5 ps at the typical
+       corner. In 30 mismatch samples the gap has a mean of 25.3 ps and a
+       sigma of 4.4 ps, and four samples fall below the 20 ps row. Slower
+       input ramps take the nominal gap down to 21.1 ps.
+     - high
+     - The study's sizing is a starting point only. CRBUF_X16 must reach a
+       nominal gap of at least 33 ps at its worst point, with larger control
+       devices where they cut the sigma.
+     - Overlap testbench in 30 samples at both corners, at the 50 ps and
+       largest-transition points.
+     - Not run yet, part not built.
+   * - T2
+     - The bridge overlaps N, and P then conducts with N
+     - Without an input from the N side, the bridge and N overlap for 44 ps
+       with a 50 ps ramp and 129 ps with a 4.18 ns ramp. Node A is left
+       floating at 0.88 V and P turns on again, for 5.25 fC of output crowbar
+       charge on the spine and 32.6 fC at a quarter of its load.
+     - high
+     - The bridge turns off at least 20 ps before N conducts, through an
+       enable input from the NP chain. The row bridge_n_overlap is judged in
+       30 samples at both corners at the four crowbar points.
+     - Overlap and crowbar testbenches at the largest table transition, on
+       the spine and at the least load.
+     - Not run yet, part not built. The locked limits hold the row.
+   * - T3
+     - A 7-point geometric load index cannot meet a 3 % interpolation check
+     - At the largest input transition, delay grows about as the square root
+       of the load, so a load step of 3.5 reads about 5 % optimistic at its
+       midpoint. Inverters of the kit's devices read -5.5 % (X6) and -6.2 %
+       (X16) at a 2.5 ns input.
+     - medium
+     - Tables of 7 by 9 with load steps of at most 2.5, and an interpolation
+       check of the project's own at a middle input transition and at the
+       largest.
+     - The interpolation check on every cell at both corners.
+     - Not built yet.
+   * - T4
+     - The starting P and N widths of CRBUF_X16 are off the 5 nm grid
+     - 14.336 um and 9.472 um fold into no finger count on the 5 nm grid, so
+       a silent rounding would change the drawn widths unseen.
+     - medium
+     - The cell uses 14.40 um and 9.44 um. The stick step rounds a finger up
+       to the grid only within the 1 % that LVS allows, prints each rounded
+       device with its netlist and drawn widths, and refuses a rounding past
+       1 %.
+     - pytest cases: 14.336 um and 9.472 um print their rounding, 0.2971 um
+       rounds to 0.30 um and is kept, 0.297 um is refused
+       (``tests/test_stick.py``).
+     - Built and run.
 
 States
 ------
 
-The states are those after the layout tool learned the topologies of the
-central cells and the topology cases were signed off. Built and run means that the test or run is in the
-repository and runs in CI. Partly built and run, for finding 9 and S1, names
+The states are those after the layout tool learned to fold each device by
+its own width and to refuse broken netlists. Built and run means that the
+test or run is in the repository and runs in CI. Partly built and run, for finding 9 and S1, names
 the part that was run and the part that was not. Not run yet, part not built,
 means that the test or run belongs to a part that does not exist yet, which
 for these findings is the crowbar, overlap, energy and monotonic testbenches,
 the probe step, SCEBUF_X16 or CRBUF_X16. Not built yet marks the rules of the
-second review, which stand in the table so that the later part is built to
-them. The rule table and its test against the kit's DRC deck, the
+second review and the interpolation check of T3, which stand in the table so
+that the later part is built to them. The rule table and its test against the kit's DRC deck, the
 characteriser and the balance testbench answer no finding, and all of them are
 built and run.

@@ -136,6 +136,36 @@ P and N fingers of one column differ in length, each half is drawn at its own
 length and the two meet in the gap. Source and drain columns between the gates
 carry the contacts. The stick step refuses a length off the 5 nm grid.
 
+Before it folds anything, the stick step refuses a subcircuit without devices,
+two devices of one name, a gate net that is neither a port nor the drain or
+source of any device, and a PMOS whose body is not VDD or an NMOS whose body is
+not VSS, because the template has one well and one substrate. The error names
+the cell, the device and the cause, and no view is written.
+
+Each device folds by its own width into the fewest fingers that fit its
+strip, or into the finger count of its netlist device where that is more. A P
+and an N device of one stage on one gate net take the larger of their two
+counts, so that their fingers pair in full columns, but only where every
+finger of both stays at least as wide as a contact column and neither width
+is rounded past the tolerance below. Otherwise each device keeps its own
+count, and the fingers left over stand in one-sided columns. The weak long
+device of a shaper stage therefore stays one finger beside a strong device of
+several.
+
+Finger widths are multiples of 5 nm, and of 10 nm below 0.3 um. A width that
+does not fold onto that grid is rounded up, and the stick step prints the
+device with its netlist width and its drawn width. It refuses a device whose
+drawn width exceeds the netlist width by more than the ``width_tolerance`` of
+the rule table, the 1 % within which LVS matches sizes.
+
+A diffusion column is as high as the highest finger beside it, and never lower
+than a contact column of 0.30 um (one contact and its Cnt.c enclosure on each
+side). A finger narrower than that therefore has its diffusion widened to a
+contact column at each end. Where a column stands higher than a finger beside
+it, the gate of that finger keeps Gat.d from the higher diffusion, 0.22 um
+from the column's centre instead of 0.19 um, and the stick step counts this
+room in the predicted width.
+
 The stick step places the stages of a cell side by side, each a run of
 columns on shared diffusion. For a cell of up to ten stages it tries every
 order and orientation and keeps the one with the fewest diffusion breaks.
