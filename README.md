@@ -43,13 +43,13 @@ On a fresh machine with `PDK_ROOT` set:
 | --- | --- |
 | `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
 | `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
-| `make cases` | draws the topology cases of `tests/fixtures/` into `build/cases/` and prints their areas, step times and list of misses |
+| `make cases` | draws the topology cases of `tests/fixtures/` and `tests/cases/topology/` into `build/cases/` and prints their predicted and drawn widths, areas, step times and lists of misses |
 | `make test` | builds what is missing, runs pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine of 8 cores, `make cells` took 43 s, most of which installs the two virtual environments. `make models` took 16 s, `make block` 79 s, pytest 47 s with the topology cases that it draws first, the library's sign-off run 54 s and the cases' sign-off run 11 s. `make test` took 250 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit 0743778, on 2026-12-20 on a machine of 8 cores, `make cells` took 34 s, most of which installs the two virtual environments. `make models` took 13 s, `make block` 71 s, pytest 49 s with the topology cases that it draws first, the library's sign-off run 44 s and the cases' sign-off run 8 s. `make test` took 219 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -64,7 +64,7 @@ In the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine 
 | Liberty | characterisation results, GDS | `build/lib/wisket_CORNER.lib` | `wisket.liberty` |
 | model | typical Liberty | `build/verilog/CELL.v` | `wisket.verilog` |
 | block | `block/`, LEF, GDS, Liberty | `build/block/6_final.odb`, `build/block/6_final.gds` | OpenROAD flow scripts, then `wisket.block` |
-| topology cases | `tests/fixtures/*.cdl` | `build/cases/` | `wisket.cases`, which runs the stick, layout and abstract steps |
+| topology cases | `tests/fixtures/*.cdl`, `tests/cases/topology/*.cdl` | `build/cases/` | `wisket.cases`, which runs the stick, layout and abstract steps |
 | sign-off | all of the above | `build/signoff/wisket/report.json` | `signoff run signoff/wisket.toml` |
 
 The documents under `doc/` are reStructuredText. The row template, the pin tracks and the tap policy are described in Row template. The characteriser, the Liberty and Verilog views and the balance testbench are described in Characterisation. The demonstrator block, its flow settings and its connection check are described in Demonstrator block. The findings of the design review and their state are in Design review.
@@ -88,21 +88,30 @@ The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the s
 
 ## Topology cases
 
-Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. They are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in `tests/fixtures/`, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI.
+Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. Seven more in `tests/cases/topology/` were written here for the shaper stages at the head of every chain of SCEBUF_X16 and CRBUF_X16. SHAPER_WEAK_N has a PMOS of 2.24 um beside a weak NMOS of 0.3 um by 0.5 um, and SHAPER_WEAK_P is its mirror with a weak PMOS. SHAPER_NARROW_N and SHAPER_NARROW_P have weak devices of 0.15 um by 1.5 um and 0.2 um by 1 um. SHAPER_CHAIN is SHAPER_WEAK_N followed by an X4 inverter. NARROW_BUF is an inverter of 0.15 um devices followed by an X4 inverter, and MINIMUM_CHAIN two such inverters followed by an X2 inverter.
 
-All seven pass drc, lvs and lef, each at the width that its stick diagram predicts. These figures are from the `.ci/run` on a clean clone of commit ad1a1fb, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
+The cases are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in its folder, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI. It also prints every case drawn at another width than its stick diagram predicts.
 
-| case | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
-| --- | --- | --- | --- | --- | --- |
-| AOI21_X1 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.42 |
-| BRIDGE | 9 | 16.330 | | | 1.93 |
-| BUF3 | 24 | 43.546 | | | 2.18 |
-| NAND2_X1 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.28 |
-| NAND3_X1 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 4.18 |
-| SPLIT | 22 | 39.917 | | | 23.40 |
-| WEAK | 4 | 7.258 | | | 0.02 |
+All fourteen pass drc, lvs and lef. Thirteen are drawn at the width that their stick diagrams predict. MINIMUM_CHAIN is drawn at 7 sites against 6 predicted, because both of its inner nets cross the output stage and the router needs a site more than the stick step counts. It stands as a listed miss in the width test of `tests/test_layout.py`. These figures are from the `.ci/run` on a clean clone of commit 0743778, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
 
-In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the seven cases took 32.5 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The routing is described in Row template, section Layout in the cell.
+| case | sites predicted | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| AOI21_X1 | 5 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.36 |
+| BRIDGE | 9 | 9 | 16.330 | | | 1.51 |
+| BUF3 | 24 | 24 | 43.546 | | | 1.83 |
+| NAND2_X1 | 4 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.21 |
+| NAND3_X1 | 5 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 2.52 |
+| SPLIT | 22 | 22 | 39.917 | | | 18.14 |
+| WEAK | 4 | 4 | 7.258 | | | 0.02 |
+| MINIMUM_CHAIN | 6 | 7 | 12.701 | | | 4.36 |
+| NARROW_BUF | 7 | 7 | 12.701 | | | 0.70 |
+| SHAPER_CHAIN | 9 | 9 | 16.330 | | | 0.13 |
+| SHAPER_NARROW_N | 7 | 7 | 12.701 | | | 0.06 |
+| SHAPER_NARROW_P | 6 | 6 | 10.886 | | | 0.05 |
+| SHAPER_WEAK_N | 5 | 5 | 9.072 | | | 0.05 |
+| SHAPER_WEAK_P | 5 | 5 | 9.072 | | | 0.05 |
+
+In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the fourteen cases took 30.1 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The folding, the narrow fingers and the routing are described in Row template, section Layout in the cell.
 
 ## Layout of the repository
 
@@ -117,6 +126,6 @@ In the same run the stick and abstract steps took at most 0.01 s for every case 
 | `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | row template, characterisation, demonstrator block and design review |
-| `tests/` | pytest, with `tests/cases/` for inputs written here, `tests/fixtures/` for the topology cases and `tests/faults/` for planted faults |
+| `tests/` | pytest, with `tests/cases/` for inputs written here (the topology cases written here in `tests/cases/topology/`), `tests/fixtures/` for the topology cases copied from elsewhere and `tests/faults/` for planted faults |
 
 Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
