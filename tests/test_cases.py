@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -56,8 +57,7 @@ def test_missing_case_folder_fails(folder, capsys):
 
 def test_cases_of_a_second_folder_are_drawn(folder, capsys):
     (folder / "written").mkdir()
-    shutil.copy("tests/cases/inv.cdl", folder / "written" / "INV2.cdl")
-    (folder / "written" / "INV2.cdl").write_text((folder / "written" / "INV2.cdl").read_text().replace("INV ", "INV2 "))
+    (folder / "written" / "INV2.cdl").write_text(Path("tests/cases/inv.cdl").read_text().replace("INV ", "INV2 "))
     extra = '[[cell]]\nname = "INV2"\n'
     assert cases(folder, '["INV"]', folders=("fixtures", "written"), extra=extra) == 0
     rows = [line.split() for line in capsys.readouterr().out.splitlines()]

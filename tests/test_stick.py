@@ -11,7 +11,7 @@ import pytest
 from wisket.geometry import Geometry
 from wisket.netlist import NetlistError, read_cdl
 from wisket.stick import (
-    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, strip_width,
+    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, main, strip_width,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,7 +136,6 @@ def test_devices_share_a_finger_count_only_where_each_finger_takes_a_contact(geo
 # rounding to the finger grid
 
 def test_study_output_widths_print_their_rounding(tmp_path, capsys):
-    from wisket.stick import main
     assert main([str(CASES / "rounding.cdl"), "STUDY_OUTPUT", str(tmp_path / "s.json"), str(tmp_path / "s.svg")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "STUDY_OUTPUT: device MP0: netlist width 14.336 um, drawn 14.365 um in 13 fingers of 1.105 um" in lines
@@ -144,7 +143,6 @@ def test_study_output_widths_print_their_rounding(tmp_path, capsys):
 
 
 def test_width_on_the_grid_prints_no_rounding(tmp_path, capsys):
-    from wisket.stick import main
     assert main([str(CASES / "inv.cdl"), "INV", str(tmp_path / "s.json"), str(tmp_path / "s.svg")]) == 0
     assert "netlist width" not in capsys.readouterr().out
 
