@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from wisket import route as maze
-from wisket.draw import Plan, maze_terminals
+from wisket import route as router
+from wisket.draw import Plan, track_terminals
 from wisket.shapes import Box, DrawError, nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
@@ -24,11 +24,12 @@ def rules(geometry):
 
 
 CASES = ["AOI21_X1", "BRIDGE", "BUF3", "NAND2_X1", "NAND3_X1", "SPLIT", "WEAK", "MINIMUM_CHAIN",
-         "NARROW_BUF", "SHAPER_CHAIN", "SHAPER_NARROW_N", "SHAPER_NARROW_P", "SHAPER_WEAK_N", "SHAPER_WEAK_P"]
+         "NARROW_BUF", "SHAPER_CHAIN", "SHAPER_NARROW_N", "SHAPER_NARROW_P", "SHAPER_WEAK_N", "SHAPER_WEAK_P",
+         "CHAINS_CORE_X16", "CLKINV", "CRBUF_CORE_X4", "TGMUX2", "XOR2"]
 
-# listed misses: the router needs one site more than the stick step predicts, because both inner nets of the
-# chain cross the output stage
-WIDER_THAN_PREDICTED = {"cases/MINIMUM_CHAIN"}
+# listed misses: the routing demand of the stick step counts too few tracks for the enable NAND and bridge of the
+# output core and for the inner nets of the doubled XOR2 stacks, so the draw step adds room
+WIDER_THAN_PREDICTED = {"cases/CRBUF_CORE_X4", "cases/XOR2"}
 
 
 def read_drawn(folder, name):
@@ -190,7 +191,7 @@ def test_gates_are_drawn_at_their_netlist_width_and_length(rules, name, p, n):
 def test_input_pin_on_a_full_strip_names_cell_and_net(geometry):
     stick = json.loads((BUILT / "cases" / "stick" / "NAND2_X1.json").read_text())
     plan = Plan(geometry, stick, geometry.first_column)
-    terminals = maze_terminals(plan)
+    terminals = track_terminals(plan)
 
     # another net's Metal1 over every Metal2 track leaves room for a gate contact but not for a pin
     for k in range(1, plan.sites):
@@ -198,4 +199,4 @@ def test_input_pin_on_a_full_strip_names_cell_and_net(geometry):
         plan.add("metal1", "blockage", Box(x - 80, 400, x + 80, 1300))
         plan.add("metal1", "blockage", Box(x - 80, 2010, x + 80, 3380))
     with pytest.raises(DrawError, match=r"^NAND2_X1: no room for the pin of A$"):
-        maze.Router(plan).route_net("A", terminals["A"])
+        router.Negotiation(plan, terminals, ["A"])

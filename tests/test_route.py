@@ -1,16 +1,21 @@
+import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from wisket import route as maze
-from wisket.draw import Plan
+import numpy as np
+
+from wisket import route as router
+from wisket.draw import Plan, add_room, track_terminals
+from wisket.draw import main as draw_main
 from wisket.geometry import Geometry
 from wisket.netlist import read_cdl
 from wisket.shapes import Box, DrawError
 from wisket.stick import build
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases" / "topology"
 
 
 @pytest.fixture(scope="module")
@@ -41,20 +46,20 @@ def test_spacing_between_nets(plan, gap, passes):
     plan.add("metal1", "A", Box(500, 1000, 660, 2000))
     plan.add("metal1", "B", Box(660 + gap, 1000, 820 + gap, 2000))
     if passes:
-        maze.check_layer(plan, "metal1", 180, 160)
+        router.check_layer(plan, "metal1", 180, 160)
     else:
         with pytest.raises(DrawError, match=r"^NAND3_X1: metal1 shapes nearer than 180 nm at x = 0.7475? um, y = 1.5 um"):
-            maze.check_layer(plan, "metal1", 180, 160)
+            router.check_layer(plan, "metal1", 180, 160)
 
 
 @pytest.mark.parametrize("width, passes", [(155, False), (160, True)])
 def test_width_of_a_wire(plan, width, passes):
     plan.add("metal1", "A", Box(500, 1000, 500 + width, 2000))
     if passes:
-        maze.check_layer(plan, "metal1", 180, 160)
+        router.check_layer(plan, "metal1", 180, 160)
     else:
         with pytest.raises(DrawError, match="narrower than 160 nm"):
-            maze.check_layer(plan, "metal1", 180, 160)
+            router.check_layer(plan, "metal1", 180, 160)
 
 
 @pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
@@ -62,23 +67,23 @@ def test_two_nets_that_touch_are_a_short(plan, first, second):
     plan.add("metal1", first, Box(500, 1000, 660, 2000))
     plan.add("metal1", second, Box(660, 1000, 820, 2000))
     with pytest.raises(DrawError, match=r"metal1 joins the nets \['A', 'B'\]"):
-        maze.check_layer(plan, "metal1", 180, 160)
+        router.check_layer(plan, "metal1", 180, 160)
 
 
 def test_gap_within_a_net_is_closed(plan):
     plan.add("metal1", "A", Box(500, 1000, 660, 2000))
     plan.add("metal1", "A", Box(760, 1000, 920, 2000))
-    maze.close_gaps(plan, "metal1", 180)
+    router.close_gaps(plan, "metal1", 180)
     assert merged_area(plan, "metal1", "A") == [420 * 1000]
-    maze.check_layer(plan, "metal1", 180, 160)
+    router.check_layer(plan, "metal1", 180, 160)
 
 
 def test_short_piece_grows_to_the_least_area(plan):
     plan.add("metal1", "A", Box(1000, 1500, 1160, 1760))
     plan.add("metal1", "B", Box(800, 1940, 1400, 2100))
-    maze.grow_small(plan, "metal1", 180, plan.r.metal1_area)
+    router.grow_small(plan, "metal1", 180, plan.r.metal1_area)
     assert merged_area(plan, "metal1", "A")[0] >= 90000
-    maze.check_layer(plan, "metal1", 180, 160)
+    router.check_layer(plan, "metal1", 180, 160)
 
 
 def test_short_piece_with_no_room_fails(plan):
@@ -88,47 +93,133 @@ def test_short_piece_with_no_room_fails(plan):
     plan.add("metal1", "B", Box(580, 1320, 820, 1940))
     plan.add("metal1", "B", Box(1340, 1320, 1580, 1940))
     with pytest.raises(DrawError, match=r"a piece of metal1 on A is below its least area and cannot grow"):
-        maze.grow_small(plan, "metal1", 180, plan.r.metal1_area)
+        router.grow_small(plan, "metal1", 180, plan.r.metal1_area)
 
 
-# the router's grid
+# the track router
 
-def nodes_near(router, x, y):
-    column = int(abs(router.xs - x).argmin())
-    row = int(abs(router.ys - y).argmin())
-    return row * router.nx + column
-
-
-def test_own_net_is_met_square_on_or_kept_a_space_away(plan):
-    plan.add("metal1", "A", Box(1000, 1000, 1160, 1500))
-    router = maze.Router(plan)
-    blocked = router.blocked("A")
-    assert not blocked[nodes_near(router, 1080, 1600)]
-    assert not blocked[nodes_near(router, 1280, 1200)]
-    assert blocked[nodes_near(router, 1280, 1600)]
-    assert router.blocked("B")[nodes_near(router, 1080, 1600)]
+def node(tracks, x, y):
+    column = int(abs(tracks.xs - x).argmin())
+    row = int(abs(tracks.ys - y).argmin())
+    return row * tracks.nx + column
 
 
-def test_path_on_an_empty_grid_turns_once(plan):
-    router = maze.Router(plan)
-    free = ~router.blocked("A")
-    start, end = nodes_near(router, 400, 1000), nodes_near(router, 1600, 2400)
-    path = router.search(free, [start], {end})
-    rows = [node // router.nx for node in path]
-    turns = sum(1 for a, b, c in zip(rows, rows[1:], rows[2:]) if (a == b) != (b == c))
-    assert path[0] == end and path[-1] == start
-    assert turns == 1
+def test_own_net_is_overlapped_or_kept_a_space_away(plan):
+    tracks = router.Tracks(plan)
+    strap = [("A", Box(1020, 610, 1180, 1210))]
+    own = tracks.grid_blocked("A", strap, "metal1", 80)
+    other = tracks.grid_blocked("B", strap, "metal1", 80)
+    inside = node(tracks, 1100, 1080)
+    assert not own[inside] and other[inside]
+    assert not own[node(tracks, 1100, 1550)]
+    near = next(int(x) for x in tracks.xs if 1180 < x - 80 < 1180 + 180)
+    assert not own[node(tracks, near, 1080)] and other[node(tracks, near, 1080)]
+    assert own[node(tracks, near, 1260)]
 
 
-def test_path_over_a_wall_takes_metal2_with_vias_apart(plan):
-    plan.add("metal1", "wall", Box(1200, -300, 1360, 4100))
-    router = maze.Router(plan)
-    free = ~router.blocked("A")
-    start, end = nodes_near(router, 600, 1800), nodes_near(router, 2000, 1800)
-    assert router.search(free, [start], {end}) is None
-    path = router.search(free, [start], {end}, *router.second_layer("A"))
-    router.wire("A", path)
-    vias = [box for _, box in plan.shapes["via1"]]
-    assert len(vias) == 2
-    assert vias[0].gap(vias[1]) >= 220
-    maze.check_layer(plan, "via1", 220, 190)
+def test_corner_to_corner_joint_is_blocked(plan):
+    tracks = router.Tracks(plan)
+    x, y = int(tracks.xs[3]), int(tracks.ys[5])
+    corner = [("A", Box(x + 80, y + 80, x + 400, y + 400))]
+    assert tracks.grid_blocked("A", corner, "metal1", 80)[node(tracks, x, y)]
+
+
+@pytest.fixture
+def negotiation(geometry):
+    stick = build(read_cdl(FIXTURES / "AOI21_X1.cdl")["AOI21_X1"], geometry)
+    plan = Plan(geometry, stick, geometry.first_column)
+    terminals = track_terminals(plan)
+    return router.Negotiation(plan, terminals, router.first_order(plan, terminals))
+
+
+def route_on(*resources):
+    route = router.Route()
+    route.resources = set(resources)
+    return route
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_two_nets_on_one_track_are_shared_in_either_order(negotiation, first, second):
+    tracks = negotiation.tracks
+    here = node(tracks, 1440, 1550)
+    routes = {first: route_on(here), second: route_on(here)}
+    found, _ = negotiation.shared(routes)
+    assert {net for net, _ in found} == {"A", "B"}
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_wires_a_space_apart_are_not_shared(negotiation, first, second):
+    tracks = negotiation.tracks
+    routes = {first: route_on(node(tracks, 1440, 740)), second: route_on(node(tracks, 1440, 1080))}
+    assert negotiation.shared(routes)[0] == []
+    routes = {first: route_on(node(tracks, 1440, 840)), second: route_on(node(tracks, 1440, 1080))}
+    assert {net for net, _ in negotiation.shared(routes)[0]} == {"A", "B"}
+
+
+def test_two_vias_of_one_net_nearer_than_their_space_are_found(negotiation):
+    tracks = negotiation.tracks
+    route = route_on()
+    lanes = np.nonzero(tracks.second[:tracks.nx])[0]
+    low, high = node(tracks, int(tracks.xs[lanes[1]]), 740), node(tracks, int(tracks.xs[lanes[1]]), 1080)
+    route.vias = {low: 2 * tracks.count + low, high: 2 * tracks.count + high}
+    assert [net for net, _ in negotiation.shared({"A": route})[0]] == ["A", "A"]
+    route.vias = {low: 2 * tracks.count + low}
+    assert negotiation.shared({"A": route})[0] == []
+
+
+def test_over_full_cell_stops_naming_the_net(geometry):
+    # the transmission-gate multiplexer without the room that its stick diagram gives it
+    stick = build(read_cdl(CASES / "TGMUX2.cdl")["TGMUX2"], geometry)
+    for slot in stick["slots"]:
+        slot.pop("room", None)
+    plan = Plan(geometry, stick, geometry.first_column)
+    terminals = track_terminals(plan)
+    with pytest.raises(router.RouteError, match=r"^TGMUX2: \w+ still shares (metal1|metal2|gatpoly) with [\w, ]+ at "
+                                              r"x = [\d.]+ um, y = [\d.]+ um after 100 rounds$") as error:
+        router.route(plan, terminals, router.first_order(plan, terminals))
+    assert error.value.net in stick["ports"] + ["s_b"]
+    assert error.value.places
+
+
+def test_negotiation_of_a_small_cell_ends_within_its_rounds(negotiation):
+    routes = negotiation.run()
+    assert 1 <= negotiation.rounds_taken <= router.ROUNDS
+    assert negotiation.shared(routes)[0] == []
+
+
+# room for a cell that the tracks cannot hold
+
+@pytest.mark.parametrize("places, column, nets", [
+    ([0.6, 0.7, 1.6], 1, ("VDD", "n2")),
+    ([1.6, 0.7, 0.6], 1, ("VDD", "n2")),
+    ([1.6, 0.6, 1.7], 2, ("n1", "Y")),
+    ([0.6, 1.7, 1.6], 2, ("n1", "Y")),
+])
+def test_room_goes_beside_the_column_of_most_shared_places(geometry, places, column, nets):
+    stick = build(read_cdl(FIXTURES / "AOI21_X1.cdl")["AOI21_X1"], geometry)
+    offsets, _ = geometry.place(stick["slots"])
+    add_room(stick, geometry, places)
+    rooms = [(slot["p"], slot["n"], slot["room"]) for slot in stick["slots"] if slot.get("room")]
+    assert rooms == [nets + (geometry.site,)]
+    assert stick["added_room"] == [offsets[column]]
+    assert geometry.place(stick["slots"])[0][-1] == pytest.approx(offsets[-1] + geometry.site)
+
+
+# broken stick diagrams
+
+@pytest.mark.parametrize("damage", ["truncated", "unknown slot", "no slots"])
+def test_broken_stick_diagram_fails(geometry, tmp_path, capsys, damage):
+    stick = build(read_cdl(FIXTURES / "AOI21_X1.cdl")["AOI21_X1"], geometry)
+    text = json.dumps(stick)
+    if damage == "truncated":
+        text = text[:len(text) // 2]
+    elif damage == "unknown slot":
+        stick["slots"][3]["type"] = "wire"
+        text = json.dumps(stick)
+    else:
+        del stick["slots"]
+        text = json.dumps(stick)
+    (tmp_path / "cell.json").write_text(text)
+    assert draw_main([str(tmp_path / "cell.json"), str(tmp_path / "cell.gds")]) == 1
+    assert capsys.readouterr().err.startswith("wisket.draw: ")
+    assert not (tmp_path / "cell.gds").exists()

@@ -11,7 +11,8 @@ import pytest
 from wisket.geometry import Geometry
 from wisket.netlist import NetlistError, read_cdl
 from wisket.stick import (
-    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, main, strip_width,
+    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, main, order_stage,
+    routing_demand, routing_room, strip_width,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -507,3 +508,60 @@ def test_input_gate_turns_away_from_an_edge_of_two_signal_columns():
 def test_closed_edge_needs_signal_contacts_in_both_strips(nets, closed):
     assert closed_edge(nets, column("A", nets, ("VDD", "VSS")), {"A"}) == closed
     assert closed_edge(nets, column("A", nets, ("VDD", "VSS")), {"B"}) == 0
+
+
+# routing demand in the stage order and the width
+
+def inverter(gate, out):
+    return ([column(gate, ("VDD", "VSS"), (out, out))], [True])
+
+
+@pytest.mark.parametrize("given", [(0, 1, 2), (2, 1, 0)])
+def test_stage_order_keeps_the_passing_nets_few(given):
+    # n1 joins the first and last stage of the netlist, n2 the last two, so the last stage goes in the middle
+    stages = {0: inverter("A", "n1"), 1: inverter("n2", "Y"), 2: inverter("n1", "n2")}
+    order = arrange([stages[k] for k in given], 10)
+    assert given[order[1][0]] == 2
+
+
+def driven_gate(net):
+    finger = {"device": f"M{net}", "gate": net, "width": 0.74, "length": 0.13}
+    return {"type": "gate", "stage": 0, "p": dict(finger, width=1.12), "n": finger, "split": False}
+
+
+def passing_chain(count):
+    # count nets from the left pass the output column y to their gates on the right
+    supply = {"type": "diffusion", "p": "VDD", "n": "VSS"}
+    slots = [dict(supply)]
+    for index in range(count):
+        slots += [driven_gate(f"a{index}"), diffusion_slot(f"n{index}")]
+    slots += [driven_gate("b"), diffusion_slot("y")]
+    for index in range(count):
+        slots += [driven_gate(f"n{index}"), dict(supply)]
+    return slots, 2 * count + 2
+
+
+@pytest.mark.parametrize("count, room", [(2, 0), (3, 1), (4, 2)])
+def test_room_for_the_tracks_that_the_passing_nets_need(geometry, count, room):
+    slots, output = passing_chain(count)
+    need, tracks = routing_demand(slots, geometry, ["y"])[output]
+    assert (need, tracks) == (count + 1, len(geometry.gap_tracks) + 1)
+    assert routing_room(slots, geometry, ["y"]).get(output, 0.0) == pytest.approx(room * geometry.site)
+
+
+def test_a_gate_run_is_joined_in_poly_and_passes_nothing(geometry):
+    slots, output = passing_chain(1)
+    assert routing_demand(slots, geometry, ["y"])[output][0] == 2
+    slots[output - 1] = driven_gate("n0")
+    slots[output + 1] = driven_gate("n0")
+    assert routing_demand(slots, geometry, ["y"])[output][0] == 1
+
+
+@pytest.mark.parametrize("first", ["A", "B"])
+def test_gate_order_of_fewest_breaks_is_chosen_by_its_score(first):
+    columns = [column("A", ("VDD", "VSS"), ("Y", "Y")), column("B", ("Y", "Y"), ("VDD", "VSS"))]
+    plain, _, breaks = order_stage(columns, most=8)
+    scored, _, _ = order_stage(columns, lambda order, joined: int(order[0][0].gate != first), most=8)
+    assert breaks == 0
+    assert scored[0][0].gate == first
+    assert order_stage(columns, lambda order, joined: 0, most=8)[0] == plain

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import json
 import sys
 import time
@@ -6,14 +7,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wisket import route as maze
+from wisket import route as tracks
 from wisket.geometry import Geometry, GeometryError
 from wisket.rules import RuleTableError
 from wisket.shapes import Box, DrawError, nm
 from wisket.stick import StickError, check_connections
 
 
-MAZE_ATTEMPTS = 2
+SHIFT = 120
+MOST_ATTEMPTS = 8
 
 
 class Plan:
@@ -352,46 +354,65 @@ def plan_cell(stick, geometry):
             continue
         return plan
 
-    # cells that the bar routing cannot close go to the maze router, at the predicted width first
-    shifts = range(0, int(round(geometry.site / step)) + 1, maze.STEP // nm(step))
-    plans = [Plan(geometry, stick, round(start + index * step, 6)) for index in shifts]
-    least = min(plan.sites for plan in plans)
-    for plan in sorted(plans, key=lambda plan: plan.sites > least):
-        terminals = maze_terminals(plan)
-        order = maze.first_order(plan, terminals)
-        base = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
-
-        # a net that cannot be routed is routed whole and first in the next attempt
-        # in the second round a gate run that found no room takes its contact before any wire
-        early, reserved, missing = [], [], []
-        for attempt in range(MAZE_ATTEMPTS * len(order)):
-            if attempt == len(order):
-                reserved = missing
-            plan.shapes = {layer: list(shapes) for layer, shapes in base.items()}
-            plan.pins = {net: boxes for net, boxes in plan.pins.items() if net in plan.stick["supplies"].values()}
-            try:
-                maze.route(plan, terminals, order, early, reserved)
-            except maze.RouteError as error:
-                tried.append(str(error))
-                order = [error.net] + [net for net in order if net != error.net]
-                early = [error.net] + [net for net in early if net != error.net]
-                if error.terminal is not None and error.terminal.options and not error.terminal.pin:
-                    missing.append(error.terminal)
-                continue
-            except DrawError as error:
-                tried.append(str(error))
-                break
+    # cells that the bar routing cannot close go to the track router at the predicted width, the first column
+    # moving where nets still share a track near an edge, and a site of room going in where they share it further in
+    stick = copy.deepcopy(stick)
+    steps = range(0, int(round(geometry.site / step)) + 1, SHIFT // nm(step))
+    shifts = [round(start + index * step, 6) for index in steps]
+    least = min(Plan(geometry, stick, first).sites for first in shifts)
+    shift = 0
+    for attempt in range(MOST_ATTEMPTS):
+        plan = Plan(geometry, stick, shifts[shift])
+        try:
+            terminals = track_terminals(plan)
+            plan.negotiation = tracks.route(plan, terminals, tracks.first_order(plan, terminals))
             return plan
+        except tracks.RouteError as error:
+            tried.append(str(error))
+            places = error.places
+        except DrawError as error:
+            tried.append(str(error))
+            places = []
+        edge = nm(2 * geometry.site)
+        inner = [x for x in places if edge < x < plan.width - edge]
+        following = [index for index in range(shift + 1, len(shifts))
+                     if Plan(geometry, stick, shifts[index]).sites == least]
+        if following and len(inner) * 2 <= len(places):
+            shift = following[0]
+        elif places:
+            add_room(stick, geometry, [(x - nm(plan.first_column)) / 1000 for x in inner or places])
+            least = min(Plan(geometry, stick, first).sites for first in shifts)
+            shift = 0
+        else:
+            break
     raise DrawError(tried[-1] if tried else f"{stick['cell']}: nothing to draw")
 
 
-def maze_terminals(plan):
+def add_room(stick, geometry, places):
+    offsets, _ = geometry.place(stick["slots"])
+    diffusions = [index for index, slot in enumerate(stick["slots"]) if slot["type"] == "diffusion"]
+
+    # the room goes beside the column where most of the shared places lie
+    count = {}
+    for place in places:
+        left = [k for k, x in enumerate(offsets) if x <= place + 1e-9] or [0]
+        count[left[-1]] = count.get(left[-1], 0) + 1
+    column = max(sorted(count), key=lambda k: count[k])
+
+    # room after the last column would widen nothing between columns, so it goes before it
+    column = max(0, min(column, len(offsets) - 2))
+    slot = stick["slots"][diffusions[column]]
+    slot["room"] = round(slot.get("room", 0.0) + geometry.site, 6)
+    stick.setdefault("added_room", []).append(round(offsets[column], 6))
+
+
+def track_terminals(plan):
     nets = nets_of(plan)
     for net in nets:
         nets[net]["port"] = net in plan.stick["ports"]
     draw_devices(plan)
     straps = draw_contacts(plan, nets, bars=False)
-    return maze.terminals_of(plan, straps)
+    return tracks.terminals_of(plan, straps)
 
 
 def write(plan, path):
@@ -440,7 +461,11 @@ def main(argv=None):
         print(f"wisket.draw: {error}", file=sys.stderr)
         return 1
     write(plan, args.gds)
-    print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um, "
+    for x in plan.stick.get("added_room", []):
+        print(f"{stick['cell']}: a site of room added beside the column at x = {x + plan.first_column:g} um, "
+              f"where nets still shared a track")
+    rounds = f", routed in {plan.negotiation.rounds_taken} rounds" if hasattr(plan, "negotiation") else ""
+    print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um{rounds}, "
           f"in {time.perf_counter() - start:.2f} s")
     return 0
 

@@ -128,6 +128,12 @@ class Geometry:
             "high": (round(highest - r.cont_size, 6), round(highest, 6)),
         }
 
+        # two Metal1 tracks in the gap, the low gate contacts and one a wire and a space above them
+        low = (self.contact_levels["low"][0] + self.contact_levels["low"][1]) / 2
+        self.gap_tracks = (round(low, 6), round(low + r.metal1_width + r.metal1_space, 6))
+        if self.gap_tracks[1] + r.metal1_width / 2 + r.metal1_space > self.rows["p"][-1][0] - r.metal1_cont_endcap + 1e-9:
+            raise GeometryError("the gap between the strips holds fewer than two Metal1 tracks")
+
         # a split run's end column is widened so that a strap contact fits beside the other strap
         pad = r.cont_size + 2 * r.poly_cont_enclosure
         self.poly_pad = round(pad, 6)
@@ -183,6 +189,7 @@ class Geometry:
                 if columns and slots[index - 1]["type"] == "break":
                     x = round(x + self.pitch, 6)
                 columns.append(x)
+                x = round(x + slot.get("room", 0.0), 6)
             elif slot["type"] == "gate":
                 length = max(slot[side]["length"] for side in ("p", "n") if slot[side])
                 span = self.gate_span(length)

@@ -1,20 +1,32 @@
-import heapq
-
 import klayout.db as db
 import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import dijkstra
 
 from wisket.shapes import Box, DrawError, nm
 
-STEP = 40
-VIA_COST = 100
-TURN_COST = 8
+# costs in nm of wire
+ROUNDS = 100
+VIA_COST = 1200
+TURN_COST = 250
+MIDDLE_COST = 150
+PAD_OFFSETS = (-120, -60, 0, 60, 120)
+METAL2_ROW_FACTOR = 2
+MINIMUM = 1.0
+OPTION_COST = 1000
+HISTORY_COST = 800
+HISTORY_STEP = 1.0
+PRESENT_FIRST = 0.3
+PRESENT_GROWTH = 1.05
 
 
 class RouteError(DrawError):
-    def __init__(self, message, net, terminal=None):
+    def __init__(self, message, net, terminal=None, x=None):
         super().__init__(message)
         self.net = net
         self.terminal = terminal
+        self.x = x
+        self.places = [] if x is None else [x]
 
 
 class Run:
@@ -25,11 +37,11 @@ class Run:
 
 
 class Terminal:
-    def __init__(self, name, fixed=None, options=None, pin=False, centre=0):
+    def __init__(self, name, fixed=None, options=None, pin=False, costs=None):
         self.name = name
-        self.centre = centre
         self.fixed = fixed or []
         self.options = options or []
+        self.costs = costs or [0.0] * len(self.options)
         self.pin = pin
 
 
@@ -110,7 +122,7 @@ def pad_shapes(plan, run, x, level):
         bottom, top = strap_band(plan, run) if run.kind in ("n", "p") else (pad_box.bottom, pad_box.top)
         shapes.append(("gatpoly", Box(min(x, left), bottom, max(x, right), top)))
     shapes.append(("cont", Box(x - contact, low, x + contact, high)))
-    shapes.append(("metal1", Box(x - contact, low - endcap, x + contact, high + endcap)))
+    shapes.append(("metal1", Box(x - contact - endcap, low, x + contact + endcap, high)))
     return shapes
 
 
@@ -122,11 +134,18 @@ def split_ends(plan, run):
 
 
 def pad_options(plan, run):
+    # a pad may stand off its gate by up to one Metal2 track's reach, where the poly beside it leaves room
     levels = {"n": ["low"], "p": ["high"]}.get(run.kind, ["low", "middle", "high"])
-    left, right = run_extent(run)
-    reach = 2 * nm(plan.g.pitch)
-    places = set(range((left - reach) // STEP * STEP, right + reach + 1, STEP))
-    return [pad_shapes(plan, run, x, level) for x in sorted(places) for level in levels]
+    pitch = nm(plan.r.metal2_pitch)
+    places = []
+    for gate in run.gates:
+        x = gate["x"]
+        near = {x + offset for offset in PAD_OFFSETS}
+        near |= {k * pitch for k in range((x - pitch // 2) // pitch, (x + pitch // 2) // pitch + 2)
+                 if abs(k * pitch - x) <= max(PAD_OFFSETS)}
+        places += [(place, level) for place in sorted(near) for level in levels]
+    return ([pad_shapes(plan, run, x, level) for x, level in places],
+            [MIDDLE_COST if level == "middle" else 0.0 for _, level in places])
 
 
 def place_split_pads(plan, runs, straps):
@@ -173,34 +192,145 @@ def pin_options(plan):
     return options
 
 
-class Router:
+def track_rows(plan):
+    r, g = plan.r, plan.g
+    half, space = nm(r.metal1_width) // 2, nm(r.metal1_space)
+    lowest = nm(r.vss_rail_top) + space + half
+    highest = nm(r.vdd_rail_bottom) - space - half
+    rows = {(nm(low) + nm(high)) // 2 for side in ("n", "p") for low, high in g.rows[side]}
+    rows |= {(nm(low) + nm(high)) // 2 for low, high in list(g.bar.values()) + list(g.contact_levels.values())}
+    rows |= {k * nm(r.metal1_pitch) for k in range(int(r.row_height / r.metal1_pitch) + 1)}
+    rows |= {nm(y) for y in g.gap_tracks}
+    return sorted(y for y in rows if lowest <= y <= highest)
+
+
+class Tracks:
     def __init__(self, plan, marks=()):
         self.plan = plan
         r = plan.r
         self.half = nm(r.metal1_width) // 2
-        self.space = {"metal1": nm(r.metal1_space), "gatpoly": nm(r.poly_space),
-                      "metal2": nm(r.metal2_space), "via1": nm(r.via1_space)}
+        self.half2 = nm(r.metal2_width) // 2
+        self.space = {"metal1": nm(r.metal1_space), "metal2": nm(r.metal2_space), "via1": nm(r.via1_space),
+                      "gatpoly": nm(r.poly_space), "cont": nm(r.cont_space)}
         keep = nm(r.edge_keepout)
-        lowest, highest = keep + self.half, plan.width - keep - self.half
-        marks = set(marks) | {column["x"] for column in plan.columns}
-        marks |= {k * nm(r.metal2_pitch) for k in range(1, plan.sites)}
-        xs = set(range(-(-lowest // STEP) * STEP, highest + 1, STEP))
-        xs |= {x for x in marks if lowest <= x <= highest}
-        self.xs = np.array(sorted(xs))
-        self.ys = np.arange(0, nm(r.row_height) + 1, STEP)
+        columns2 = {k * nm(r.metal2_pitch) for k in range(1, plan.sites)}
+        xs = {column["x"] for column in plan.columns} | {gate["x"] for gate in plan.gates} | columns2 | set(marks)
+        self.xs = np.array(sorted(x for x in xs if keep + self.half <= x <= plan.width - keep - self.half))
+        self.ys = np.array(track_rows(plan))
         self.nx, self.ny = len(self.xs), len(self.ys)
-        self.metal2_half = nm(r.metal2_width) // 2
+        self.count = self.nx * self.ny
+        # a via may also stand on the contact column of a strap or over a gate that no Metal2 column meets at
+        # full width
+        lanes = set(columns2)
+        for x in [column["x"] for column in plan.columns] + [gate["x"] for gate in plan.gates]:
+            if all(abs(x - lane) >= 2 * self.half2 for lane in lanes):
+                lanes.add(x)
+        second = [x in lanes and keep + self.half2 <= x <= plan.width - keep - self.half2 for x in self.xs.tolist()]
+        self.second = np.tile(np.array(second, dtype=bool), self.ny)
         via = nm(r.via1_size) // 2
         self.via = via
         self.landing1 = (via + nm(r.metal1_via1_enclosure), via + nm(r.metal1_via1_endcap))
         self.landing2 = (via + nm(r.metal2_via_enclosure), via + nm(r.metal2_via1_endcap))
+        self.option_base = 4 * self.count
+        self.options = []
+        self.option_index = {}
+        self.build_edges()
 
-    def blocked(self, net, layer="metal1", half_x=None, half_y=None, shapes=None):
+    def point(self, node):
+        return int(self.xs[node % self.nx]), int(self.ys[node // self.nx])
+
+    def option(self, shapes):
+        key = tuple((layer, box.left, box.bottom, box.right, box.top) for layer, box in shapes)
+        if key not in self.option_index:
+            self.option_index[key] = len(self.options)
+            self.options.append(shapes)
+        return self.option_base + self.option_index[key]
+
+    def resource_shapes(self, resource):
+        count = self.count
+        if resource >= self.option_base:
+            return self.options[resource - self.option_base]
+        kind, node = divmod(resource, count)
+        x, y = self.point(node)
+        if kind == 0:
+            return [("metal1", Box(x - self.half, y - self.half, x + self.half, y + self.half))]
+        if kind == 1:
+            return [("metal2", Box(x - self.half2, y - self.half2, x + self.half2, y + self.half2))]
+        # a via's landings take their end caps along y, or along x for the second kind
+        one, two, via = self.landing1, self.landing2, self.via
+        if kind == 3:
+            one, two = one[::-1], two[::-1]
+        return [("metal1", Box(x - one[0], y - one[1], x + one[0], y + one[1])),
+                ("via1", Box(x - via, y - via, x + via, y + via)),
+                ("metal2", Box(x - two[0], y - two[1], x + two[0], y + two[1]))]
+
+    def build_edges(self):
+        nx, ny, count = self.nx, self.ny, self.count
+        index = np.arange(count).reshape(ny, nx)
+        none = -1
+        parts = []
+
+        def add(start, end, base, resource, via):
+            parts.append((start, end, base, resource, via))
+
+        # metal1 along rows and columns, with a turn cost between the two directions
+        a, b = index[:, :-1].ravel(), index[:, 1:].ravel()
+        length = np.tile(np.diff(self.xs), ny)
+        add(a, b, length, b, np.full_like(a, none))
+        add(b, a, length, a, np.full_like(a, none))
+        a, b = index[:-1, :].ravel(), index[1:, :].ravel()
+        length = np.repeat(np.diff(self.ys), nx)
+        add(count + a, count + b, length, b, np.full_like(a, none))
+        add(count + b, count + a, length, a, np.full_like(a, none))
+        nodes = np.arange(count)
+        turn = np.full(count, TURN_COST)
+        add(nodes, count + nodes, turn, np.full(count, none), np.full(count, none))
+        add(count + nodes, nodes, turn, np.full(count, none), np.full(count, none))
+
+        # metal2 runs along its columns, and along the rows between them at a higher cost
+        keep = self.second[a] & self.second[b]
+        a2, b2, length2 = a[keep], b[keep], length[keep]
+        add(2 * count + a2, 2 * count + b2, length2, count + b2, np.full_like(a2, none))
+        add(2 * count + b2, 2 * count + a2, length2, count + a2, np.full_like(a2, none))
+        columns = np.nonzero(self.second[:nx])[0]
+        if len(columns) > 1:
+            a2 = (np.arange(ny)[:, None] * nx + columns[None, :-1]).ravel()
+            b2 = (np.arange(ny)[:, None] * nx + columns[None, 1:]).ravel()
+            length2 = METAL2_ROW_FACTOR * np.tile(np.diff(self.xs[columns]), ny)
+            add(2 * count + a2, 2 * count + b2, length2, count + b2, np.full_like(a2, none))
+            add(2 * count + b2, 2 * count + a2, length2, count + a2, np.full_like(a2, none))
+
+        # vias between the two layers
+        up = nodes[self.second]
+        cost = np.full(len(up), VIA_COST)
+        for start in (up, count + up):
+            add(start, 2 * count + up, cost, count + up, up)
+            add(2 * count + up, start, cost, up, up)
+
+        self.edge_from = np.concatenate([p[0] for p in parts]).astype(np.int64)
+        self.edge_to = np.concatenate([p[1] for p in parts]).astype(np.int64)
+        self.edge_base = np.concatenate([p[2] for p in parts]).astype(float)
+        self.edge_resource = np.concatenate([p[3] for p in parts]).astype(np.int64)
+        self.edge_via = np.concatenate([p[4] for p in parts]).astype(np.int64)
+        self.states = 3 * count + 1
+        self.source = 3 * count
+
+    def state_resource(self, states):
+        count = self.count
+        return np.where(states < 2 * count, states % count, count + states % count)
+
+    def finish_edges(self):
+        # resources without a shape stand at the end, so that an edge without one indexes a free slot
+        total = self.option_base + len(self.options)
+        self.resources = total + 1
+        self.edge_resource[self.edge_resource < 0] = total
+        self.edge_origin = self.state_resource(self.edge_from)
+
+    def grid_blocked(self, net, shapes, layer, half_x, half_y=None):
         grid = np.zeros((self.ny, self.nx), dtype=bool)
         space = self.space[layer]
-        half_x = self.half if half_x is None else half_x
         half_y = half_x if half_y is None else half_y
-        for other, box in (self.plan.shapes[layer] if shapes is None else shapes):
+        for other, box in shapes:
             columns = np.nonzero((self.xs > box.left - space - half_x) & (self.xs < box.right + space + half_x))[0]
             rows = np.nonzero((self.ys > box.bottom - space - half_y) & (self.ys < box.top + space + half_y))[0]
             if not len(columns) or not len(rows):
@@ -210,36 +340,35 @@ class Router:
             gap_y = np.maximum(box.bottom - (ys + half_y), (ys - half_y) - box.top)[:, None]
             near = np.maximum(gap_y, 0) ** 2 + np.maximum(gap_x, 0) ** 2 < space ** 2
             if other == net and layer != "via1":
-                # a piece of the own net is met with the full width of a wire or kept a space away, so that
-                # closing the gap between them leaves no neck
+                # a piece of the own net is overlapped or kept a space away, unless the gap between them is
+                # closed square on, so that no notch or corner joint is left
                 within_x = (((xs - half_x >= box.left) & (xs + half_x <= box.right))
                             | ((box.left >= xs - half_x) & (box.right <= xs + half_x)))[None, :]
                 within_y = (((ys - half_y >= box.bottom) & (ys + half_y <= box.top))
                             | ((box.bottom >= ys - half_y) & (box.top <= ys + half_y)))[:, None]
-                meets = (gap_x <= 0) & (gap_y <= 0)
+                corner = (gap_x == 0) & (gap_y == 0)
+                meets = (gap_x <= 0) & (gap_y <= 0) & ~corner
                 aligned = ((gap_x > 0) & (gap_y <= 0) & within_y) | ((gap_y > 0) & (gap_x <= 0) & within_x)
-                near = (meets & ~(within_x | within_y)) | (near & ~meets & ~aligned)
+                near = corner | (near & ~meets & ~aligned)
             grid[rows[0]:rows[-1] + 1, columns[0]:columns[-1] + 1] |= near
         return grid.ravel()
 
-    def second_layer(self, net):
-        r = self.plan.r
-        keep = nm(r.edge_keepout)
-        inside = np.zeros((self.ny, self.nx), dtype=bool)
-        inside[:, (self.xs - self.metal2_half >= keep) & (self.xs + self.metal2_half <= self.plan.width - keep)] = True
-        inside = inside.ravel()
-        pins = [(owner, box) for owner, boxes in self.plan.pins.items() for box in boxes if owner != net]
-        free2 = inside & ~self.blocked(net, "metal2", self.metal2_half)
-        free2 &= ~self.blocked(net, "metal2", self.metal2_half, shapes=pins)
-        vias = inside & ~self.blocked(net, "metal1", *self.landing1)
-        vias &= ~self.blocked(net, "metal2", *self.landing2)
-        vias &= ~self.blocked(net, "via1", self.via)
-        vias &= ~self.blocked(net, "metal2", *self.landing2, shapes=pins)
-        return free2, vias
+    def static_blocked(self, net, fixed):
+        count = self.count
+        blocked = np.zeros(self.resources, dtype=bool)
+        metal1 = fixed["metal1"]
+        blocked[:count] = self.grid_blocked(net, metal1, "metal1", self.half)
+        blocked[count:2 * count] = ~self.second | self.grid_blocked(net, fixed["metal2"], "metal2", self.half2)
+        for kind, turn in ((2, 1), (3, -1)):
+            vias = ~self.second | self.grid_blocked(net, metal1, "metal1", *self.landing1[::turn])
+            vias |= self.grid_blocked(net, fixed["metal2"], "metal2", *self.landing2[::turn])
+            vias |= self.grid_blocked(net, fixed["via1"], "via1", self.via)
+            blocked[kind * count:(kind + 1) * count] = vias
+        return blocked
 
     def touching(self, boxes, free):
         # a wire joins a shape only with its full width, so that no neck narrower than a wire is left
-        found = set()
+        found = []
         half = self.half
         for box in boxes:
             within_x = (self.xs - half >= box.left) & (self.xs + half <= box.right)
@@ -247,208 +376,358 @@ class Router:
             within_y = (self.ys - half >= box.bottom) & (self.ys + half <= box.top)
             across_y = (self.ys - half < box.top) & (self.ys + half > box.bottom)
             join = (within_y[:, None] & across_x[None, :]) | (across_y[:, None] & within_x[None, :])
-            for index in np.nonzero(join.ravel() & free)[0]:
-                found.add(int(index))
-        return found
+            found.append(np.nonzero(join.ravel() & free)[0])
+        return np.unique(np.concatenate(found)) if found else np.zeros(0, dtype=np.int64)
 
-    def feasible(self, net, shapes):
+    def conflicts(self):
+        by_layer = {}
+        for resource in range(self.option_base + len(self.options)):
+            kind, node = divmod(resource, self.count)
+            if kind in (1, 2, 3) and not self.second[node]:
+                continue
+            for layer, box in self.resource_shapes(resource):
+                by_layer.setdefault(layer, []).append((resource, box.left, box.bottom, box.right, box.top))
+        rows, columns = [np.arange(self.resources)], [np.arange(self.resources)]
+        contacts = ([], [])
+        for layer, items in by_layer.items():
+            space = self.space[layer]
+            table = np.array(items, dtype=np.int64)
+            table = table[np.argsort(table[:, 1], kind="stable")]
+            owner, left, bottom, right, top = table.T
+            reach = np.searchsorted(left, right + space, side="left")
+            for k in range(len(table)):
+                others = np.arange(k + 1, reach[k])
+                if not len(others):
+                    continue
+                dx = np.maximum(np.maximum(left[others] - right[k], left[k] - right[others]), 0)
+                dy = np.maximum(np.maximum(bottom[others] - top[k], bottom[k] - top[others]), 0)
+                near = dx * dx + dy * dy < space * space
+                near &= owner[others] != owner[k]
+                hits = owner[others[near]]
+                rows += [np.full(len(hits), owner[k]), hits]
+                columns += [hits, np.full(len(hits), owner[k])]
+                if layer in ("cont", "via1"):
+                    contacts[0].extend([int(owner[k])] * len(hits))
+                    contacts[1].extend(hits.tolist())
+        rows, columns = np.concatenate(rows), np.concatenate(columns)
+        matrix = coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(self.resources, self.resources)).tocsr()
+        matrix.data[:] = 1.0
+        self.conflict = matrix
+
+        # contacts and vias keep Cnt.b and V1.b within a net too
+        self.contact_conflict = {}
+        for one, two in zip(*contacts):
+            self.contact_conflict.setdefault(one, set()).add(two)
+            self.contact_conflict.setdefault(two, set()).add(one)
+
+
+class Route:
+    def __init__(self):
+        self.paths = []
+        self.chosen = {}
+        self.vias = {}
+        self.resources = set()
+
+
+class Negotiation:
+    def __init__(self, plan, terminals, order, rounds=ROUNDS):
+        self.plan = plan
+        self.cell = plan.stick["cell"]
+        self.rounds = rounds
+        self.order = [net for net in order if len(terminals[net]) > 1]
+        marks = {(box.left + box.right) // 2 for group in terminals.values() for terminal in group
+                 for shapes in terminal.options + [terminal.fixed] for layer, box in shapes if layer == "metal1"}
+        self.tracks = tracks = Tracks(plan, marks)
+
+        # terminals as lists of options, each a resource with the nodes that reach it
+        self.terminals = {}
+        options = {net: [[tracks.option(shapes) for shapes in terminal.options] for terminal in group]
+                   for net, group in terminals.items()}
+        tracks.finish_edges()
+        tracks.conflicts()
+        fixed = {layer: list(plan.shapes[layer]) for layer in ("metal1", "metal2", "via1", "gatpoly", "cont")}
+        self.blocked = {}
+        for net in self.order:
+            blocked = tracks.static_blocked(net, fixed)
+            free = ~blocked[:tracks.count]
+            group = []
+            for terminal, resources in zip(terminals[net], options[net]):
+                if terminal.fixed:
+                    nodes = tracks.touching([box for layer, box in terminal.fixed if layer == "metal1"], free)
+                    if not len(nodes):
+                        box = terminal.fixed[0][1]
+                        raise RouteError(f"{self.cell}: {terminal.name} of {net} has no free access", net,
+                                         x=(box.left + box.right) // 2)
+                    group.append((terminal, [(None, nodes, 0.0)]))
+                    continue
+                choices = []
+                for resource, shapes, cost in zip(resources, terminal.options, terminal.costs):
+                    if not self.feasible(net, shapes, fixed):
+                        blocked[resource] = True
+                        continue
+                    nodes = tracks.touching([box for layer, box in shapes if layer == "metal1"], free)
+                    if len(nodes):
+                        choices.append((resource, nodes, cost))
+                if not choices:
+                    box = next(box for layer, box in terminal.options[0] if layer == "metal1")
+                    raise RouteError(f"{self.cell}: no room for {terminal.name} of {net}", net, terminal,
+                                     x=None if terminal.pin else (box.left + box.right) // 2)
+                group.append((terminal, choices))
+            self.terminals[net] = group
+            self.blocked[net] = blocked
+
+    def feasible(self, net, shapes, fixed):
         plan = self.plan
         for layer, box in shapes:
             if layer == "cont":
                 # contacts of one net keep Cnt.b too, since touching contacts would form a bar
-                space = nm(plan.r.cont_space)
-                if any(box.gap(other) < space for _, other in plan.shapes["cont"]):
+                if any(box.gap(other) < self.tracks.space["cont"] for _, other in fixed["cont"]):
                     return False
                 continue
-            if not plan.inside(box) or plan.conflict(layer, net, box, self.space[layer] / 1000):
+            if not plan.inside(box):
+                return False
+            space = self.tracks.space[layer]
+            if any(other != net and box.gap(shape) < space for other, shape in fixed[layer]):
                 return False
         return True
 
-    def reachable(self, free, sources, targets):
-        seen = set(sources)
-        frontier = list(sources)
-        nx, ny = self.nx, self.ny
-        while frontier:
-            following = []
-            for index in frontier:
-                if index in targets:
-                    return True
-                row, column = divmod(index, nx)
-                for step, ok in ((1, column + 1 < nx), (-1, column > 0), (nx, row + 1 < ny), (-nx, row > 0)):
-                    other = index + step
-                    if ok and free[other] and other not in seen:
-                        seen.add(other)
-                        following.append(other)
-            frontier = following
-        return False
+    def weights(self, net, pressure, history, factor):
+        tracks = self.tracks
+        blocked = self.blocked[net]
+        resource = tracks.edge_resource
 
-    def search(self, free, sources, targets, free2=None, vias=None):
-        # a turn costs as much as several steps, so wires run straight and leave no staircase
-        count = self.nx * self.ny
-        nx, ny = self.nx, self.ny
-        maps = (free, free2)
-        reach = (2 * self.via + self.space["via1"]) ** 2
-        xs, ys = self.xs.tolist(), self.ys.tolist()
-        distance = {}
-        parent = {}
-        origin = {}
-        heap = []
+        # each node takes the kind of via that costs less for this net
+        count = tracks.count
+        along = 2 * count + np.arange(count)
+        across = along + count
 
-        # the grid steps to the box around all targets never overestimate the cost, so the search is A*
-        rows = [index // nx for index in targets]
-        columns = [index % nx for index in targets]
-        low_row, high_row, low_column, high_column = min(rows), max(rows), min(columns), max(columns)
+        def price(kind):
+            return np.where(blocked[kind], np.inf, history[kind] + pressure[kind])
 
-        def estimate(index):
-            row, column = divmod(index % count, nx)
-            return (max(low_row - row, row - high_row, 0) + max(low_column - column, column - high_column, 0))
+        self.via_choice = np.where(price(across) < price(along), across, along)
+        via = np.where(tracks.edge_via >= 0, self.via_choice[np.maximum(tracks.edge_via, 0)], tracks.resources - 1)
+        open_edges = ~blocked[resource] & ~blocked[via] & ~blocked[tracks.edge_origin]
+        crowd = 1.0 + factor * (pressure[resource] + pressure[via])
+        weight = (tracks.edge_base + HISTORY_COST * (history[resource] + history[via])) * crowd
+        return tracks.edge_from[open_edges], tracks.edge_to[open_edges], weight[open_edges], {}
 
-        for index in sources:
-            state = index * 5 + 4
-            distance[state] = 0
-            parent[state] = None
-            origin[state] = None
-            heap.append((estimate(index), state))
-        heapq.heapify(heap)
-        while heap:
-            guess, state = heapq.heappop(heap)
-            cost = distance[state]
-            node, direction = divmod(state, 5)
-            if guess > cost + estimate(node):
-                continue
-            if node < count and node in targets:
-                path = [node]
-                while parent[state] is not None:
-                    state = parent[state]
-                    path.append(state // 5)
-                return path
-            layer, index = divmod(node, count)
-            row, column = divmod(index, nx)
-            open_map = maps[layer]
-            moves = []
-            for way, following, ok in ((0, index + 1, column + 1 < nx), (1, index - 1, column > 0),
-                                       (2, index + nx, row + 1 < ny), (3, index - nx, row > 0)):
-                if ok and open_map[following]:
-                    step = 1 if direction in (4, way) else 1 + TURN_COST
-                    moves.append(((layer * count + following) * 5 + way, step, origin[state]))
-            if free2 is not None and vias[index] and free[index] and free2[index]:
-                last = origin[state]
-                if last is None or (xs[index % nx] - xs[last % nx]) ** 2 + (ys[index // nx] - ys[last // nx]) ** 2 >= reach:
-                    moves.append((((1 - layer) * count + index) * 5 + 4, VIA_COST, index))
-            for following, step, start in moves:
-                total = cost + step
-                if total < distance.get(following, total + 1):
-                    distance[following] = total
-                    parent[following] = state
-                    origin[following] = start
-                    heapq.heappush(heap, (total + estimate(following // 5), following))
-        return None
+    def search(self, graph, sources):
+        tracks = self.tracks
+        origin, target, weight, cache = graph
+        starts = np.array([state for state, _ in sources], dtype=np.int64)
+        costs = np.array([cost for _, cost in sources], dtype=float)
+        if not costs.any():
+            if "matrix" not in cache:
+                cache["matrix"] = coo_matrix((weight, (origin, target)), shape=(tracks.states, tracks.states)).tocsr()
+            distance, parent, _ = dijkstra(cache["matrix"], directed=True, indices=starts, min_only=True,
+                                           return_predecessors=True)
+            return distance, parent
 
-    def wire(self, net, path):
-        count = self.nx * self.ny
-        pieces, layer = [[]], path[0] // count
-        for node in path:
-            if node // count != layer:
-                self.via_at(net, node % count)
-                pieces.append([])
-                layer = node // count
-            pieces[-1].append((layer, node % count))
-        for piece in pieces:
-            name = "metal1" if piece[0][0] == 0 else "metal2"
-            self.segments(net, [index for _, index in piece], name)
+        # sources at unequal costs hang from one extra state
+        matrix = coo_matrix(
+            (np.concatenate([weight, costs]),
+             (np.concatenate([origin, np.full(len(starts), tracks.source)]), np.concatenate([target, starts]))),
+            shape=(tracks.states, tracks.states),
+        ).tocsr()
+        distance, parent = dijkstra(matrix, directed=True, indices=tracks.source, return_predecessors=True)
+        parent[starts] = -9999
+        return distance, parent
 
-    def via_at(self, net, index):
-        x, y = int(self.xs[index % self.nx]), int(self.ys[index // self.nx])
-        via = self.via
-        self.plan.add("via1", net, Box(x - via, y - via, x + via, y + via))
-        self.plan.add("metal1", net, Box(x - self.landing1[0], y - self.landing1[1], x + self.landing1[0], y + self.landing1[1]))
-        self.plan.add("metal2", net, Box(x - self.landing2[0], y - self.landing2[1], x + self.landing2[0], y + self.landing2[1]))
+    def option_cost(self, resource, cost, pressure, history, factor):
+        if resource is None:
+            return 0.0
+        return (cost + HISTORY_COST * history[resource]) * (1.0 + factor * pressure[resource]) + \
+            OPTION_COST * factor * pressure[resource]
 
-    def segments(self, net, path, layer):
-        half = self.half if layer == "metal1" else self.metal2_half
-        points = [(int(self.xs[i % self.nx]), int(self.ys[i // self.nx])) for i in path]
-        start = 0
-        for end in range(1, len(points) + 1):
-            if end == len(points) or (
-                points[end][0] != points[start][0] and points[end][1] != points[start][1]
-            ):
-                run = points[start:end]
-                xs = [p[0] for p in run]
-                ys = [p[1] for p in run]
-                self.plan.add(layer, net, Box(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half))
-                start = end - 1
-        if len(points) == 1:
-            x, y = points[0]
-            self.plan.add(layer, net, Box(x - half, y - half, x + half, y + half))
+    def route_net(self, net, pressure, history, factor):
+        tracks = self.tracks
+        count = tracks.count
+        graph = self.weights(net, pressure, history, factor)
+        group = self.terminals[net]
+        route = Route()
 
-    def commit(self, net, terminal, shapes):
-        for layer, box in shapes:
-            self.plan.add(layer, net, box)
-        if terminal.pin:
-            self.plan.pins[net] = [box for layer, box in shapes if layer == "metal1"]
-
-    def route_net(self, net, terminals):
-        free = ~self.blocked(net)
-        choices = []
-        for terminal in terminals:
-            if terminal.fixed:
-                nodes = self.touching([box for _, box in terminal.fixed], free)
-                if not nodes:
-                    raise RouteError(f"{self.plan.stick['cell']}: {terminal.name} of {net} has no free access", net)
-                choices.append([(None, nodes)])
-            else:
-                options = []
-                for shapes in terminal.options:
-                    if self.feasible(net, shapes):
-                        nodes = self.touching([box for layer, box in shapes if layer == "metal1"], free)
-                        if nodes:
-                            options.append((shapes, nodes))
-                if not options:
-                    raise RouteError(f"{self.plan.stick['cell']}: no room for {terminal.name} of {net}", net, terminal)
-                choices.append(options)
-
-        order = sorted(range(len(terminals)), key=lambda k: bool(terminals[k].options))
+        # start from a fixed terminal where there is one, else from the options of a gate run
+        order = sorted(range(len(group)), key=lambda k: (group[k][0].pin, not group[k][0].fixed))
         first = order[0]
-        start = {}
-        for option, (_, nodes) in enumerate(choices[first]):
-            for node in nodes:
-                start.setdefault(node, option)
-        tree = set(start)
-        second = None
-        started = choices[first][0][0] is None
+        starts = {}
+        for resource, nodes, cost in group[first][1]:
+            price = self.option_cost(resource, cost, pressure, history, factor)
+            for node in nodes.tolist():
+                if node not in starts or price < starts[node][1]:
+                    starts[node] = (resource, price)
+        tree = None
+        if group[first][1][0][0] is None:
+            tree = {state for node in starts for state in (node, count + node)}
         pending = set(order[1:])
         while pending:
-            targets = {}
+            if tree is not None:
+                sources = [(state, 0.0) for state in tree]
+            else:
+                sources = [(state, MINIMUM + price) for node, (_, price) in starts.items()
+                           for state in (node, count + node)]
+            distance, parent = self.search(graph, sources)
+
+            excluded = set()
+            for chosen in route.chosen.values():
+                excluded |= tracks.contact_conflict.get(chosen, set())
+            candidates = []
             for k in pending:
-                for option, (_, nodes) in enumerate(choices[k]):
-                    for node in nodes:
-                        targets.setdefault(node, (k, option))
-            path = None
-            if self.reachable(free, tree, targets):
-                path = self.search(free, list(tree), targets)
-            if path is None:
-                if second is None:
-                    second = self.second_layer(net)
-                path = self.search(free, list(tree), targets, *second)
-            if path is None:
-                names = ", ".join(terminals[k].name for k in sorted(pending))
-                raise RouteError(f"{self.plan.stick['cell']}: Metal1 and Metal2 cannot join {names} of {net}", net)
-            if not started:
-                shapes, nodes = choices[first][start[path[-1]]]
-                self.commit(net, terminals[first], shapes)
-                tree = set(nodes)
-                started = True
-            k, option = targets[path[0]]
-            shapes, nodes = choices[k][option]
-            if shapes is not None:
-                self.commit(net, terminals[k], shapes)
-            self.wire(net, path)
-            if any(node >= self.nx * self.ny for node in path):
-                second = None
-            tree |= nodes | {node for node in path if node < self.nx * self.ny}
+                for resource, nodes, cost in group[k][1]:
+                    if resource in excluded:
+                        continue
+                    price = self.option_cost(resource, cost, pressure, history, factor)
+                    reach = np.minimum(distance[nodes], distance[count + nodes])
+                    at = int(np.argmin(reach))
+                    if np.isfinite(reach[at]):
+                        candidates.append((reach[at] + price, k, len(candidates), resource, nodes, int(nodes[at])))
+
+            # the nearest terminal, with a start whose contact keeps its space from the terminal's
+            found = None
+            for _, k, _, resource, nodes, node in sorted(candidates):
+                state = node if distance[node] <= distance[count + node] else count + node
+                path = []
+                while state >= 0:
+                    path.append(state)
+                    state = int(parent[state])
+                path.reverse()
+                start = route.chosen.get(first) if tree is not None else starts[path[0] % count][0]
+                if resource is None or resource not in tracks.contact_conflict.get(start, ()):
+                    found = (k, resource, nodes, path, start)
+                    break
+            if found is None:
+                names = ", ".join(group[k][0].name for k in sorted(pending))
+                raise RouteError(f"{self.cell}: Metal1 and Metal2 cannot join {names} of {net}", net,
+                                 x=int(tracks.point(min(tree) % count)[0]) if tree else None)
+            k, resource, nodes, path, start = found
+            if tree is None:
+                route.chosen[first] = start
+                tree = set()
+                for option, reached, _ in group[first][1]:
+                    if option == start:
+                        tree |= {state for n in reached.tolist() for state in (n, count + n)}
+            if resource is not None:
+                route.chosen[k] = resource
+            steps = [(0 if state < 2 * count else 1, state % count) for state in path]
+            for (layer, node), (other, _) in zip(steps, steps[1:]):
+                if other != layer:
+                    route.vias[node] = int(self.via_choice[node])
+            route.paths.append(steps)
+            tree |= {state for layer, n in steps for state in ((n, count + n) if layer == 0 else (2 * count + n,))}
+            tree |= {state for n in nodes.tolist() for state in (n, count + n)}
             pending.discard(k)
-        if not started:
-            self.commit(net, terminals[first], choices[first][0][0])
+
+        for resource in route.chosen.values():
+            if resource is not None:
+                route.resources.add(resource)
+        for steps in route.paths:
+            for layer, node in steps:
+                route.resources.add(node + layer * count)
+        route.resources |= set(route.vias.values())
+        return route
+
+    def shared(self, routes):
+        tracks = self.tracks
+        use = {net: np.zeros(tracks.resources) for net in routes}
+        for net, route in routes.items():
+            use[net][list(route.resources)] = 1.0
+        found = []
+        for net in routes:
+            others = sum((use[other] for other in routes if other != net), np.zeros(tracks.resources))
+            crowd = tracks.conflict @ others
+            for resource in np.nonzero((use[net] > 0) & (crowd > 0))[0].tolist():
+                found.append((net, resource))
+            vias = set(routes[net].vias.values())
+            for via in sorted(vias):
+                if tracks.contact_conflict.get(via, set()) & vias:
+                    found.append((net, via))
+        return found, use
+
+    def run(self):
+        tracks = self.tracks
+        history = np.zeros(tracks.resources)
+        routes = {}
+        use = {net: np.zeros(tracks.resources) for net in self.order}
+        total = np.zeros(tracks.resources)
+        factor = PRESENT_FIRST
+        for round_number in range(self.rounds):
+            # every net is ripped up and routed again against the present use of the others
+            for net in self.order:
+                total -= use[net]
+                pressure = tracks.conflict @ total
+                routes[net] = self.route_net(net, pressure, history, factor)
+                use[net] = np.zeros(tracks.resources)
+                use[net][list(routes[net].resources)] = 1.0
+                total += use[net]
+            found, _ = self.shared(routes)
+            if not found:
+                self.rounds_taken = round_number + 1
+                return routes
+            for _, resource in found:
+                history[resource] += HISTORY_STEP
+            factor *= PRESENT_GROWTH
+        net, resource = found[0]
+        error = self.sharing(net, resource, routes)
+        error.places = sorted({(box.left + box.right) // 2 for _, resource in found
+                               for box in [tracks.resource_shapes(resource)[0][1]]})
+        raise error
+
+    def sharing(self, net, resource, routes):
+        tracks = self.tracks
+        row = set(tracks.conflict.getrow(resource).indices.tolist())
+        others = sorted(other for other, route in routes.items() if other != net and route.resources & row)
+        if not others:
+            layer, box = tracks.resource_shapes(resource)[1]
+            x = (box.left + box.right) // 2
+            message = (f"{self.cell}: {net} still has two vias nearer than their space at x = {x / 1000:g} um, "
+                       f"y = {(box.bottom + box.top) / 2000:g} um after {self.rounds} rounds")
+            return RouteError(message, net, x=x)
+        layer, box = tracks.resource_shapes(resource)[0]
+        for other in others:
+            for near in sorted(routes[other].resources & row):
+                for one, mine in tracks.resource_shapes(resource):
+                    for two, theirs in tracks.resource_shapes(near):
+                        if one == two and mine.gap(theirs) < tracks.space[one]:
+                            layer, box = one, mine
+        x = (box.left + box.right) // 2
+        message = (f"{self.cell}: {net} still shares {layer} with {', '.join(others)} at x = {x / 1000:g} um, "
+                   f"y = {(box.bottom + box.top) / 2000:g} um after {self.rounds} rounds")
+        return RouteError(message, net, x=x)
+
+    def draw(self, routes):
+        plan, tracks = self.plan, self.tracks
+        count = tracks.count
+        for net, route in routes.items():
+            for k, resource in route.chosen.items():
+                if resource is None:
+                    continue
+                shapes = tracks.resource_shapes(resource)
+                for layer, box in shapes:
+                    plan.add(layer, net, box)
+                if self.terminals[net][k][0].pin:
+                    plan.pins[net] = [box for layer, box in shapes if layer == "metal1"]
+            for steps in route.paths:
+                pieces = [[steps[0]]]
+                for step in steps[1:]:
+                    if step[0] != pieces[-1][-1][0]:
+                        for layer, box in tracks.resource_shapes(route.vias[step[1]]):
+                            plan.add(layer, net, box)
+                        pieces.append([])
+                    if not pieces[-1] or pieces[-1][-1] != step:
+                        pieces[-1].append(step)
+                for piece in pieces:
+                    self.segments(net, piece)
+
+    def segments(self, net, piece):
+        layer = "metal1" if piece[0][0] == 0 else "metal2"
+        half = self.tracks.half if layer == "metal1" else self.tracks.half2
+        points = [self.tracks.point(node) for _, node in piece]
+        start = 0
+        for end in range(1, len(points) + 1):
+            if end == len(points) or (points[end][0] != points[start][0] and points[end][1] != points[start][1]):
+                xs = [p[0] for p in points[start:end]]
+                ys = [p[1] for p in points[start:end]]
+                self.plan.add(layer, net, Box(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half))
+                start = end - 1
 
 
 def close_gaps(plan, layer, space):
@@ -478,17 +757,25 @@ def grow_small(plan, layer, space, area):
             if polygon.area() >= least - 1e-6:
                 continue
 
-            # a short piece is lengthened along one side, to whichever end keeps clear of other nets
+            # a short piece is lengthened along one side, to whichever end keeps clear of other nets, and
+            # failing that one of its parts is
             box = polygon.bbox()
-            vertical = -(-int(least - polygon.area()) // (10 * box.width())) * 10
-            across = -(-int(least - polygon.area()) // (10 * box.height())) * 10
+            piece = db.Region(polygon)
+            parts = [box] + sorted((shape.db() for owner, shape in plan.shapes[layer] if owner == net
+                                    and not piece.interacting(db.Region(shape.db())).is_empty()),
+                                   key=lambda b: -b.area())
             options = []
-            for step in range(0, vertical + 1, 10):
-                options.append(Box(box.left, box.bottom - step, box.right, box.top + vertical - step))
-            for step in range(0, across + 1, 10):
-                options.append(Box(box.left - step, box.bottom, box.right + across - step, box.top))
+            for part in parts:
+                vertical = -(-int(least - polygon.area()) // (10 * part.width())) * 10
+                across = -(-int(least - polygon.area()) // (10 * part.height())) * 10
+                for step in range(0, vertical + 1, 10):
+                    options.append(Box(part.left, part.bottom - step, part.right, part.top + vertical - step))
+                for step in range(0, across + 1, 10):
+                    options.append(Box(part.left - step, part.bottom, part.right + across - step, part.top))
             for grown in options:
-                if plan.inside(grown) and not plan.conflict(layer, net, grown, space / 1000):
+                if not plan.inside(grown) or plan.conflict(layer, net, grown, space / 1000):
+                    continue
+                if (piece + db.Region(grown.db())).merged().area() >= least - 1e-6:
                     plan.add(layer, net, grown)
                     break
             else:
@@ -534,10 +821,8 @@ def terminals_of(plan, straps):
         if id(run) in placed:
             terminals.setdefault(run.net, []).append(Terminal(name, fixed=placed[id(run)]))
         else:
-            left, right = run_extent(run)
-            terminals.setdefault(run.net, []).append(
-                Terminal(name, options=pad_options(plan, run), centre=(left + right) // 2)
-            )
+            options, costs = pad_options(plan, run)
+            terminals.setdefault(run.net, []).append(Terminal(name, options=options, costs=costs))
     for net, boxes in straps.items():
         for box in boxes:
             terminals.setdefault(net, []).append(
@@ -557,54 +842,12 @@ def first_order(plan, terminals):
     return sorted(terminals, key=lambda net: (net not in ports, -len(terminals[net])))
 
 
-def reserve(plan, router, terminals, reserved):
-    middle = (nm(plan.g.gate_contact[0]) + nm(plan.g.gate_contact[1])) // 2
-    chosen = {}
-    for net, group in terminals.items():
-        for terminal in group:
-            if not any(terminal is other for other in reserved):
-                continue
-            best = None
-            for shapes in terminal.options:
-                box = next(box for layer, box in shapes if layer == "cont")
-                key = (abs((box.left + box.right) // 2 - terminal.centre), abs((box.bottom + box.top) // 2 - middle))
-                if (best is None or key < best[0]) and router.feasible(net, shapes):
-                    best = (key, shapes)
-            if best is None:
-                raise DrawError(f"{plan.stick['cell']}: no room for {terminal.name} of {net} in an empty cell")
-            router.commit(net, terminal, best[1])
-            chosen[id(terminal)] = Terminal(terminal.name, fixed=[item for item in best[1] if item[0] == "metal1"])
-    return {net: [chosen.get(id(terminal), terminal) for terminal in group] for net, group in terminals.items()}
 
 
-def route(plan, terminals, order, early=(), reserved=()):
+def route(plan, terminals, order, rounds=ROUNDS):
     r = plan.r
-    marks = {(box.left + box.right) // 2 for options in terminals.values() for terminal in options
-             for shapes in terminal.options for layer, box in shapes if layer == "metal1"}
-    router = Router(plan, marks)
-
-    # a gate run that found no room for its contact before takes it before any wire is drawn
-    terminals = reserve(plan, router, terminals, reserved)
-
-    # pins have many places, so nets are joined before pins are placed, except a net that failed before
-    for net in order:
-        if net in early and len(terminals[net]) > 1:
-            router.route_net(net, terminals[net])
-    for net in order:
-        inner = [t for t in terminals[net] if not t.pin]
-        if net not in early and len(inner) > 1:
-            router.route_net(net, inner)
-    for net in order:
-        pins = [t for t in terminals[net] if t.pin]
-        if net in early:
-            continue
-        if not pins:
-            continue
-        inner = [t for t in terminals[net] if not t.pin]
-        if len(inner) > 1:
-            drawn = [("metal1", box) for owner, box in plan.shapes["metal1"] if owner == net]
-            inner = [Terminal(f"the drawn {net}", fixed=drawn)]
-        router.route_net(net, inner + pins)
+    negotiation = Negotiation(plan, terminals, order, rounds)
+    negotiation.draw(negotiation.run())
 
     close_gaps(plan, "metal1", nm(r.metal1_space))
     close_gaps(plan, "metal2", nm(r.metal2_space))
@@ -615,3 +858,4 @@ def route(plan, terminals, order, early=(), reserved=()):
     check_layer(plan, "metal2", nm(r.metal2_space), nm(r.metal2_width))
     check_layer(plan, "via1", nm(r.via1_space), nm(r.via1_size))
     check_layer(plan, "gatpoly", nm(r.poly_space), nm(r.gate_length))
+    return negotiation

@@ -212,7 +212,7 @@ def orientations(column):
             break
 
 
-def order_stage(columns):
+def order_stage(columns, score=None, most=1):
     kinds = []
     for column in columns:
         if column not in kinds:
@@ -225,38 +225,48 @@ def order_stage(columns):
     def end_cost(p, n):
         return (p is not None and p != SUPPLY["p"]) + (n is not None and n != SUPPLY["n"])
 
-    @lru_cache(maxsize=None)
-    def best(counts, p_end, n_end):
-        if not any(counts):
-            return (end_cost(p_end, n_end), ())
-        found = None
+    def choices(counts, p_end, n_end):
         for index, count in enumerate(counts):
             if not count:
                 continue
             rest = counts[:index] + (count - 1,) + counts[index + 1:]
             for fp, fn in orientations(kinds[index]):
                 joined = matches(p_end, fp) and matches(n_end, fn)
-                cost, tail = best(
-                    rest,
-                    fp.right if fp else None,
-                    fn.right if fn else None,
-                )
-                cost += 0 if joined else 100
-                if found is None or cost < found[0]:
-                    found = (cost, (((fp, fn), joined),) + tail)
-        return found
+                yield (fp, fn), joined, rest, least(rest, fp.right if fp else None, fn.right if fn else None)
 
-    first = None
-    for index, count in enumerate(start):
-        rest = start[:index] + (count - 1,) + start[index + 1:]
-        for fp, fn in orientations(kinds[index]):
-            cost, tail = best(rest, fp.right if fp else None, fn.right if fn else None)
-            cost += end_cost(fp.left if fp else None, fn.left if fn else None)
-            if first is None or cost < first[0]:
-                first = (cost, (((fp, fn), True),) + tail)
-    best.cache_clear()
-    breaks = first[0] // 100
-    return [column for column, _ in first[1]], [joined for _, joined in first[1]], breaks
+    @lru_cache(maxsize=None)
+    def least(counts, p_end, n_end):
+        if not any(counts):
+            return end_cost(p_end, n_end)
+        return min((0 if joined else 100) + cost for _, joined, _, cost in choices(counts, p_end, n_end))
+
+    # every order of fewest breaks, up to a count, in the order of the search
+    found = []
+
+    def walk(counts, p_end, n_end, prefix):
+        if len(found) >= most:
+            return
+        if not any(counts):
+            found.append(prefix)
+            return
+        target = least(counts, p_end, n_end)
+        for (fp, fn), joined, rest, cost in choices(counts, p_end, n_end):
+            if (0 if joined else 100) + cost == target:
+                walk(rest, fp.right if fp else None, fn.right if fn else None, prefix + [((fp, fn), joined)])
+
+    openings = []
+    for (fp, fn), _, rest, cost in choices(start, None, None):
+        openings.append((cost + end_cost(fp.left if fp else None, fn.left if fn else None), (fp, fn), rest))
+    lowest = min(cost for cost, _, _ in openings)
+    for cost, (fp, fn), rest in openings:
+        if cost == lowest:
+            walk(rest, fp.right if fp else None, fn.right if fn else None, [((fp, fn), True)])
+    least.cache_clear()
+
+    chosen = found[0]
+    if score is not None and len(found) > 1:
+        chosen = min(found, key=lambda order: score([c for c, _ in order], [j for _, j in order]))
+    return [column for column, _ in chosen], [joined for _, joined in chosen], lowest // 100
 
 
 def left_nets(sequence):
@@ -308,10 +318,30 @@ def closed_edge(nets, column, inputs):
     return int(bool(gates & inputs) and p not in (None, SUPPLY["p"]) and n not in (None, SUPPLY["n"]))
 
 
+def stage_nets(sequence):
+    nets = set()
+    for column in sequence:
+        for finger in column:
+            if finger:
+                nets |= {finger.gate, finger.left, finger.right}
+    return nets - set(SUPPLY.values())
+
+
 def arrange(ordered, most, inputs=frozenset()):
     count = len(ordered)
     if count > most:
         return orient_stages(ordered)
+
+    # nets that must pass the boundary after the placed stages, which depends on the set placed and not its order
+    users = {}
+    for index, (sequence, _) in enumerate(ordered):
+        for net in stage_nets(sequence):
+            users[net] = users.get(net, 0) | (1 << index)
+
+    @lru_cache(maxsize=None)
+    def passing(mask):
+        return sum(1 for used in users.values() if used & mask and used & ~mask)
+
     ends = [
         {False: (left_nets(seq), right_nets(seq)), True: (right_nets(seq), left_nets(seq))}
         for seq, _ in ordered
@@ -321,11 +351,12 @@ def arrange(ordered, most, inputs=frozenset()):
     def edge(index, flip, end):
         return closed_edge(ends[index][flip][end], outer[index][flip][end], inputs)
 
-    # fewest breaks first, then inputs kept from an edge closed by two signal contacts, then the netlist order
+    # fewest breaks first, then the least routing demand between stages, then inputs kept from an edge closed by
+    # two signal contacts, then the netlist order
     best = {}
     for index in range(count):
         for flip in (False, True):
-            best[(1 << index, index, flip)] = ((0, edge(index, flip, 0), index, int(flip)), None)
+            best[(1 << index, index, flip)] = ((0, passing(1 << index), edge(index, flip, 0), index, int(flip)), None)
     for size in range(1, count):
         for (mask, last, flip), (cost, _) in [item for item in best.items() if bin(item[0][0]).count("1") == size]:
             for following in range(count):
@@ -333,15 +364,17 @@ def arrange(ordered, most, inputs=frozenset()):
                     continue
                 for turn in (False, True):
                     joined = fits(ends[last][flip][1], ends[following][turn][0])
-                    step = (cost[0] + (not joined), cost[1], cost[2] + abs(size - following), cost[3] + int(turn))
-                    key = (mask | (1 << following), following, turn)
+                    grown = mask | (1 << following)
+                    step = (cost[0] + (not joined), cost[1] + passing(grown), cost[2],
+                            cost[3] + abs(size - following), cost[4] + int(turn))
+                    key = (grown, following, turn)
                     if key not in best or step < best[key][0]:
                         best[key] = (step, (mask, last, flip))
     full = (1 << count) - 1
 
     def total(key):
         cost = best[key][0]
-        return (cost[0], cost[1] + edge(key[1], key[2], 1), cost[2], cost[3], key[1], key[2])
+        return (cost[0], cost[1], cost[2] + edge(key[1], key[2], 1), cost[3], cost[4], key[1], key[2])
 
     key = min((k for k in best if k[0] == full), key=total)
     order = []
@@ -349,6 +382,96 @@ def arrange(ordered, most, inputs=frozenset()):
         order.append((key[1], key[2]))
         key = best[key][1]
     return list(reversed(order))
+
+
+def add_stage(slots, sequence, joined, index):
+    share = bool(slots) and fits((slots[-1]["p"], slots[-1]["n"]), left_nets(sequence))
+    added = 0
+    if slots and not share:
+        slots.append({"type": "break"})
+        added = 1
+    for position, column in enumerate(sequence):
+        if position and not joined[position]:
+            slots.append({"type": "break"})
+        if (position == 0 and not share) or (position and not joined[position]):
+            slots.append(diffusion(*left_nets([column])))
+
+        # a side left empty by a one-sided column takes the net of the finger that follows
+        for side, net in zip(("p", "n"), left_nets([column])):
+            if slots[-1][side] is None:
+                slots[-1][side] = net
+        slots.append(gate(column, index))
+        slots.append(diffusion(*right_nets([column])))
+    return added
+
+
+def stage_score(sequence, joined, geometry, ports):
+    # tracks short at the columns of the stage drawn alone
+    slots = []
+    add_stage(slots, sequence, joined, 0)
+    return sum(max(0, need - tracks) for need, tracks in routing_demand(slots, geometry, ports).values())
+
+
+def routing_demand(slots, geometry, ports):
+    columns, gates = geometry.place(slots)
+    spans = {}
+    diffusions = [index for index, slot in enumerate(slots) if slot["type"] == "diffusion"]
+    for index, x in zip(diffusions, columns):
+        for side in ("p", "n"):
+            net = slots[index][side]
+            if net and net != SUPPLY[side]:
+                spans.setdefault(net, []).append([x, x])
+
+    # adjacent gates of one net are joined by poly, so their run is one span
+    last = {}
+    gate_index = 0
+    for index, slot in enumerate(slots):
+        if slot["type"] != "gate":
+            if slot["type"] == "break":
+                last = {}
+            continue
+        place = gates[gate_index]
+        gate_index += 1
+        x = place["left"] + place["length"] / 2
+        following = {}
+        for net in {slot[side]["gate"] for side in ("p", "n") if slot[side]}:
+            if net in last:
+                last[net][1] = x
+            else:
+                last[net] = [x, x]
+                spans.setdefault(net, []).append(last[net])
+            following[net] = last[net]
+        last = following
+    routed = {net for net, found in spans.items() if len(found) > 1 or net in ports}
+
+    def passes(net, x):
+        found = spans[net]
+        return (any(high < x - 1e-9 for _, high in found) and any(low > x + 1e-9 for low, _ in found)
+                and not any(low < x - 1e-9 and high > x + 1e-9 for low, high in found))
+
+    # nets that pass each diffusion column in metal, and the tracks left to them there, where a net of columns in
+    # both strips needs one link between them and a Metal2 row over the column takes one more net
+    demand = {}
+    linked = set()
+    for index, x in zip(diffusions, columns):
+        slot = slots[index]
+        own = {slot["p"], slot["n"]}
+        passing = sum(1 for net in routed if net not in own and passes(net, x))
+        link = int(slot["p"] == slot["n"] and slot["p"] in routed and slot["p"] not in linked)
+        if link:
+            linked.add(slot["p"])
+        free = sum(1 for side in ("p", "n") if slot[side] in (None, SUPPLY[side]) or slot[side] not in routed)
+        demand[index] = (passing + link, len(geometry.gap_tracks) + free + 1)
+    return demand
+
+
+def routing_room(slots, geometry, ports):
+    # a column whose passing nets outnumber its tracks gets a site of room beside it for each one more
+    rooms = {}
+    for index, (need, tracks) in routing_demand(slots, geometry, ports).items():
+        if need > tracks:
+            rooms[index] = round((need - tracks) * geometry.site, 6)
+    return rooms
 
 
 def diffusion(p, n):
@@ -462,7 +585,8 @@ def build(cell, geometry):
                 f"{cell.name}: stage of {', '.join(d.name for d in devices)} has {kinds} kinds of "
                 f"gate column, more than {int(geometry.rules.most_stage_kinds)}"
             )
-        sequence, joined, inner = order_stage(columns)
+        sequence, joined, inner = order_stage(columns, lambda order, joined: stage_score(order, joined, geometry, cell.ports),
+                                              int(geometry.rules.most_order_candidates))
         breaks += inner
         ordered.append((sequence, joined))
 
@@ -473,23 +597,10 @@ def build(cell, geometry):
         sequence, joined = ordered[index]
         if flip:
             sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
-        share = bool(slots) and fits((slots[-1]["p"], slots[-1]["n"]), left_nets(sequence))
-        if slots and not share:
-            slots.append({"type": "break"})
-            breaks += 1
-        for position, column in enumerate(sequence):
-            if position and not joined[position]:
-                slots.append({"type": "break"})
-            if (position == 0 and not share) or (position and not joined[position]):
-                slots.append(diffusion(*left_nets([column])))
+        breaks += add_stage(slots, sequence, joined, index)
 
-            # a side left empty by a one-sided column takes the net of the finger that follows
-            for side, net in zip(("p", "n"), left_nets([column])):
-                if slots[-1][side] is None:
-                    slots[-1][side] = net
-            slots.append(gate(column, index))
-            slots.append(diffusion(*right_nets([column])))
-
+    for index, room in routing_room(slots, geometry, cell.ports).items():
+        slots[index]["room"] = room
     columns, _ = geometry.place(slots)
     sites = geometry.sites_for(geometry.first_column, columns[-1])
     if sites > geometry.rules.most_sites:
