@@ -102,8 +102,8 @@ signoff: cells models block
 
 cases: build/cases/done
 
-build/cases/done: $(TOOL) wisket/cases.py $(wildcard tests/fixtures/*.cdl tests/cases/topology/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
-	$(PYTHON) -m wisket.cases
+build/cases/done: $(TOOL) wisket/cases.py $(CDL) $(wildcard tests/fixtures/*.cdl tests/cases/topology/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
+	$(PYTHON) -m wisket.cases --cells $(CELLS)
 	touch $@
 
 test: all

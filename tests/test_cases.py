@@ -1,9 +1,11 @@
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from wisket import rules as rule_table
+from wisket import stick
 from wisket.cases import Case, CasesError, kit_areas, main, measure
 
 SHORT = """.SUBCKT SHORT Y A VDD VSS
@@ -22,7 +24,15 @@ def folder(tmp_path):
     return tmp_path
 
 
-def cases(folder, listed, reasons="", folders=("fixtures",), extra=""):
+# The runner pins the pytest process to one CPU, so give the later tests their CPUs back.
+@pytest.fixture(autouse=True)
+def cpus():
+    given = os.sched_getaffinity(0)
+    yield
+    os.sched_setaffinity(0, given)
+
+
+def cases(folder, listed, reasons="", folders=("fixtures",), extra="", cells=()):
     (folder / "cases.toml").write_text(f"[library]\ncells = {listed}\n{extra}")
     (folder / "misses.toml").write_text(reasons)
     return main([
@@ -30,6 +40,8 @@ def cases(folder, listed, reasons="", folders=("fixtures",), extra=""):
         "--cases", str(folder / "cases.toml"),
         "--misses", str(folder / "misses.toml"),
         "--build", str(folder / "build"),
+        "--library", str(folder / "library"),
+        "--cells", *cells,
     ])
 
 
@@ -72,11 +84,53 @@ def test_case_in_two_folders_fails(folder, capsys):
 
 
 # a case that the router draws one site wider than the stick step predicts
-def test_width_miss_is_printed(folder, capsys):
-    shutil.copy("tests/cases/topology/MINIMUM_CHAIN.cdl", folder / "fixtures")
-    assert cases(folder, '["INV", "MINIMUM_CHAIN"]', 'SHORT = "length below the model"\n') == 0
+def test_width_miss_is_printed(folder, capsys, monkeypatch):
+    # without the room that the stick step predicts, the draw step adds room of its own where nets still share
+    monkeypatch.setattr(stick, "routing_room", lambda slots, geometry, ports: {})
+    shutil.copy("tests/cases/topology/TGMUX2.cdl", folder / "fixtures")
+    assert cases(folder, '["INV", "TGMUX2"]', 'SHORT = "length below the model"\n') == 0
     out = capsys.readouterr().out
-    assert "drawn at another width than predicted:\nMINIMUM_CHAIN  7 sites drawn, 6 predicted" in out
+    assert "drawn at another width than predicted:\nTGMUX2  8 sites drawn, 6 predicted" in out
+
+
+# library cells
+
+@pytest.fixture
+def library(folder):
+    (folder / "library").mkdir()
+    (folder / "library" / "INV2.cdl").write_text(Path("tests/cases/inv.cdl").read_text().replace("INV ", "INV2 "))
+    return folder
+
+
+def test_library_cell_gets_its_row(library, capsys):
+    assert cases(library, '["INV"]', 'SHORT = "length below the model"\n', cells=["INV2"]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert ["INV2", "library"] in [row[:2] for row in rows]
+    assert (library / "build" / "library" / "lef" / "INV2.lef").is_file()
+
+
+def test_library_cell_without_netlist_fails(library, capsys):
+    assert cases(library, '["INV"]', cells=["GHOST"]) == 1
+    assert "library cell GHOST has no netlist" in capsys.readouterr().err
+
+
+def test_library_cell_that_fails_a_step_fails(library, capsys):
+    (library / "library" / "INV3.cdl").write_text(".SUBCKT INV3 Y A VDD VSS\nMP0 Y A VDD\n.ENDS\n")
+    assert cases(library, '["INV"]', 'SHORT = "length below the model"\n', cells=["INV2", "INV3"]) == 1
+    assert "library cell INV3 fails stick: " in capsys.readouterr().err
+
+
+def test_runner_prints_its_cpu(folder, capsys):
+    cpu = min(os.sched_getaffinity(0))
+    assert cases(folder, '["INV"]', 'SHORT = "length below the model"\n') == 0
+    assert f"stick, draw and lef ran in one process on CPU {cpu}\n" in capsys.readouterr().out
+    assert os.sched_getaffinity(0) == {cpu}
+
+
+def test_runner_that_cannot_pin_fails(folder, capsys, monkeypatch):
+    monkeypatch.delattr(os, "sched_setaffinity")
+    assert cases(folder, '["INV"]') == 1
+    assert "cannot pin the runner to one CPU" in capsys.readouterr().err
 
 
 def test_case_without_its_stick_diagram_fails(tmp_path):

@@ -41,6 +41,7 @@ class Case:
     sites: int = 0
     predicted: int = 0
     area: float = 0.0
+    library: bool = False
 
 
 def read_toml(path, what):
@@ -84,6 +85,26 @@ def case_netlists(folders):
                 raise CasesError(f"the case {path.stem} stands in {found[path.stem].parent} and in {folder}")
             found[path.stem] = path
     return found
+
+
+def library_netlists(names, folder):
+    found = {}
+    for name in names:
+        path = Path(folder) / f"{name}.cdl"
+        if not path.is_file():
+            raise CasesError(f"the library cell {name} has no netlist {path}")
+        found[name] = path
+    return found
+
+
+def pin_to_one_cpu():
+    # Stop rather than time on several CPUs, since the times are read as those of one core.
+    try:
+        cpu = min(os.sched_getaffinity(0))
+        os.sched_setaffinity(0, {cpu})
+    except (AttributeError, OSError) as error:
+        raise CasesError(f"cannot pin the runner to one CPU: {error}") from None
+    return cpu
 
 
 def kit_areas(names, liberty=None):
@@ -174,7 +195,7 @@ def table(cases, kit):
     rows = [["case", "result", "stick (s)", "draw (s)", "lef (s)", "predicted", "sites", "area (um2)", "kit cell",
              "kit area (um2)"]]
     for case in cases:
-        row = [case.name, case.failed or "drawn"]
+        row = [case.name, case.failed or ("library" if case.library else "drawn")]
         row += [f"{case.seconds[step]:.3f}" if step in case.seconds else "-" for step in STEPS]
         if case.failed:
             row += ["-", "-", "-"]
@@ -188,8 +209,9 @@ def table(cases, kit):
     return columns(rows)
 
 
-def run(folders, cases_path, misses_path, build):
+def run(folders, cases_path, misses_path, build, cells=(), library="build/cdl"):
     found = case_netlists(folders)
+    netlists = library_netlists(cells, library)
     listed = listed_cases(cases_path)
     reasons = miss_reasons(misses_path)
     rules = rule_table.load()
@@ -203,7 +225,12 @@ def run(folders, cases_path, misses_path, build):
             raise CasesError(f"{misses_path} gives a reason for {name}, which has no netlist")
         if name in listed:
             raise CasesError(f"{misses_path} gives a reason for {name}, which is listed in {cases_path}")
+    for name in netlists:
+        if name in found:
+            raise CasesError(f"{name} is both a case and a library cell")
     kit = kit_areas([KIT_CELLS[name] for name in found if name in KIT_CELLS])
+
+    cpu = pin_to_one_cpu()
 
     cases = []
     for name, cdl in found.items():
@@ -212,14 +239,26 @@ def run(folders, cases_path, misses_path, build):
             measure(case, Path(build), rules)
         cases.append(case)
 
+    # library cells apart from the library's own views
+    for name, cdl in netlists.items():
+        case = run_case(name, cdl, Path(build) / "library")
+        case.library = True
+        if not case.failed:
+            measure(case, Path(build) / "library", rules)
+        cases.append(case)
+
     lines = table(cases, kit)
     total = sum(sum(case.seconds.values()) for case in cases)
-    lines += ["", f"stick, draw and lef took {total:.3f} s in all", ""]
+    lines += ["", f"stick, draw and lef took {total:.3f} s in all",
+              f"stick, draw and lef ran in one process on CPU {cpu}", ""]
 
     misses = []
     errors = []
     for case in cases:
-        if case.name in listed:
+        if case.library:
+            if case.failed:
+                errors.append(f"the library cell {case.name} fails {case.failed}: {case.reason}")
+        elif case.name in listed:
             if case.failed:
                 errors.append(f"{case.name} is listed in {cases_path} but fails {case.failed}: {case.reason}")
         elif case.failed:
@@ -245,10 +284,12 @@ def main(argv=None):
     parser.add_argument("--cases", default="signoff/cases.toml")
     parser.add_argument("--misses", default="tests/cases/case_misses.toml")
     parser.add_argument("--build", default="build/cases")
+    parser.add_argument("--cells", nargs="*", default=[])
+    parser.add_argument("--library", default="build/cdl")
     args = parser.parse_args(argv)
 
     try:
-        lines, errors = run(args.folders, args.cases, args.misses, args.build)
+        lines, errors = run(args.folders, args.cases, args.misses, args.build, args.cells, args.library)
     except (CasesError, rule_table.RuleTableError) as error:
         print(f"wisket.cases: {error}", file=sys.stderr)
         return 1
