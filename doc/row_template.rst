@@ -169,12 +169,17 @@ room in the predicted width.
 The stick step places the stages of a cell side by side, each a run of
 columns on shared diffusion. For a cell of up to ten stages it tries every
 order and orientation and keeps the one with the fewest diffusion breaks.
-Among those it prefers one in which no input gate stands at a cell edge whose
-outer column carries signal contacts in both strips, because the straps of
-that column leave the gate contact little room. The order nearest the netlist
-and then the fewest flips decide what remains. A cell of more than ten stages
-keeps the netlist order, and each stage is flipped where that lets it share
-diffusion with the one before.
+Among those it prefers the order with the least routing demand between
+stages, which is the number of nets used on both sides of a stage boundary,
+summed over the boundaries. Then it prefers one in which no input gate stands
+at a cell edge whose outer column carries signal contacts in both strips,
+because the straps of that column leave the gate contact little room. The
+order nearest the netlist and then the fewest flips decide what remains. A
+cell of more than ten stages keeps the netlist order, and each stage is
+flipped where that lets it share diffusion with the one before. Within a
+stage, the stick step finds the gate orders with the fewest breaks, up to the
+``most_order_candidates`` of the rule table, and keeps the first of those with
+the fewest tracks short, counted on the stage alone as described below.
 
 A column crosses both strips where its P and N fingers share a gate net. A
 split column holds a P finger and an N finger on different gate nets. Its N
@@ -228,24 +233,66 @@ tracks at y = 1.26 and 1.68 um, and the gate contact of the input lies under
 it. The output pin is the vertical link of the output net, placed on the drain
 column nearest a Metal2 track. CKINV_X6 and CKBUF_X8 are drawn this way.
 
-Every other cell, and a cell whose bars cannot close a net, goes to the maze
-router. It routes on a grid of 40 nm that also holds every diffusion column and
-Metal2 track, and joins the columns, gate runs and pin of each net in turn.
-Metal1 comes first, and a turn costs eight grid steps, so wires run straight.
-Where Metal1 cannot close a net, the path climbs to Metal2 through Via1 and
-the LEF declares that Metal2 as an obstruction. A gate run takes one contact,
-at any of the three heights and anywhere along its strap within two column
-pitches of it, wherever its net reaches it best. The contacts of split runs
-are placed first, each at the end nearer the rest of its net. Pins come after
-every net is joined. A wire meets a piece of its own net with its full width
-or keeps a space from it, and the gaps of less than a space that remain within
-a net are filled.
+Routing demand and room
+~~~~~~~~~~~~~~~~~~~~~~~
 
-A net that cannot be routed is routed whole and first in the next attempt,
-and after one attempt for each net, a gate run that found no room takes its
-contact before any wire. The tool moves the first column right in 40 nm steps
-over one site, tries the positions that keep the predicted width first, and
-stops after two attempts for each net at each position. A drawn cell is then
-checked for spacing, width and shorts on Metal1, Metal2, Via1 and GatPoly, and
-a piece below its least area is lengthened where it keeps clear of other
-nets.
+Before it predicts the width, the stick step counts the routing demand at
+each diffusion column. A net passes a column in metal where it has a column or
+gate run on each side and no gate run of its own across it, because adjacent
+gates of one net are joined in poly. The first column that carries one net in
+both strips adds one more, for the link between the strips. The tracks
+that a column leaves to this demand are the two Metal1 tracks of the gap, the
+net bar of each strip where the column carries no signal contact, and one
+Metal2 row. A column whose demand exceeds its tracks gets a site of room beside
+it for each track short. The room widens the diffusion of that column towards
+the next gate and leaves its contacts where they are. The predicted width
+includes the room, and the stick diagram records it on the column.
+
+The track router
+~~~~~~~~~~~~~~~~
+
+Every cell that is not routed with bars, and a cell whose bars cannot close a
+net, goes to the track router. Its graph has a node at each crossing of the
+cell's tracks. The Metal1 rows are the contact rows, the net bars, the two gap
+tracks, the three gate contact heights and the rows of the Metal1 pitch. The
+second gap track lies one wire and one space above the low gate contacts. The
+columns are the diffusion columns, the gates, the places where a gate contact
+may stand and the Metal2 tracks. Metal1 runs along both, and a turn costs as
+much as 0.25 um of wire. Metal2 runs along the Metal2 tracks and, where no
+Metal2 track meets a strap or a gate at full width, along that column too. It
+runs along the rows between these columns at twice the cost. Vias are the
+edges between the two layers, each with its landings either along y or along
+x, and a via costs as much as 1.2 um of wire. The LEF declares all Metal2 as an
+obstruction.
+
+The terminals of a net are the contact straps of its columns, its gate runs
+and its pin. A gate run takes one contact, at the low, middle or high height,
+over any of its gates or up to 0.12 um to either side of one, where the poly
+beside it leaves room. The Metal1 of a gate contact takes its end caps along x,
+so that it lies within the gap track at its height. The contacts of split runs
+are placed before routing, each at the end nearer the rest of its net. A pin
+may stand on any Metal2 track over two adjacent rows of the Metal1 pitch.
+
+Every node, via and contact place is a resource, and two resources conflict
+where their shapes on one layer come nearer than the spacing of the rule
+table. All nets are routed together by negotiated congestion for at most 100
+rounds. In each round every net is ripped up and routed again, joining its
+terminals one at a time along the cheapest path from what it already holds.
+A resource costs its length plus its history cost, times one plus the present
+factor times the number of resources of other nets that it conflicts with. The present factor starts at 0.3 and grows by 5 % each round,
+and every resource still shared at the end of a round adds to its history. The
+first round in which no resource is shared ends the routing. The contacts and
+vias of one net keep Cnt.b and V1.b from each other as well. A net that still
+shares a resource after the last round stops the layout, and the error names
+the net, the other nets, the layer and the place.
+
+When the routing fails, the layout step tries again, up to eight times in all.
+Where at least half of the shared places lie within two sites of a cell edge,
+and a position further right keeps the predicted width, it moves the first
+column right by 0.12 um. Otherwise it adds a site of room beside the column
+where most of the shared places lie. Each room added
+here makes the cell wider than predicted, and the layout step prints it. A
+drawn cell is then checked for spacing, width and shorts on Metal1, Metal2,
+Via1 and GatPoly. Gaps of less than a space within a net are filled, and a
+piece below its least area is lengthened, or one of its parts is, where it
+keeps clear of other nets.
