@@ -167,16 +167,19 @@ def test_two_vias_of_one_net_nearer_than_their_space_are_found(negotiation):
     assert negotiation.shared({"A": route})[0] == []
 
 
-def test_over_full_cell_stops_naming_the_net(geometry):
-    # the transmission-gate multiplexer without the room that its stick diagram gives it
+@pytest.mark.parametrize("backwards", [False, True])
+def test_over_full_cell_stops_naming_the_net(geometry, backwards):
+    # the transmission-gate multiplexer without the room that its stick diagram gives it, its nets routed in
+    # either order
     stick = build(read_cdl(CASES / "TGMUX2.cdl")["TGMUX2"], geometry)
     for slot in stick["slots"]:
         slot.pop("room", None)
     plan = Plan(geometry, stick, geometry.first_column)
     terminals = track_terminals(plan)
+    order = router.first_order(plan, terminals)
     with pytest.raises(router.RouteError, match=r"^TGMUX2: \w+ still shares (metal1|metal2|gatpoly) with [\w, ]+ at "
                                               r"x = [\d.]+ um, y = [\d.]+ um after 100 rounds$") as error:
-        router.route(plan, terminals, router.first_order(plan, terminals))
+        router.route(plan, terminals, order[::-1] if backwards else order)
     assert error.value.net in stick["ports"] + ["s_b"]
     assert error.value.places
 

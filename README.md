@@ -33,7 +33,7 @@ The project needs these on the machine:
 
 Only a run of `signoff run signoff/wisket.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
-Hdl21 7.0.0 and ihp-hdl21 7.0.0 run in their own virtual environment, `.venv-hdl21`, which only exports CDL. The tool runs in `.venv`, with klayout, numpy and pytest.
+Hdl21 7.0.0 and ihp-hdl21 7.0.0 run in their own virtual environment, `.venv-hdl21`, which only exports CDL. The tool runs in `.venv`, with klayout, numpy, scipy and pytest. The router takes its shortest paths from scipy.
 
 ## Commands
 
@@ -43,13 +43,13 @@ On a fresh machine with `PDK_ROOT` set:
 | --- | --- |
 | `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
 | `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
-| `make cases` | draws the topology cases of `tests/fixtures/` and `tests/cases/topology/` into `build/cases/` and prints their predicted and drawn widths, areas, step times and lists of misses |
+| `make cases` | draws the topology cases of `tests/fixtures/` and `tests/cases/topology/` into `build/cases/`, and CKINV_X6 and CKBUF_X8 into `build/cases/library/`, in one process held to one CPU, and prints their predicted and drawn widths, areas, step times and lists of misses |
 | `make test` | builds what is missing, runs pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
 
-In the `.ci/run` on a clean clone of commit 0743778, on 2026-12-20 on a machine of 8 cores, `make cells` took 34 s, most of which installs the two virtual environments. `make models` took 13 s, `make block` 71 s, pytest 49 s with the topology cases that it draws first, the library's sign-off run 44 s and the cases' sign-off run 8 s. `make test` took 219 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit 9f51d2e, on 2026-12-20 on a machine of 8 cores, `make cells` took 54 s, most of which installs the two virtual environments. `make models` took 16 s, `make block` 72 s, pytest 55 s with the topology cases that it draws first, the library's sign-off run 46 s and the cases' sign-off run 8 s. `make test` took 251 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -88,30 +88,39 @@ The same flow alone, held to two cores with `taskset` and `NUM_CORES=2` on the s
 
 ## Topology cases
 
-Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. Seven more in `tests/cases/topology/` were written here for the shaper stages at the head of every chain of SCEBUF_X16 and CRBUF_X16. SHAPER_WEAK_N has a PMOS of 2.24 um beside a weak NMOS of 0.3 um by 0.5 um, and SHAPER_WEAK_P is its mirror with a weak PMOS. SHAPER_NARROW_N and SHAPER_NARROW_P have weak devices of 0.15 um by 1.5 um and 0.2 um by 1 um. SHAPER_CHAIN is SHAPER_WEAK_N followed by an X4 inverter. NARROW_BUF is an inverter of 0.15 um devices followed by an X4 inverter, and MINIMUM_CHAIN two such inverters followed by an X2 inverter.
+Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. The other twelve, in `tests/cases/topology/`, were written here.
+
+Seven of these are the shaper stages at the head of every chain of SCEBUF_X16 and CRBUF_X16. SHAPER_WEAK_N has a PMOS of 2.24 um beside a weak NMOS of 0.3 um by 0.5 um, and SHAPER_WEAK_P is its mirror with a weak PMOS. SHAPER_NARROW_N and SHAPER_NARROW_P have weak devices of 0.15 um by 1.5 um and 0.2 um by 1 um. SHAPER_CHAIN is SHAPER_WEAK_N followed by an X4 inverter. NARROW_BUF is an inverter of 0.15 um devices followed by an X4 inverter, and MINIMUM_CHAIN two such inverters followed by an X2 inverter.
+
+Five are the dense cells of the track router. TGMUX2 is a transmission-gate multiplexer with its select inverter, whose P and N pass devices cross their gates. XOR2 is a static XOR2 with its input inverters and series stacks of two fingers. CLKINV is a clocked inverter of the kind that a CMOS latch uses. CRBUF_CORE_X4 is the output core of CRBUF_X16 at X4: P, N, PP, PN, NP and NN, a bridge PMOS between X and node A, and an enable NAND of four inputs (the PP gate, the inverted PN gate, the NN gate and X through a buffer of two minimum inverters). CHAINS_CORE_X16 has 41 devices: two shaper stages, four chains of two inverters, a split output stage of 14.4 um and 9.44 um, the devices of that core and its enable NAND.
 
 The cases are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in its folder, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI. It also prints every case drawn at another width than its stick diagram predicts.
 
-All fourteen pass drc, lvs and lef. Thirteen are drawn at the width that their stick diagrams predict. MINIMUM_CHAIN is drawn at 7 sites against 6 predicted, because both of its inner nets cross the output stage and the router needs a site more than the stick step counts. It stands as a listed miss in the width test of `tests/test_layout.py`. These figures are from the `.ci/run` on a clean clone of commit 0743778, on 2026-12-20 on a machine of 8 cores. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
+All nineteen pass drc, lvs and lef. Seventeen are drawn at the width that their stick diagrams predict. CRBUF_CORE_X4 is drawn at 27 sites against 25 predicted and XOR2 at 27 against 24, because the routing demand that the stick step counts falls short of what the enable NAND and bridge, and the doubled XOR2 stacks, need, and the layout step adds room. Both stand as listed misses in the width test of `tests/test_layout.py`. These figures are from `make cases` in the `.ci/run` on a clean clone of commit 9f51d2e, on 2026-12-20 on a machine of 8 cores, with the runner held to one CPU. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
 
 | case | sites predicted | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| AOI21_X1 | 5 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.36 |
-| BRIDGE | 9 | 9 | 16.330 | | | 1.51 |
-| BUF3 | 24 | 24 | 43.546 | | | 1.83 |
-| NAND2_X1 | 4 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.21 |
-| NAND3_X1 | 5 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 2.52 |
-| SPLIT | 22 | 22 | 39.917 | | | 18.14 |
-| WEAK | 4 | 4 | 7.258 | | | 0.02 |
-| MINIMUM_CHAIN | 6 | 7 | 12.701 | | | 4.36 |
-| NARROW_BUF | 7 | 7 | 12.701 | | | 0.70 |
-| SHAPER_CHAIN | 9 | 9 | 16.330 | | | 0.13 |
+| AOI21_X1 | 5 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.21 |
+| BRIDGE | 9 | 9 | 16.330 | | | 0.35 |
+| BUF3 | 24 | 24 | 43.546 | | | 0.98 |
+| NAND2_X1 | 4 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.09 |
+| NAND3_X1 | 5 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 1.41 |
+| SPLIT | 22 | 22 | 39.917 | | | 0.41 |
+| WEAK | 4 | 4 | 7.258 | | | 0.04 |
+| CHAINS_CORE_X16 | 78 | 78 | 141.523 | | | 5.63 |
+| CLKINV | 8 | 8 | 14.515 | | | 0.13 |
+| CRBUF_CORE_X4 | 25 | 27 | 48.989 | | | 11.47 |
+| MINIMUM_CHAIN | 6 | 6 | 10.886 | | | 0.42 |
+| NARROW_BUF | 7 | 7 | 12.701 | | | 0.54 |
+| SHAPER_CHAIN | 9 | 9 | 16.330 | | | 0.38 |
 | SHAPER_NARROW_N | 7 | 7 | 12.701 | | | 0.06 |
-| SHAPER_NARROW_P | 6 | 6 | 10.886 | | | 0.05 |
-| SHAPER_WEAK_N | 5 | 5 | 9.072 | | | 0.05 |
-| SHAPER_WEAK_P | 5 | 5 | 9.072 | | | 0.05 |
+| SHAPER_NARROW_P | 6 | 6 | 10.886 | | | 0.06 |
+| SHAPER_WEAK_N | 5 | 5 | 9.072 | | | 0.06 |
+| SHAPER_WEAK_P | 5 | 5 | 9.072 | | | 0.07 |
+| TGMUX2 | 7 | 7 | 12.701 | | | 2.21 |
+| XOR2 | 24 | 27 | 48.989 | | | 10.19 |
 
-In the same run the stick and abstract steps took at most 0.01 s for every case and for CKINV_X6 and CKBUF_X8, and the layout step 0.01 s for each library cell. The stick, layout and abstract steps of the fourteen cases took 30.1 s in all. The layout step takes longest where the maze router needs many attempts, as in SPLIT. The folding, the narrow fingers and the routing are described in Row template, section Layout in the cell.
+In the same run the stick and abstract steps took at most 0.03 s for every case, and all three steps took at most 0.01 s for CKINV_X6 and CKBUF_X8, which are routed with bars. The three steps of the nineteen cases and the two library cells took 35.0 s in all. Before the track router, a probe recorded in the issue "Layout tool at the size of the study cells: routing on tracks with negotiated congestion, and draw time", section What was measured, drew SPLIT in 23 to 45 s and stopped the output core of a charge-recycling buffer at X4 unfinished after 738 s. SPLIT now draws in 0.41 s, CRBUF_CORE_X4 in 11.47 s, and the 41 devices of CHAINS_CORE_X16 in 5.63 s. The layout step takes longest where the routing fails at first and the step moves the first column or adds room, as in NAND3_X1, CRBUF_CORE_X4 and XOR2. The folding, the narrow fingers, the routing demand and the router are described in Row template, section Layout in the cell.
 
 ## Layout of the repository
 
@@ -119,7 +128,7 @@ In the same run the stick and abstract steps took at most 0.01 s for every case 
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
 | `hdl/library.toml` | function and drive of each cell, for the Liberty and Verilog views |
-| `wisket/` | rule table loader, stick model, layout and its maze router, LEF writer, topology case runner, boundary area report, characteriser, Liberty and Verilog writers, block connection check |
+| `wisket/` | rule table loader, stick model, layout and its track router, LEF writer, topology case runner, boundary area report, characteriser, Liberty and Verilog writers, block connection check |
 | `rules/sg13g2.toml` | the rule table |
 | `benches/` | SPICE testbenches that `signoff` runs |
 | `block/` | demonstrator design, constraints, flow configuration and flow hooks |
