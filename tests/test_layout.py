@@ -25,11 +25,12 @@ def rules(geometry):
 
 CASES = ["AOI21_X1", "BRIDGE", "BUF3", "NAND2_X1", "NAND3_X1", "SPLIT", "WEAK", "MINIMUM_CHAIN",
          "NARROW_BUF", "SHAPER_CHAIN", "SHAPER_NARROW_N", "SHAPER_NARROW_P", "SHAPER_WEAK_N", "SHAPER_WEAK_P",
-         "CHAINS_CORE_X16", "CLKINV", "CRBUF_CORE_X4", "TGMUX2", "XOR2"]
+         "CHAINS_CORE_X16", "CLKINV", "CRBUF_CORE_X4", "FA_X1", "SCHMITT_X1", "TGMUX2", "XOR2"]
 
 # listed misses: the routing demand of the stick step counts too few tracks for the enable NAND and bridge of the
-# output core and for the inner nets of the doubled XOR2 stacks, so the draw step adds room
-WIDER_THAN_PREDICTED = {"cases/CRBUF_CORE_X4", "cases/XOR2"}
+# output core, for the inner nets of the doubled XOR2 stacks and for the supplies that the Schmitt trigger's
+# feedback devices take into the other strip, so the draw step adds room
+WIDER_THAN_PREDICTED = {"cases/CRBUF_CORE_X4", "cases/SCHMITT_X1", "cases/XOR2"}
 
 
 def read_drawn(folder, name):

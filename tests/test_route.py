@@ -7,7 +7,7 @@ import pytest
 import numpy as np
 
 from wisket import route as router
-from wisket.draw import Plan, add_room, track_terminals
+from wisket.draw import Plan, add_room, plan_cell, track_terminals
 from wisket.draw import main as draw_main
 from wisket.geometry import Geometry
 from wisket.netlist import read_cdl
@@ -16,6 +16,7 @@ from wisket.stick import build
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 CASES = Path(__file__).resolve().parent / "cases" / "topology"
+CASE_INPUTS = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -226,3 +227,19 @@ def test_broken_stick_diagram_fails(geometry, tmp_path, capsys, damage):
     assert draw_main([str(tmp_path / "cell.json"), str(tmp_path / "cell.gds")]) == 1
     assert capsys.readouterr().err.startswith("wisket.draw: ")
     assert not (tmp_path / "cell.gds").exists()
+
+
+# supply nets in the other strip
+
+def test_supply_in_the_other_strip_keeps_its_rail_as_pin(geometry):
+    stick = build(read_cdl(CASE_INPUTS / "supply_strip.cdl")["TIEINV"], geometry)
+    plan = plan_cell(stick, geometry)
+    rails = {net: [(box.left, box.bottom, box.right, box.top) for box in boxes] for net, boxes in plan.pins.items()}
+    assert rails["VDD"] == [(0, 3560, plan.width, 4000)]
+    assert rails["VSS"] == [(0, -220, plan.width, 220)]
+
+
+def test_supply_in_the_other_strip_without_a_rail_column_fails(geometry):
+    stick = build(read_cdl(CASE_INPUTS / "supply_strip.cdl")["NFOLLOW"], geometry)
+    with pytest.raises(DrawError, match="^NFOLLOW: VDD stands in the other strip but no column ties it to its rail$"):
+        plan_cell(stick, geometry)

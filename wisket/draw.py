@@ -25,6 +25,7 @@ class Plan:
         self.stick = stick
         self.shapes = {"metal1": [], "gatpoly": [], "activ": [], "cont": [], "via1": [], "metal2": []}
         self.pins = {}
+        self.rail_straps = {}
         self.first_column = first_column
         self.place_columns()
         self.width = nm(self.sites * geometry.site)
@@ -73,7 +74,10 @@ class Plan:
         return box.left >= keep and box.right <= self.width - keep
 
     def plain(self):
-        return all(
+        # a supply net in the other strip must reach its rail, which only the track router draws
+        wrong_side = any(column[side] in self.stick["supplies"].values() and column[side] != supply(self.stick, side)
+                         for column in self.columns for side in ("p", "n"))
+        return not wrong_side and all(
             gate["p"] and gate["n"] and not gate["split"]
             and nm(gate["p"]["length"]) == nm(gate["n"]["length"]) == nm(self.r.gate_length)
             for gate in self.gates
@@ -207,6 +211,8 @@ def draw_contacts(plan, nets, bars=True):
             plan.add("metal1", net, box)
             if not is_supply:
                 straps.setdefault(net, []).append(box)
+            else:
+                plan.rail_straps.setdefault(net, []).append(box)
     return straps
 
 

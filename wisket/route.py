@@ -406,7 +406,9 @@ class Tracks:
                 hits = owner[others[near]]
                 rows += [np.full(len(hits), owner[k]), hits]
                 columns += [hits, np.full(len(hits), owner[k])]
-                if layer in ("cont", "via1"):
+                if layer == "gatpoly":
+                    hits = owner[others[near & ((dx > 0) | (dy > 0))]]
+                if layer in ("cont", "via1", "gatpoly"):
                     contacts[0].extend([int(owner[k])] * len(hits))
                     contacts[1].extend(hits.tolist())
         rows, columns = np.concatenate(rows), np.concatenate(columns)
@@ -414,7 +416,7 @@ class Tracks:
         matrix.data[:] = 1.0
         self.conflict = matrix
 
-        # contacts and vias keep Cnt.b and V1.b within a net too
+        # contacts and vias keep Cnt.b and V1.b within a net too, and poly pads overlap or keep Gat.b
         self.contact_conflict = {}
         for one, two in zip(*contacts):
             self.contact_conflict.setdefault(one, set()).add(two)
@@ -486,9 +488,12 @@ class Negotiation:
                 continue
             if not plan.inside(box):
                 return False
+            # poly of the own net is overlapped or kept a space away, since filling the gap can leave a neck
             space = self.tracks.space[layer]
-            if any(other != net and box.gap(shape) < space for other, shape in fixed[layer]):
-                return False
+            for other, shape in fixed[layer]:
+                gap = box.gap(shape)
+                if gap < space and (other != net or (layer == "gatpoly" and gap > 0)):
+                    return False
         return True
 
     def weights(self, net, pressure, history, factor):
@@ -779,8 +784,8 @@ def grow_small(plan, layer, space, area):
                     plan.add(layer, net, grown)
                     break
             else:
-                raise DrawError(f"{plan.stick['cell']}: a piece of {layer} on {net} is below its least area "
-                                f"and cannot grow at x = {box.center().x / 1000:g} um")
+                raise RouteError(f"{plan.stick['cell']}: a piece of {layer} on {net} is below its least area "
+                                 f"and cannot grow at x = {box.center().x / 1000:g} um", net, x=box.center().x)
 
 
 def check_layer(plan, layer, space, width):
@@ -796,12 +801,14 @@ def check_layer(plan, layer, space, width):
         owners = [net for net, region in nets.items()
                   if not region.interacting(db.Region(polygon)).is_empty()]
         if len(owners) > 1:
-            raise DrawError(f"{cell}: {layer} joins the nets {sorted(map(str, owners))}")
+            raise RouteError(f"{cell}: {layer} joins the nets {sorted(map(str, owners))}", None,
+                             x=polygon.bbox().center().x)
     for found, what in ((merged.space_check(space), f"shapes nearer than {space} nm"),
                         (merged.width_check(width), f"narrower than {width} nm")):
         for pair in found.each():
             box = pair.bbox()
-            raise DrawError(f"{cell}: {layer} {what} at x = {box.center().x / 1000:g} um, y = {box.center().y / 1000:g} um")
+            raise RouteError(f"{cell}: {layer} {what} at x = {box.center().x / 1000:g} um, "
+                             f"y = {box.center().y / 1000:g} um", None, x=box.center().x)
     return merged
 
 
@@ -828,8 +835,15 @@ def terminals_of(plan, straps):
             terminals.setdefault(net, []).append(
                 Terminal(f"the column at x = {(box.left + box.right) / 2000:g} um", fixed=[("metal1", box)])
             )
+
+    # a supply net in the other strip reaches its rail through the columns that tie it there, and has no pin
     for net in terminals:
-        if net in ports:
+        if net in supplies:
+            if not plan.rail_straps.get(net):
+                raise DrawError(f"{cell}: {net} stands in the other strip but no column ties it to its rail")
+            terminals[net] += [Terminal(f"the rail column at x = {(box.left + box.right) / 2000:g} um",
+                                        fixed=[("metal1", box)]) for box in plan.rail_straps[net]]
+        elif net in ports:
             terminals[net].append(Terminal("the pin", options=pin_options(plan), pin=True))
     for port in ports:
         if port not in supplies and port not in terminals:

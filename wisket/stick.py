@@ -416,10 +416,14 @@ def routing_demand(slots, geometry, ports):
     columns, gates = geometry.place(slots)
     spans = {}
     diffusions = [index for index, slot in enumerate(slots) if slot["type"] == "diffusion"]
+
+    # a supply net in the other strip is routed to the columns that tie it to its rail
+    crossed = {slots[index][side] for index in diffusions for side in ("p", "n")
+               if slots[index][side] in SUPPLY.values() and slots[index][side] != SUPPLY[side]}
     for index, x in zip(diffusions, columns):
         for side in ("p", "n"):
             net = slots[index][side]
-            if net and net != SUPPLY[side]:
+            if net and (net != SUPPLY[side] or net in crossed):
                 spans.setdefault(net, []).append([x, x])
 
     # adjacent gates of one net are joined by poly, so their run is one span
