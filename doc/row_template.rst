@@ -260,39 +260,46 @@ columns are the diffusion columns, the gates, the places where a gate contact
 may stand and the Metal2 tracks. Metal1 runs along both, and a turn costs as
 much as 0.25 um of wire. Metal2 runs along the Metal2 tracks and, where no
 Metal2 track meets a strap or a gate at full width, along that column too. It
-runs along the rows between these columns at twice the cost. Vias are the
-edges between the two layers, each with its landings either along y or along
-x, and a via costs as much as 1.2 um of wire. The LEF declares all Metal2 as an
+runs along the rows between these columns at twice the cost. Vias are the edges
+between the two layers, each with its landings either along y or along x, and a
+via costs as much as 1.2 um of wire. The LEF declares all Metal2 as an
 obstruction.
 
-The terminals of a net are the contact straps of its columns, its gate runs
-and its pin. A gate run takes one contact, at the low, middle or high height,
-over any of its gates or up to 0.12 um to either side of one, where the poly
-beside it leaves room. The Metal1 of a gate contact takes its end caps along x,
-so that it lies within the gap track at its height. The contacts of split runs
-are placed before routing, each at the end nearer the rest of its net. A pin
-may stand on any Metal2 track over two adjacent rows of the Metal1 pitch.
+The terminals of a net are the contact straps of its columns, its gate runs and
+its pin. A gate run takes one contact, at the low, middle or high height, over
+any of its gates or up to 0.12 um to either side of one, where the poly beside
+it leaves room. The Metal1 of a gate contact takes its end caps along x, so
+that it lies within the gap track at its height. The contacts of split runs are
+placed before routing, each at the end nearer the rest of its net. A pin may
+stand on any Metal2 track over two adjacent rows of the Metal1 pitch. A supply
+net that stands in the other strip, such as VDD on the source of a feedback
+NMOS, takes the columns that tie it to its rail as terminals instead of a pin,
+and its rail stays its pin. Such a cell never takes the bars.
 
-Every node, via and contact place is a resource, and two resources conflict
-where their shapes on one layer come nearer than the spacing of the rule
-table. All nets are routed together by negotiated congestion for at most 100
-rounds. In each round every net is ripped up and routed again, joining its
-terminals one at a time along the cheapest path from what it already holds.
+Every node, via, gate contact place and pin place is a resource, and two
+resources conflict where their shapes on one layer come nearer than the spacing
+of the rule table. All nets are routed together by negotiated congestion for at
+most 100 rounds. In each round every net is ripped up and routed again, joining
+its terminals one at a time along the cheapest path from what it already holds.
 A resource costs its length plus its history cost, times one plus the present
-factor times the number of resources of other nets that it conflicts with. The present factor starts at 0.3 and grows by 5 % each round,
-and every resource still shared at the end of a round adds to its history. The
-first round in which no resource is shared ends the routing. The contacts and
-vias of one net keep Cnt.b and V1.b from each other as well. A net that still
+factor times the number of resources of other nets that it conflicts with. The
+present factor starts at 0.3 and grows by 5 % each round, and every resource
+still shared at the end of a round adds to its history. The first round in
+which no resource is shared ends the routing. The contacts and vias of one net
+keep Cnt.b and V1.b from each other as well, and the poly of a gate contact
+overlaps the poly of its own net or keeps Gat.b from it. A net that still
 shares a resource after the last round stops the layout, and the error names
 the net, the other nets, the layer and the place.
 
-When the routing fails, the layout step tries again, up to eight times in all.
-Where at least half of the shared places lie within two sites of a cell edge,
-and a position further right keeps the predicted width, it moves the first
-column right by 0.12 um. Otherwise it adds a site of room beside the column
-where most of the shared places lie. Each room added
-here makes the cell wider than predicted, and the layout step prints it. A
-drawn cell is then checked for spacing, width and shorts on Metal1, Metal2,
-Via1 and GatPoly. Gaps of less than a space within a net are filled, and a
-piece below its least area is lengthened, or one of its parts is, where it
-keeps clear of other nets.
+Once routed, the cell is drawn and checked for spacing, width and shorts on
+Metal1, Metal2, Via1 and GatPoly. Gaps of less than a space within a net are
+filled first, and a piece below its least area is lengthened, or one of its
+parts is, where it keeps clear of other nets.
+
+When the routing or the check fails, the layout step tries again, up to eight
+times in all. Where at least half of the places of failure lie within two sites
+of a cell edge, and a position further right keeps the predicted width, it
+moves the first column right by 0.12 um. Otherwise it adds a site of room
+beside the column where most of those places lie, or before it where that is
+the last column. Each room added here makes the cell wider than predicted, and
+the layout step prints it.

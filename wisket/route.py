@@ -5,19 +5,21 @@ from scipy.sparse.csgraph import dijkstra
 
 from wisket.shapes import Box, DrawError, nm
 
-# costs in nm of wire
 ROUNDS = 100
+PRESENT_FIRST = 0.3
+PRESENT_GROWTH = 1.05
+HISTORY_STEP = 1.0
+
+# costs in nm of wire
 VIA_COST = 1200
 TURN_COST = 250
 MIDDLE_COST = 150
-PAD_OFFSETS = (-120, -60, 0, 60, 120)
-METAL2_ROW_FACTOR = 2
-MINIMUM = 1.0
 OPTION_COST = 1000
 HISTORY_COST = 800
-HISTORY_STEP = 1.0
-PRESENT_FIRST = 0.3
-PRESENT_GROWTH = 1.05
+METAL2_ROW_FACTOR = 2
+
+# places of a gate contact beside its gate, in nm
+PAD_OFFSETS = (-120, -60, 0, 60, 120)
 
 
 class RouteError(DrawError):
@@ -568,7 +570,7 @@ class Negotiation:
             if tree is not None:
                 sources = [(state, 0.0) for state in tree]
             else:
-                sources = [(state, MINIMUM + price) for node, (_, price) in starts.items()
+                sources = [(state, price) for node, (_, price) in starts.items()
                            for state in (node, count + node)]
             distance, parent = self.search(graph, sources)
 
