@@ -83,7 +83,7 @@ def test_case_in_two_folders_fails(folder, capsys):
     assert "INV stands in" in capsys.readouterr().err
 
 
-# a case that the router draws one site wider than the stick step predicts
+# a case that the router draws wider than the stick step predicts
 def test_width_miss_is_printed(folder, capsys, monkeypatch):
     # without the room that the stick step predicts, the draw step adds room of its own where nets still share
     monkeypatch.setattr(stick, "routing_room", lambda slots, geometry, ports: {})

@@ -361,13 +361,13 @@ def plan_cell(stick, geometry):
         return plan
 
     # cells that the bar routing cannot close go to the track router at the predicted width, the first column
-    # moving where nets still share a track near an edge, and a site of room going in where they share it further in
+    # moving where the routing fails near an edge, and a site of room going in where it fails further in
     stick = copy.deepcopy(stick)
     steps = range(0, int(round(geometry.site / step)) + 1, SHIFT // nm(step))
     shifts = [round(start + index * step, 6) for index in steps]
     least = min(Plan(geometry, stick, first).sites for first in shifts)
     shift = 0
-    for attempt in range(MOST_ATTEMPTS):
+    for _ in range(MOST_ATTEMPTS):
         plan = Plan(geometry, stick, shifts[shift])
         try:
             terminals = track_terminals(plan)
@@ -469,7 +469,7 @@ def main(argv=None):
     write(plan, args.gds)
     for x in plan.stick.get("added_room", []):
         print(f"{stick['cell']}: a site of room added beside the column at x = {x + plan.first_column:g} um, "
-              f"where nets still shared a track")
+              f"where the routing failed")
     rounds = f", routed in {plan.negotiation.rounds_taken} rounds" if hasattr(plan, "negotiation") else ""
     print(f"{stick['cell']}: {plan.sites} sites, first column at {plan.first_column} um{rounds}, "
           f"in {time.perf_counter() - start:.2f} s")
