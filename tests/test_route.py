@@ -144,7 +144,7 @@ def test_two_nets_on_one_track_are_shared_in_either_order(negotiation, first, se
     tracks = negotiation.tracks
     here = node(tracks, 1440, 1550)
     routes = {first: route_on(here), second: route_on(here)}
-    found, _ = negotiation.shared(routes)
+    found = negotiation.shared(routes)
     assert {net for net, _ in found} == {"A", "B"}
 
 
@@ -152,9 +152,9 @@ def test_two_nets_on_one_track_are_shared_in_either_order(negotiation, first, se
 def test_wires_a_space_apart_are_not_shared(negotiation, first, second):
     tracks = negotiation.tracks
     routes = {first: route_on(node(tracks, 1440, 740)), second: route_on(node(tracks, 1440, 1080))}
-    assert negotiation.shared(routes)[0] == []
+    assert negotiation.shared(routes) == []
     routes = {first: route_on(node(tracks, 1440, 840)), second: route_on(node(tracks, 1440, 1080))}
-    assert {net for net, _ in negotiation.shared(routes)[0]} == {"A", "B"}
+    assert {net for net, _ in negotiation.shared(routes)} == {"A", "B"}
 
 
 def test_two_vias_of_one_net_nearer_than_their_space_are_found(negotiation):
@@ -163,9 +163,9 @@ def test_two_vias_of_one_net_nearer_than_their_space_are_found(negotiation):
     lanes = np.nonzero(tracks.second[:tracks.nx])[0]
     low, high = node(tracks, int(tracks.xs[lanes[1]]), 740), node(tracks, int(tracks.xs[lanes[1]]), 1080)
     route.vias = {low: 2 * tracks.count + low, high: 2 * tracks.count + high}
-    assert [net for net, _ in negotiation.shared({"A": route})[0]] == ["A", "A"]
+    assert [net for net, _ in negotiation.shared({"A": route})] == ["A", "A"]
     route.vias = {low: 2 * tracks.count + low}
-    assert negotiation.shared({"A": route})[0] == []
+    assert negotiation.shared({"A": route}) == []
 
 
 @pytest.mark.parametrize("backwards", [False, True])
@@ -188,7 +188,7 @@ def test_over_full_cell_stops_naming_the_net(geometry, backwards):
 def test_negotiation_of_a_small_cell_ends_within_its_rounds(negotiation):
     routes = negotiation.run()
     assert 1 <= negotiation.rounds_taken <= router.ROUNDS
-    assert negotiation.shared(routes)[0] == []
+    assert negotiation.shared(routes) == []
 
 
 # room for a cell that the tracks cannot hold

@@ -14,7 +14,6 @@ from wisket.shapes import Box, DrawError, nm
 from wisket.stick import StickError, check_connections
 
 
-SHIFT = 120
 MOST_ATTEMPTS = 8
 
 
@@ -363,7 +362,7 @@ def plan_cell(stick, geometry):
     # cells that the bar routing cannot close go to the track router at the predicted width, the first column
     # moving where the routing fails near an edge, and a site of room going in where it fails further in
     stick = copy.deepcopy(stick)
-    steps = range(0, int(round(geometry.site / step)) + 1, SHIFT // nm(step))
+    steps = range(0, int(round(geometry.site / step)) + 1, nm(geometry.rules.first_column_step) // nm(step))
     shifts = [round(start + index * step, 6) for index in steps]
     least = min(Plan(geometry, stick, first).sites for first in shifts)
     shift = 0

@@ -18,9 +18,6 @@ OPTION_COST = 1000
 HISTORY_COST = 800
 METAL2_ROW_FACTOR = 2
 
-# places of a gate contact beside its gate, in nm
-PAD_OFFSETS = (-120, -60, 0, 60, 120)
-
 
 class RouteError(DrawError):
     def __init__(self, message, net, terminal=None, x=None):
@@ -139,12 +136,13 @@ def pad_options(plan, run):
     # a pad may stand off its gate by up to one Metal2 track's reach, where the poly beside it leaves room
     levels = {"n": ["low"], "p": ["high"]}.get(run.kind, ["low", "middle", "high"])
     pitch = nm(plan.r.metal2_pitch)
+    step = nm(plan.r.gate_contact_step)
     places = []
     for gate in run.gates:
         x = gate["x"]
-        near = {x + offset for offset in PAD_OFFSETS}
+        near = {x + k * step for k in range(-2, 3)}
         near |= {k * pitch for k in range((x - pitch // 2) // pitch, (x + pitch // 2) // pitch + 2)
-                 if abs(k * pitch - x) <= max(PAD_OFFSETS)}
+                 if abs(k * pitch - x) <= 2 * step}
         places += [(place, level) for place in sorted(near) for level in levels]
     return ([pad_shapes(plan, run, x, level) for x, level in places],
             [MIDDLE_COST if level == "middle" else 0.0 for _, level in places])
@@ -637,17 +635,17 @@ class Negotiation:
         use = {net: np.zeros(tracks.resources) for net in routes}
         for net, route in routes.items():
             use[net][list(route.resources)] = 1.0
+        total = sum(use.values(), np.zeros(tracks.resources))
         found = []
         for net in routes:
-            others = sum((use[other] for other in routes if other != net), np.zeros(tracks.resources))
-            crowd = tracks.conflict @ others
+            crowd = tracks.conflict @ (total - use[net])
             for resource in np.nonzero((use[net] > 0) & (crowd > 0))[0].tolist():
                 found.append((net, resource))
             vias = set(routes[net].vias.values())
             for via in sorted(vias):
                 if tracks.contact_conflict.get(via, set()) & vias:
                     found.append((net, via))
-        return found, use
+        return found
 
     def run(self):
         tracks = self.tracks
@@ -665,7 +663,7 @@ class Negotiation:
                 use[net] = np.zeros(tracks.resources)
                 use[net][list(routes[net].resources)] = 1.0
                 total += use[net]
-            found, _ = self.shared(routes)
+            found = self.shared(routes)
             if not found:
                 self.rounds_taken = round_number + 1
                 return routes

@@ -26,7 +26,7 @@ REQUIRED = {
         "ptap_bottom ptap_top ntap_bottom ntap_top tap_cont_pitch tap_cont_offset "
         "nwell_bottom nwell_top nwell_overhang psd_tap_bottom psd_tap_top psd_bottom psd_top "
         "psd_overhang nmos_bottom nmos_top pmos_bottom pmos_top edge_keepout "
-        "metal1_pitch metal2_pitch finger_step narrow_finger_step narrow_finger"
+        "metal1_pitch metal2_pitch finger_step narrow_finger_step narrow_finger gate_contact_step first_column_step"
     ).split(),
     "bound": "most_fingers most_sites most_stage_kinds most_order_candidates most_ordered_stages width_tolerance".split(),
 }
