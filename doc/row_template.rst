@@ -267,14 +267,15 @@ obstruction.
 
 The terminals of a net are the contact straps of its columns, its gate runs and
 its pin. A gate run takes one contact, at the low, middle or high height, over
-any of its gates or up to 0.12 um to either side of one, where the poly beside
-it leaves room. The Metal1 of a gate contact takes its end caps along x, so
-that it lies within the gap track at its height. The contacts of split runs are
-placed before routing, each at the end nearer the rest of its net. A pin may
-stand on any Metal2 track over two adjacent rows of the Metal1 pitch. A supply
-net that stands in the other strip, such as VDD on the source of a feedback
-NMOS, takes the columns that tie it to its rail as terminals instead of a pin,
-and its rail stays its pin. Such a cell never takes the bars.
+any of its gates or up to two steps of the rule table's ``gate_contact_step``
+to either side of one, where the poly beside it leaves room. The Metal1 of a
+gate contact takes its end caps along x, so that it lies within the gap track
+at its height. The contacts of split runs are placed before routing, each at
+the end nearer the rest of its net. A pin may stand on any Metal2 track over
+two adjacent rows of the Metal1 pitch. A supply net that stands in the other
+strip, such as VDD on the source of a feedback NMOS, takes the columns that tie
+it to its rail as terminals instead of a pin, and its rail stays its pin. Such
+a cell never takes the bars.
 
 Every node, via, gate contact place and pin place is a resource, and two
 resources conflict where their shapes on one layer come nearer than the spacing
@@ -299,7 +300,7 @@ parts is, where it keeps clear of other nets.
 When the routing or the check fails, the layout step tries again, up to eight
 times in all. Where at least half of the places of failure lie within two sites
 of a cell edge, and a position further right keeps the predicted width, it
-moves the first column right by 0.12 um. Otherwise it adds a site of room
-beside the column where most of those places lie, or before it where that is
-the last column. Each room added here makes the cell wider than predicted, and
-the layout step prints it.
+moves the first column right by the rule table's ``first_column_step``.
+Otherwise it adds a site of room beside the column where most of those places
+lie, or before it where that is the last column. Each room added here makes the
+cell wider than predicted, and the layout step prints it.
