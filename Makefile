@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 
-CELLS := CKINV_X6 CKBUF_X8
+CELLS := CKINV_X6 CKBUF_X8 SCEBUF_X16
+KIT_CELLS := sg13g2_buf_2 sg13g2_buf_16
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 JOBS ?= $(shell nproc)
@@ -20,6 +21,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/wisket_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 CHARACTERISER := wisket/char.py wisket/measure.py hdl/library.toml signoff/wisket.toml signoff/wisket.limits.toml
 BLOCK := block/config.mk block/demonstrator.v block/constraint.sdc block/keep.tcl block/release.tcl
 FLOW_RESULTS := build/block/flow/results/ihp-sg13g2/demonstrator/base
@@ -38,7 +40,7 @@ all:
 
 cells: $(CDL) $(STICK) $(GDS) $(LEF)
 
-models: $(LIB) $(VERILOG)
+models: $(LIB) $(VERILOG) $(KIT_EXTRACTED)
 
 block: build/block/6_final.odb
 
@@ -68,6 +70,10 @@ build/lef/%.lef: build/gds/%.gds build/stick/%.json $(TOOL) .venv/done
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/wisket.toml
 	signoff extract signoff/wisket.toml $*
+
+# the kit cells that the benches drive and compare, extracted from the kit's layout
+build/extracted/sg13g2_%.spice: signoff/wisket.toml
+	signoff extract signoff/wisket.toml sg13g2_$*
 
 build/char/done: $(EXTRACTED) $(CHARACTERISER) .venv/done
 	$(PYTHON) -m wisket.char --jobs $(JOBS) $(CELLS)

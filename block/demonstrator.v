@@ -7,11 +7,13 @@ module demonstrator (
 
   wire clk_buffered;
   wire clk_inverted;
+  wire clk_restored;
   wire clk_register;
 
   CKBUF_X8 clock_buffer (.A(clk), .X(clk_buffered));
   CKINV_X6 clock_inverter_1 (.A(clk_buffered), .Y(clk_inverted));
-  CKINV_X6 clock_inverter_2 (.A(clk_inverted), .Y(clk_register));
+  CKINV_X6 clock_inverter_2 (.A(clk_inverted), .Y(clk_restored));
+  SCEBUF_X16 clock_driver (.A(clk_restored), .X(clk_register));
 
   reg [7:0] stage [0:7];
   integer i;

@@ -42,7 +42,7 @@ buffer.findITerm("X").connect(register_net)
 """
 
 SECOND_DRIVER = """
-register_net = block.findInst("clock_inverter_2").findITerm("Y").getNet()
+register_net = block.findInst("clock_driver").findITerm("X").getNet()
 buffer = odb.dbInst_create(block, database.findMaster("sg13g2_buf_1"), "second_driver")
 buffer.findITerm("X").connect(register_net)
 """
@@ -72,8 +72,8 @@ def test_routed_block_uses_every_cell_in_the_clock_chain(routed):
     chain, register_net, problems = block.check(routed, CELLS, REGISTERS)
 
     assert problems == []
-    assert [master for _, master in chain] == ["CKBUF_X8", "CKINV_X6", "CKINV_X6"]
-    assert block.drivers(routed, register_net) == [(chain[-1][0], "Y")]
+    assert [master for _, master in chain] == ["CKBUF_X8", "CKINV_X6", "CKINV_X6", "SCEBUF_X16"]
+    assert block.drivers(routed, register_net) == [(chain[-1][0], "X")]
     assert routed["ports"]["clk"] == "clk"
 
 

@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,9 @@ from wisket.shapes import Box, DrawError, nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
 
-BUILT = Path(__file__).resolve().parent.parent / "build"
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build"
+LIBRARY = tomllib.loads((ROOT / "signoff" / "wisket.toml").read_text())["library"]["cells"]
 
 
 @pytest.fixture(scope="module")
@@ -32,19 +35,52 @@ CASES = ["AOI21_X1", "BRIDGE", "BUF3", "NAND2_X1", "NAND3_X1", "SPLIT", "WEAK", 
 # feedback devices take into the other strip, so the draw step adds room
 WIDER_THAN_PREDICTED = {"cases/CRBUF_CORE_X4", "cases/SCHMITT_X1", "cases/XOR2"}
 
+# listed misses: the track router runs the Metal2 of another net over the via landings of a pin, so fewer
+# than two landings on the cell's tracks stay free, and a block router must reach the pin off those tracks
+LANDINGS_COVERED = {f"cases/{name}" for name in ("BUF3", "MINIMUM_CHAIN", "NARROW_BUF", "CHAINS_CORE_X16", "CLKINV",
+                                                 "CRBUF_CORE_X4", "FA_X1", "SCHMITT_X1", "TGMUX2", "XOR2")}
+
+
+class Drawn(tuple):
+    folder = None
+
 
 def read_drawn(folder, name):
     stick = json.loads((folder / "stick" / f"{name}.json").read_text())
     layout = db.Layout()
     layout.read(str(folder / "gds" / f"{name}.gds"))
-    return stick, layout, layout.cell(name)
+    drawn = Drawn((stick, layout, layout.cell(name)))
+    drawn.folder = folder
+    return drawn
+
+
+def lef_obstructions(path, layer):
+    boxes, inside, current = [], False, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["OBS"]:
+            inside = True
+        elif inside and words[:1] == ["END"]:
+            inside = False
+        elif inside and words[:1] == ["LAYER"]:
+            current = words[1]
+        elif inside and words[:1] == ["RECT"] and current == layer:
+            boxes.append(db.Box(*(round(float(value) * 1000) for value in words[1:5])))
+    return db.Region(boxes)
 
 
 # the views and cases that make built, not a second drawing of them
-@pytest.fixture(scope="module", params=["CKINV_X6", "CKBUF_X8"] + [f"cases/{name}" for name in CASES])
+@pytest.fixture(scope="module", params=LIBRARY + [f"cases/{name}" for name in CASES])
 def drawn(request):
     folder, _, name = request.param.rpartition("/")
     return read_drawn(BUILT / folder, name)
+
+
+@pytest.fixture
+def landed(drawn, request):
+    if request.node.callspec.params["drawn"] in LANDINGS_COVERED:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: Metal2 of another net over a pin"))
+    return drawn
 
 
 @pytest.fixture
@@ -78,11 +114,16 @@ def test_boundary_is_whole_sites(drawn, rules):
 
 # pins
 
-def test_signal_pins_take_a_via_on_two_tracks(drawn, rules):
-    stick, layout, cell = drawn
+def test_signal_pins_take_a_via_on_two_tracks(landed, rules):
+    stick, layout, cell = landed
     sites = boundary_width(layout, cell, rules) // nm(rules.site_width)
     half = nm(rules.via1_size / 2 + rules.metal1_via1_enclosure)
     end = nm(rules.via1_size / 2 + rules.metal1_via1_endcap)
+
+    # the landing's Metal2 pad stays off the Metal2 of other nets
+    pad_half = nm(rules.via1_size / 2)
+    pad_end = nm(rules.via1_size / 2 + rules.metal2_via1_endcap)
+    blocked = lef_obstructions(landed.folder / "lef" / f"{cell.name}.lef", "Metal2")
     rows = range(1, int(rules.row_height / rules.metal1_pitch) + 1)
     pins = db.Region(shapes(layout, cell, rules, "metal1_pin"))
     signals = [port for port in stick["ports"] if port not in stick["supplies"].values()]
@@ -98,6 +139,7 @@ def test_signal_pins_take_a_via_on_two_tracks(drawn, rules):
             landings = [
                 db.Box(x - half, y - end, x + half, y + end)
                 for y in (j * nm(rules.metal1_pitch) for j in rows)
+                if (blocked & db.Region(db.Box(x - pad_half, y - pad_end, x + pad_half, y + pad_end))).is_empty()
             ]
             best = max(best, sum((db.Region(box) - pin).is_empty() for box in landings))
         assert best >= 2, label.text_string
@@ -131,6 +173,38 @@ def small_gds(path, rules, labels=LABELS, boundary=True):
 def test_small_gds_gives_an_abstract(tmp_path, rules):
     lef = abstract(small_gds(tmp_path / "inv.gds", rules), STICK, rules)
     assert "SIZE 1.44 BY 3.78 ;" in lef and "PIN A" in lef
+
+
+def second_metal(path, rules, vias, strap):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("INV")
+    for x, y in vias:
+        cell.shapes(layout.layer(*rules.layer("via1"))).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
+    cell.shapes(layout.layer(*rules.layer("metal2"))).insert(db.Box(*strap))
+    layout.write(str(path))
+    return path
+
+
+def test_metal2_on_a_port_is_part_of_its_pin(tmp_path, rules):
+    gds = second_metal(small_gds(tmp_path / "inv.gds", rules), rules, [(300, 1300)], (200, 1150, 1240, 1450))
+    lef = abstract(gds, STICK, rules)
+    pin = lef.split("PIN A")[1].split("END A")[0]
+    assert "LAYER Metal2 ;" in pin and "RECT 0.2 1.15 1.24 1.45 ;" in pin
+    assert "OBS" not in lef
+
+
+def test_metal2_off_the_ports_is_an_obstruction(tmp_path, rules):
+    gds = second_metal(small_gds(tmp_path / "inv.gds", rules), rules, [], (200, 2300, 1240, 2500))
+    lef = abstract(gds, STICK, rules)
+    assert "LAYER Metal2 ;" in lef.split("OBS")[1] and "Metal2" not in lef.split("OBS")[0]
+
+
+def test_metal2_joining_two_ports_fails(tmp_path, rules):
+    gds = second_metal(small_gds(tmp_path / "inv.gds", rules), rules, [(300, 1300), (900, 1300)],
+                       (200, 1150, 1240, 1450))
+    with pytest.raises(LefError, match=r"one Metal2 shape joins ports \['A', 'Y'\]"):
+        abstract(gds, STICK, rules)
 
 
 def test_abstract_needs_a_boundary(tmp_path, rules):

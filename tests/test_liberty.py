@@ -1,5 +1,6 @@
 import json
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,8 +9,9 @@ from wisket import liberty, verilog
 from wisket.char import SLEWS_NS, UNIT_LOADS_PF
 from wisket.liberty import LibertyError, Table
 
-BUILT = Path(__file__).resolve().parent.parent / "build"
-CELLS = ("CKINV_X6", "CKBUF_X8")
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build"
+CELLS = tomllib.loads((ROOT / "signoff" / "wisket.toml").read_text())["library"]["cells"]
 KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
 
 

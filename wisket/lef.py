@@ -73,11 +73,13 @@ def abstract(gds, stick, rules):
                 texts.append((shape.text_string, shape.text_trans.disp))
 
     pins = {port: [] for port in stick["ports"]}
+    second_pins = {port: [] for port in stick["ports"]}
     obstructions = []
     polygons = list(db.Region(cell.shapes(metal)).merged().each())
     for text, point in texts:
         if not any(p.inside(db.Point(point.x, point.y)) for p in polygons):
             raise LefError(f"{name}: label {text} sits on no Metal1")
+    labelled = []
     for polygon in polygons:
         names = {text for text, point in texts if polygon.inside(db.Point(point.x, point.y))}
         if len(names) > 1:
@@ -87,8 +89,25 @@ def abstract(gds, stick, rules):
             if net not in pins:
                 raise LefError(f"{name}: label {net} is no port")
             pins[net] += rectangles(polygon)
+            labelled.append((net, db.Region(polygon)))
         else:
             obstructions += rectangles(polygon)
+
+    # Metal2 that a via joins to a port is part of that pin, because a router
+    # cannot reach a pin through an obstruction of the pin's own net.
+    second = []
+    metal2, via1 = index("metal2"), index("via1")
+    vias = db.Region(cell.shapes(via1)) if via1 is not None else db.Region()
+    if metal2 is not None:
+        for polygon in db.Region(cell.shapes(metal2)).merged().each():
+            landed = vias & db.Region(polygon)
+            nets = {net for net, region in labelled if not (landed & region).is_empty()}
+            if len(nets) > 1:
+                raise LefError(f"{name}: one Metal2 shape joins ports {sorted(nets)}")
+            if nets:
+                second_pins[nets.pop()] += rectangles(polygon)
+            else:
+                second += rectangles(polygon)
     for port, boxes in pins.items():
         if not boxes:
             raise LefError(f"{name}: port {port} has no labelled Metal1")
@@ -115,17 +134,15 @@ def abstract(gds, stick, rules):
         ]
         if port in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for box in pins[port]:
-            lines.append(
-                f"        RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} {um(box.top, dbu)} ;"
-            )
+        lines.append("    PORT")
+        for layer, boxes in (("Metal1", pins[port]), ("Metal2", second_pins[port])):
+            if boxes:
+                lines.append(f"      LAYER {layer} ;")
+            for box in boxes:
+                lines.append(
+                    f"        RECT {um(box.left, dbu)} {um(box.bottom, dbu)} {um(box.right, dbu)} {um(box.top, dbu)} ;"
+                )
         lines += ["    END", f"  END {port}"]
-    second = []
-    metal2 = index("metal2")
-    if metal2 is not None:
-        for polygon in db.Region(cell.shapes(metal2)).merged().each():
-            second += rectangles(polygon)
     if obstructions or second:
         lines.append("  OBS")
         for layer, boxes in (("Metal1", obstructions), ("Metal2", second)):
