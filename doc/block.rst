@@ -57,12 +57,16 @@ Clock chain
    * - 3
      - ``clock_inverter_2``
      - CKINV_X6
+     - ``clk_restored``
+   * - 4
+     - ``clock_driver``
+     - SCEBUF_X16
      - ``clk_register``
 
 The two inverters keep the register on the rising edge of ``clk``. The last
-cell of the chain drives the clock pins of all 64 flip-flops, with nothing
-inserted between them. When CRBUF_X16 is drawn it becomes the last cell of the
-chain.
+cell of the chain, SCEBUF_X16, drives the clock pins of all 64 flip-flops,
+with nothing inserted between them. When CRBUF_X16 is drawn it becomes the
+last cell of the chain.
 
 Flow
 ----

@@ -48,8 +48,8 @@ Every table is 7 by 7, indexed by input transition and output load on the
 grid of the kit's ``sg13g2_stdcell`` Liberty. The input transitions are those
 of the kit, from 0.0186 ns to 2.5074 ns. The loads are the kit's X1 loads
 times the drive of the cell, except the first, which stays at 0.001 pF, as in
-the kit's larger cells. CKINV_X6 is indexed from 0.001 pF to 1.8 pF and
-CKBUF_X8 from 0.001 pF to 2.4 pF. The grid is defined in ``wisket/char.py``.
+the kit's larger cells. CKINV_X6 is indexed from 0.001 pF to 1.8 pF,
+CKBUF_X8 from 0.001 pF to 2.4 pF and SCEBUF_X16 from 0.001 pF to 4.8 pF. The grid is defined in ``wisket/char.py``.
 
 Runs
 ----

@@ -52,7 +52,13 @@ Findings
      - Overlap testbench on CRBUF_X16 with the bridge gate tied to VDD reports
        0 ps. A unit test on synthetic waveforms with a known 10 ps overlap, in
        both device orders, reports 10 ps.
-     - Not run yet, part not built.
+     - Partly built and run. ``tests/test_conduction.py`` reads 10 ps of
+       overlap on synthetic waveforms with a known 10 ps overlap, with the
+       devices in either order, and 0 ps of overlap with a 1 ps gap. The
+       crowbar testbench decides conduction from gate overdrive against the
+       thresholds that it measures at each corner, 0.435 V (PMOS) and 0.444 V
+       (NMOS) at the typical corner and 0.426 V and 0.436 V at the slow
+       corner. The overlap testbench and CRBUF_X16 are not built yet.
    * - 2
      - Probe devices matched by ordered drain and source
      - The extracted kit inv_8 has four NMOS fingers written as VSS A Y and
@@ -69,7 +75,14 @@ Findings
      - Probe test on the extracted kit inv_8 finds 8 + 8 fingers and the full
        width. The whole-cell bridge fault fails the overlap row with a figure,
        not an error.
-     - Not run yet, part not built.
+     - Partly built and run. ``tests/test_probe.py`` finds 8 PMOS and 8 NMOS
+       fingers of 8.96 um and 5.92 um in all, on gate net A, in the extracted
+       kit inv_8 of ``tests/fixtures/``, where four of the eight NMOS fingers
+       and four of the eight PMOS fingers are written drain for source. A
+       missing device, a width that does not add up, fingers on two gate nets
+       and a garbled netlist fail. The crowbar testbench finds the 16 + 16
+       output fingers of SCEBUF_X16 this way. The bridge fault waits for
+       CRBUF_X16.
    * - 3
      - Tap diffusion inset from the cell edge
      - A tap inset by the edge keep-out stands 0.105 um from the full-width
@@ -170,10 +183,12 @@ Findings
        two straps at their own heights and the strap contacts at opposite ends
        of the run. The topology case SPLIT, an X16 output stage with separate
        gate nets, passes drc, lvs and lef in ``signoff/cases.toml`` at its
-       predicted 22 sites. The predicted width of CKINV_X6, CKBUF_X8 and every
-       topology case is tested against the drawn width. The predictions for
-       SCEBUF_X16 and CRBUF_X16 and their area rows are not run yet, because
-       their netlists are not written.
+       predicted 22 sites. The predicted width of every library cell and
+       every topology case is tested against the drawn width. SCEBUF_X16 is
+       drawn at its predicted 33 sites, 59.875 um2 inside its placement
+       boundary against the target of 72.576 um2 (1.32 x kit), and its area
+       stretch row reads 71.645 um2 at the bounding box with the NWell
+       overhang. CRBUF_X16 is not written yet.
    * - 10
      - Binding energy savings cannot be met
      - A conventional X16 output stage conducts only 0.98 fC of crowbar charge
@@ -188,7 +203,11 @@ Findings
      - Energy testbench on the spine at both corners, printed beside the
        figures of A Low Power Charge-Recycling CMOS Clock Buffer, Tables 1
        and 3.
-     - Not run yet, part not built.
+     - Partly built and run. The energy testbench reads SCEBUF_X16 at 753.8 fJ
+       a cycle against 725.6 fJ for sg13g2_buf_16 at the typical corner, and
+       608.0 fJ against 585.6 fJ at the slow corner, 3.9 % more at both.
+       CKBUF_X16 and the comparison with the paper's tables are not built
+       yet.
    * - S1
      - Clock tree synthesis may take away the least load of CRBUF_X16
      - If the block's clock tree synthesis buffers the output net of
@@ -254,7 +273,13 @@ Findings
      - The planted fault scebuf_gates_joined must fail the crowbar row, at
        about 0.9 to 2.4 fC. The kit's sg13g2_buf_16 on the spine reads about
        1.1 fC in the crowbar testbench and in a second deck.
-     - Not run yet, part not built.
+     - Built and run. The fault fails scebuf_crowbar at 2.94 fC (typical)
+       and 1.56 fC (slow), where the cell reads 0 fC at all four points at
+       both corners. With an ideal 50 ps ramp in place of sg13g2_buf_2, the
+       kit's sg13g2_buf_16 on the spine reads 0.92 fC at the typical corner
+       in the crowbar testbench and 0.99 fC in the deck of its own in
+       ``tests/test_crowbar.py``, built from the kit's schematic netlist,
+       within the 20 % that the test allows.
    * - R2
      - The energy saving of CRBUF_X16 is negative with a straightforward
        sizing
@@ -267,7 +292,10 @@ Findings
        charge of the output stage, the bridge and the control apart.
      - Energy testbench with the split by group, at both corners and three
        loads.
-     - Not run yet, part not built.
+     - Partly built and run. The energy testbench runs at both corners on
+       the spine alone and prints the energy of each cell whole, as for
+       finding 10. The split by group, the other two loads and CRBUF_X16 are
+       not built yet.
    * - R3
      - The testbench reads the wrong gate under the joined-gates fault
      - A testbench that reads gate overdrive from the labelled gate nets
@@ -280,7 +308,10 @@ Findings
        the bridge.
      - The fault run prints a negative dead time and a crowbar charge above
        0.5 fC.
-     - Not run yet, part not built.
+     - Built and run. Under scebuf_gates_joined the testbench reads the gate
+       net pmos_gate from the fingers of both output devices, and prints a
+       dead time of -40.5 ps and 2.94 fC at the typical corner, and -34.9 ps
+       and 1.56 fC at the slow corner.
    * - R4
      - A row with mismatch samples was judged at the typical corner only
      - ``signoff`` runs a row with samples and no corners at the typical
@@ -290,7 +321,9 @@ Findings
      - Both rows name both corners in the locked limits.
      - The report of the sign-off run lists both rows at slow_1p08V_125C with
        30 samples.
-     - Not run yet, part not built. The locked limits name both corners.
+     - Partly built and run. The report lists scebuf_dead_time with 60
+       values, 30 samples at each corner, from 33.0 ps (typical corner) to
+       82.9 ps, against at least 10 ps. bridge_gap waits for CRBUF_X16.
    * - R5
      - A second configuration run with the drawn group cannot pass
      - The drawn group includes the routed check, which needs a block with
@@ -359,14 +392,40 @@ Findings
 States
 ------
 
-The states are those after the layout tool learned to fold each device by
-its own width and to refuse broken netlists. Built and run means that the
-test or run is in the repository and runs in CI. Partly built and run, for finding 9 and S1, names
-the part that was run and the part that was not. Not run yet, part not built,
-means that the test or run belongs to a part that does not exist yet, which
-for these findings is the crowbar, overlap, energy and monotonic testbenches,
-the probe step, SCEBUF_X16 or CRBUF_X16. Not built yet marks the rules of the
-second review and the interpolation check of T3, which stand in the table so
-that the later part is built to them. The rule table and its test against the kit's DRC deck, the
-characteriser and the balance testbench answer no finding, and all of them are
-built and run.
+The states are those after SCEBUF_X16, the probe step and the crowbar and
+energy testbenches landed. Built and run means that the test or run is in the
+repository and runs in CI. Partly built and run names the part that was run
+and the part that was not. Not run yet, part not built, means that the test
+or run belongs to a part that does not exist yet, which for these findings is
+the overlap and monotonic testbenches or CRBUF_X16. Not built yet marks the
+rules of the second review and the interpolation check of T3, which stand in
+the table so that the later part is built to them. The rule table and its
+test against the kit's DRC deck, the characteriser and the balance testbench
+answer no finding, and all of them are built and run.
+
+The figures of the states come from the library sign-off run in the
+``.ci/run`` on a clean clone of commit 85c065f, on 2026-12-20 on a machine of
+8 cores, and from the tests that it ran.
+
+Dead time of SCEBUF_X16
+-----------------------
+
+The crowbar testbench prints the least dead time of each input edge over its
+four points. On the rising edge it runs from the output NMOS ceasing to
+conduct to the output PMOS starting, and on the falling edge from the PMOS
+ceasing to the NMOS starting. These are the nominal figures of the same run.
+Over the 30 mismatch samples at each corner the least dead time of either
+edge was 33.0 ps, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge, NMOS off to PMOS on (ps)
+     - Falling edge, PMOS off to NMOS on (ps)
+   * - typ_1p20V_25C
+     - 49.4
+     - 39.0
+   * - slow_1p08V_125C
+     - 111.2
+     - 71.1

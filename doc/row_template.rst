@@ -96,12 +96,18 @@ Pin tracks
 Pins are Metal1 shapes, and the routing tracks are those of the kit's
 technology LEF. Every signal pin covers at least one Metal2 track at x = k
 times the Metal2 pitch, with k from 1 to the number of sites less one, and
-spans at least two Metal1 tracks there with room for a Via1 landing. The
-tracks at k = 0 and at the last site lie on the cell edges, inside the edge
-keep-out, and are not counted.
+spans at least two Metal1 tracks there with room for a Via1 landing whose
+Metal2 pad stays off the Metal2 of other nets. The tracks at k = 0 and at the
+last site lie on the cell edges, inside the edge keep-out, and are not
+counted. The track router of the topology cases does not yet keep other nets'
+Metal2 off the pins, and ten of those cases are listed misses of this test in
+``tests/test_layout.py``.
 
-Metal2 is drawn in a cell only where Metal1 cannot close a net, and the LEF
-then declares it as an obstruction. Inner nets that a testbench reads carry a
+Metal2 is drawn in a cell only where Metal1 cannot close a net. The LEF
+declares the Metal2 that a via joins to a port's Metal1 as part of that pin,
+and any other Metal2 as an obstruction. A router cannot reach a pin through
+an obstruction of the pin's own net, and the block's router found no access
+point on SCEBUF_X16/A while the Metal2 of A was an obstruction. Inner nets that a testbench reads carry a
 Metal1 text label with their schematic name in the top cell. These are node A,
 node B, the bridge gate and the gates of P, N, PP, PN, NP and NN. The labels
 are needed because ``signoff`` keeps only labelled net names when it extracts
@@ -262,8 +268,8 @@ much as 0.25 um of wire. Metal2 runs along the Metal2 tracks and, where no
 Metal2 track meets a strap or a gate at full width, along that column too. It
 runs along the rows between these columns at twice the cost. Vias are the edges
 between the two layers, each with its landings either along y or along x, and a
-via costs as much as 1.2 um of wire. The LEF declares all Metal2 as an
-obstruction.
+via costs as much as 1.2 um of wire. Section Pin tracks gives how the LEF
+declares this Metal2.
 
 The terminals of a net are the contact straps of its columns, its gate runs and
 its pin. A gate run takes one contact, at the low, middle or high height, over

@@ -73,7 +73,7 @@ def test_largest_charge_and_least_dead_time_in_either_order(charges, deads):
 # kit's schematic netlist that integrates the smaller channel current while both gate overdrives are
 # positive, with thresholds from a single finger of each kind. At the typical corner the bench read
 # 0.921 fC on the extracted netlist and this deck 0.990 fC, with the same thresholds of 0.435 V (pmos)
-# and 0.444 V (nmos). The plan's 1.1 fC came from a bench driven by sg13g2_buf_2, not by an ideal ramp.
+# and 0.444 V (nmos). The 1.1 fC of Wisket architecture came from a bench driven by sg13g2_buf_2, not by an ideal ramp.
 
 def kit_deck(pdk, ramp_ns, stop_ns):
     schematic = pdk / KIT_SPICE

@@ -2,9 +2,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from wisket.netlist import SCALE
+
 KINDS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# Unlike the stick step's reader, refuse letters after the scale, so that a garbled value stops the testbench.
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
 
