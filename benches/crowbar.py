@@ -21,6 +21,9 @@ THRESHOLD_AMPS = 100e-9
 THRESHOLD_VOLTS = 0.1
 SWEEP_STEP_VOLTS = 0.001
 
+# ngspice names the scale of a DC sweep of the source vsweep this way
+SWEEP = "v-sweep"
+
 # edge timing in ns
 FAST_EDGE_NS = 0.05
 START_NS = 0.1
@@ -182,29 +185,12 @@ def threshold_deck(cell, setting, devices):
     return "\n".join(lines) + "\n", vectors
 
 
-def read_sweep(path, names):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = handle.read().split()
-    except FileNotFoundError:
-        raise BenchError(f"ngspice wrote no data: {path}") from None
-    if [name.lower() for name in header[1:]] != [name.lower() for name in names]:
-        raise BenchError(f"{path}: columns {header}, expected the sweep and {names}")
-    try:
-        values = np.array(rows, dtype=float).reshape(-1, len(names) + 1).T
-    except ValueError:
-        raise BenchError(f"{path}: the values do not fill {len(names) + 1} columns of numbers") from None
-    if values.shape[1] < 2 or not np.isfinite(values).all():
-        raise BenchError(f"{path}: fewer than two sweep points, or a value that is not finite")
-    return values[0], values[1:]
-
-
 def thresholds(cell, setting, devices):
     folder = setting.folder / f"{cell.name}_thresholds"
     deck, vectors = threshold_deck(cell, setting, devices)
     char.run_ngspice(folder, deck, setting.pdk)
-    sweep, currents = read_sweep(folder / "sweep.txt", vectors)
+    wave = measure.read_wrdata(folder / "sweep.txt", vectors, scale=SWEEP)
+    sweep, currents = wave[SWEEP], np.array([wave[vector] for vector in vectors])
 
     found = []
     start = 0

@@ -97,6 +97,14 @@ def test_wrdata_is_read(tmp_path):
     assert list(wave["v(a)"]) == [0, 1.2, 1.2] and wave["i(v1)"][1] == -2e-6
 
 
+def test_sweep_is_read_by_its_scale(tmp_path):
+    path = write(tmp_path / "sweep.txt", " v-sweep i(vsweep)\n 0 0\n 0.5 -5e-4\n 1 -1e-3\n")
+    wave = read_wrdata(path, ["i(vsweep)"], scale="v-sweep")
+    assert list(wave["v-sweep"]) == [0, 0.5, 1] and wave["i(vsweep)"][2] == -1e-3
+    with pytest.raises(MeasureError, match="columns"):
+        read_wrdata(path, ["i(vsweep)"])
+
+
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasureError, match="wrote no data"):
         read_wrdata(tmp_path / "none.txt", ["v(a)"])

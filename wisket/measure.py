@@ -5,7 +5,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -15,8 +15,8 @@ def read_wrdata(path, names):
     except UnicodeDecodeError:
         raise MeasureError(f"{path} is not text") from None
 
-    # wrdata with wr_singlescale and wr_vecnames writes one time column, then each vector
-    wanted = ["time", *names]
+    # wrdata with wr_singlescale and wr_vecnames writes one scale column, time or the swept source, then each vector
+    wanted = [scale, *names]
     if [name.lower() for name in header] != [name.lower() for name in wanted]:
         raise MeasureError(f"{path}: columns {header}, expected {wanted}")
     try:
@@ -30,7 +30,7 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: a value that is not finite")
     time = table[0]
     if time.size < 3 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time does not run forward")
+        raise MeasureError(f"{path}: {scale} does not run forward")
     return {name: column for name, column in zip(wanted, table)}
 
 
