@@ -6,6 +6,9 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 JOBS ?= $(shell nproc)
 
+# The flow's steps are not safe to run in parallel, so its make takes one job and each tool NUM_CORES threads.
+FLOW_JOBS := 1
+
 PYTHON := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 export PDK_ROOT
@@ -30,7 +33,7 @@ CASE_CHECKS := drc,lvs,lef
 
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "$(2) took $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells models block views test pytest signoff cases clean
+.PHONY: all cells models interpolation block views test pytest signoff cases clean
 .SECONDARY:
 
 all:
@@ -85,10 +88,16 @@ build/lib/wisket_%.lib: build/char/done $(GDS) wisket/liberty.py wisket/area.py
 build/verilog/%.v: build/lib/wisket_$(TYPICAL).lib wisket/verilog.py
 	$(PYTHON) -m wisket.verilog $< $*
 
+interpolation: build/interpolation/done
+
+build/interpolation/done: $(LIB) $(EXTRACTED) wisket/interpolation.py $(CHARACTERISER) .venv/done
+	$(PYTHON) -m wisket.interpolation --jobs $(JOBS) $(CELLS)
+	touch $@
+
 build/block/6_final.odb: $(GDS) $(LEF) build/lib/wisket_$(TYPICAL).lib $(BLOCK) wisket/block.py .venv/done
 	rm -rf build/block
 	mkdir -p build/block
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/flow \
+	env -u MAKEFLAGS -u MFLAGS $(MAKE) -j $(FLOW_JOBS) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/flow \
 		LIBRARY_CELLS="$(CELLS)" NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
 	cp $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb build/block/
 	$(PYTHON) -m wisket.block build/block/6_final.odb --cells $(CELLS) --registers 64
@@ -100,7 +109,7 @@ views: cells models
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
 
-pytest: cells models block cases
+pytest: cells models interpolation block cases
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells models block
@@ -113,6 +122,7 @@ build/cases/done: $(TOOL) wisket/cases.py $(CDL) $(wildcard tests/fixtures/*.cdl
 	touch $@
 
 test: all
+	@$(call TIMED,$(MAKE) --no-print-directory interpolation,interpolation check)
 	@$(call TIMED,$(MAKE) --no-print-directory pytest,pytest)
 	@$(call TIMED,signoff run signoff/wisket.toml | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0,signoff run)
 	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)'

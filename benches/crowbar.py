@@ -49,6 +49,7 @@ class Cell:
     prefix: str
     schematic: str
     stages: tuple
+    drive: int
 
 
 @dataclass(frozen=True)
@@ -78,19 +79,19 @@ OUTPUT = Stage("out", ("X", "VDD"), ("X", "VSS"))
 EDGES = ("rise", "fall")
 
 CELLS = {
-    "SCEBUF_X16": Cell("SCEBUF_X16", "scebuf_x16", "build/cdl/SCEBUF_X16.cdl", (OUTPUT,)),
-    "CKBUF_X16": Cell("CKBUF_X16", "ckbuf_x16", "build/cdl/CKBUF_X16.cdl", (OUTPUT,)),
-    "CKBUF_X8": Cell("CKBUF_X8", "ckbuf_x8", "build/cdl/CKBUF_X8.cdl", (OUTPUT,)),
-    "sg13g2_buf_16": Cell("sg13g2_buf_16", "sg13g2_buf_16", f"$PDK_ROOT/{KIT_LIBRARY}", (OUTPUT,)),
+    "SCEBUF_X16": Cell("SCEBUF_X16", "scebuf_x16", "build/cdl/SCEBUF_X16.cdl", (OUTPUT,), 16),
+    "CKBUF_X16": Cell("CKBUF_X16", "ckbuf_x16", "build/cdl/CKBUF_X16.cdl", (OUTPUT,), 16),
+    "CKBUF_X8": Cell("CKBUF_X8", "ckbuf_x8", "build/cdl/CKBUF_X8.cdl", (OUTPUT,), 8),
+    "sg13g2_buf_16": Cell("sg13g2_buf_16", "sg13g2_buf_16", f"$PDK_ROOT/{KIT_LIBRARY}", (OUTPUT,), 16),
 }
 KIT = CELLS["sg13g2_buf_16"]
 KIT_NETLIST = "build/extracted/sg13g2_buf_16.spice"
 
 
-# the spine and the least load of the tables, each at a 50 ps edge and at the largest table transition
-def points():
+# the spine and the least load of the cell's tables, each at a 50 ps edge and at the largest table transition
+def points(cell):
     slow_ns = round(char.SLEWS_NS[-1] / char.RAMP_SHARE, 4)
-    least_pf = char.UNIT_LOADS_PF[0]
+    least_pf = char.drive_loads(cell.drive)[0]
     return (
         Point("spine_fast", FAST_EDGE_NS, True),
         Point("spine_slow", slow_ns, True),
@@ -323,7 +324,7 @@ def measure_cell(cell, setting, netlist):
         limits[(stage.name, device.kind)] = threshold
         print(f"{device}: threshold {threshold:.4f} V at {setting.corner}")
 
-    results = [(point.name, measure_point(cell, setting, netlist, ports, stages, limits, point)) for point in points()]
+    results = [(point.name, measure_point(cell, setting, netlist, ports, stages, limits, point)) for point in points(cell)]
     return summarise(cell, results)
 
 

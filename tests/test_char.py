@@ -68,7 +68,7 @@ def test_garbled_configuration_fails(tmp_path):
 # an ideal RC stage by hand: delay RC ln 2, 20 to 80 % in RC ln 4, no energy beyond the load
 
 def test_switched_rc_stage_by_hand(stage, typical):
-    slew, load = char.SLEWS_NS[0], stage.loads[3]
+    slew, load = char.SLEWS_NS[0], stage.loads[6]
     found = char.table_point(stage, typical, slew, load, typical.runs / "rc")
     capacitance = load * 1e-12
     assert found["cell_rise"] == pytest.approx(PULL_UP * capacitance * math.log(2), rel=0.01)
@@ -91,12 +91,12 @@ def test_switched_rc_stage_leakage_by_hand(stage, typical):
 
 # leakage is taken off each edge with the state after it, in both orders
 
-def synthetic_results(leak_low, leak_high):
+def synthetic_results(stage, leak_low, leak_high):
     point = {key: 0.0 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                   "rise_capacitance", "fall_capacitance")}
     results = {}
     for i in range(len(char.SLEWS_NS)):
-        for j in range(len(char.UNIT_LOADS_PF)):
+        for j in range(len(stage.loads)):
             results[("table", i, j)] = dict(point, rise_energy=10.0, rise_seconds=1.0, rise_state="A",
                                             fall_energy=10.0, fall_seconds=1.0, fall_state="!A")
     results[("leakage", False)], results[("leakage", True)] = leak_low, leak_high
@@ -105,7 +105,7 @@ def synthetic_results(leak_low, leak_high):
 
 @pytest.mark.parametrize("leak_low, leak_high", [(3e-12, 1e-12), (1e-12, 3e-12)])
 def test_leakage_taken_off_by_state(stage, typical, leak_low, leak_high):
-    found = char.assemble(stage, typical.corner, synthetic_results(leak_low, leak_high))
+    found = char.assemble(stage, typical.corner, synthetic_results(stage, leak_low, leak_high))
     assert found["tables"]["rise_energy"][0][0] == pytest.approx((10.0 - leak_high) * 1e12)
     assert found["tables"]["fall_energy"][0][0] == pytest.approx((10.0 - leak_low) * 1e12)
     assert found["leakage_pw"] == {"!A": leak_low * 1e12, "A": leak_high * 1e12}
@@ -182,3 +182,41 @@ def test_bad_library_entry_fails(entry, message):
 def test_cell_without_library_entry_fails():
     with pytest.raises(CharError, match="no entry"):
         char.load_cell("RC_STAGE", {}, CASES / "rc_stage.spice")
+
+
+# the load index: nine points in steps of at most 2.3 up to the kit's largest load times the drive
+
+def test_load_index_of_drive_1_starts_at_1_ff():
+    loads = char.drive_loads(1)
+    assert len(loads) == 9 and loads[0] == 0.001 and loads[-1] == 0.3
+    assert [b / a for a, b in zip(loads, loads[1:])] == [pytest.approx(300 ** (1 / 8), rel=1e-5)] * 8
+
+
+def test_load_index_of_drive_16_starts_where_the_steps_reach():
+    # 4.8 pF over 2.3 to the eighth is 6.13 fF, rounded up to two digits
+    loads = char.drive_loads(16)
+    assert loads[0] == 0.0062 and loads[-1] == 4.8
+    assert max(b / a for a, b in zip(loads, loads[1:])) == pytest.approx((4.8 / 0.0062) ** (1 / 8), rel=1e-5)
+    assert max(b / a for a, b in zip(loads, loads[1:])) <= char.LOAD_STEP
+
+
+def test_load_index_starts_at_min_capacitance(tmp_path):
+    library = {"RC_STAGE": {"function": "A", "drive": 16, "min_capacitance": 0.05}}
+    cell = char.load_cell("RC_STAGE", library, CASES / "rc_stage.spice")
+    assert cell.min_capacitance == 0.05
+    assert cell.loads[0] == 0.05 and cell.loads[-1] == 4.8
+    assert cell.loads[1] == pytest.approx(0.05 * 96 ** (1 / 8), rel=1e-5)
+
+
+@pytest.mark.parametrize("least", [0.3, 0.31, 0.0, -0.01, "1f", True])
+def test_bad_min_capacitance_fails(least):
+    library = {"RC_STAGE": {"function": "A", "drive": 1, "min_capacitance": least}}
+    with pytest.raises(CharError, match="min_capacitance|least load"):
+        char.load_cell("RC_STAGE", library, CASES / "rc_stage.spice")
+
+
+def test_characterised_results_carry_the_index(stage, typical):
+    found = char.assemble(stage, typical.corner, synthetic_results(stage, 1e-12, 1e-12))
+    assert found["loads_pf"] == list(char.drive_loads(1))
+    assert found["min_capacitance_pf"] is None
+    assert all(len(row) == 9 for row in found["tables"]["cell_rise"])

@@ -16,7 +16,7 @@ KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
 
-SPLIT = crowbar.Cell("SPLIT", "split", "tests/fixtures/SPLIT.cdl", (crowbar.OUTPUT,))
+SPLIT = crowbar.Cell("SPLIT", "split", "tests/fixtures/SPLIT.cdl", (crowbar.OUTPUT,), 1)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -46,10 +46,9 @@ def fake_signoff(monkeypatch, header, netlist, folder, seed=""):
 # the four points and the figures taken over them
 
 def test_points_follow_the_tables(monkeypatch):
-    monkeypatch.setattr(char, "UNIT_LOADS_PF", (0.002, 0.03))
     monkeypatch.setattr(char, "SLEWS_NS", (0.02, 1.2))
-    found = {point.name: point for point in crowbar.points()}
-    assert found["least_fast"].load_pf == found["least_slow"].load_pf == 0.002
+    found = {point.name: point for point in crowbar.points(crowbar.CELLS["SCEBUF_X16"])}
+    assert found["least_fast"].load_pf == found["least_slow"].load_pf == 0.0062
     assert found["spine_slow"].ramp_ns == found["least_slow"].ramp_ns == pytest.approx(1.2 / char.RAMP_SHARE)
     assert found["spine_fast"].ramp_ns == found["least_fast"].ramp_ns == 0.05
     assert found["spine_fast"].spine and found["spine_slow"].spine
@@ -129,7 +128,7 @@ def test_kit_buffer_agrees_with_a_deck_of_its_own(tmp_path):
     pdk = char.pdk_folder()
     setting = crowbar.Setting(write_header("header.spice", tmp_path), KIT_NETLIST, tmp_path / "bench",
                               VDD, CORNER, "", pdk)
-    point = next(point for point in crowbar.points() if point.name == "spine_fast")
+    point = next(point for point in crowbar.points(crowbar.KIT) if point.name == "spine_fast")
     stages = crowbar.find_stages(crowbar.KIT, KIT_NETLIST)
     (stage, pmos, nmos), = stages
     limits = dict(zip([(stage.name, "pmos"), (stage.name, "nmos")], crowbar.thresholds(crowbar.KIT, setting, (pmos, nmos))))
@@ -154,7 +153,7 @@ def test_split_stand_in_and_the_kit_on_the_nominal_run(tmp_path, monkeypatch, ca
     figures = {name: float(value) for name, value in FIGURE.findall(out)}
     assert len(FIGURE.findall(out)) == len(figures) == 24
     assert set(figures) == {f"{prefix}_{name}_{point.name}_{unit}" for prefix in ("split", "sg13g2_buf_16")
-                            for name, unit in (("out", "fc"), ("dead", "ps")) for point in crowbar.points()} | {
+                            for name, unit in (("out", "fc"), ("dead", "ps")) for point in crowbar.points(SPLIT)} | {
         f"{prefix}_{name}" for prefix in ("split", "sg13g2_buf_16")
         for name in ("out_fc", "dead_ps", "dead_rise_ps", "dead_fall_ps")}
     assert len(re.findall(r" = ", out)) == 24

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from wisket import liberty, verilog
-from wisket.char import SLEWS_NS, UNIT_LOADS_PF
+from wisket.char import SLEWS_NS, drive_loads
 from wisket.liberty import LibertyError, Table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,24 +15,24 @@ CELLS = tomllib.loads((ROOT / "signoff" / "wisket.toml").read_text())["library"]
 KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
 
 
-def result(cell, function, rise_capacitance, fall_capacitance, corner="typ_1p20V_25C"):
-    grid = [[0.01 * (i + 1) + 0.1 * j for j in range(7)] for i in range(7)]
+def result(cell, function, rise_capacitance, fall_capacitance, corner="typ_1p20V_25C", least=None):
+    grid = [[0.01 * (i + 1) + 0.1 * j for j in range(9)] for i in range(7)]
     tables = {key: [[value + k for value in row] for row in grid] for k, key in enumerate(KEYS)}
-    tables["rise_capacitance"] = [[rise_capacitance] * 7 for _ in range(7)]
-    tables["fall_capacitance"] = [[fall_capacitance] * 7 for _ in range(7)]
-    tables["rise_capacitance"][6][6] = rise_capacitance * 1.1
+    tables["rise_capacitance"] = [[rise_capacitance] * 9 for _ in range(7)]
+    tables["fall_capacitance"] = [[fall_capacitance] * 9 for _ in range(7)]
+    tables["rise_capacitance"][6][8] = rise_capacitance * 1.1
     return {
         "cell": cell, "corner": corner, "process": "tt", "vdd": 1.2, "temp": 25.0,
         "function": function, "sense": "negative_unate" if function == "!A" else "positive_unate",
         "input": "A", "output": "Y" if function == "!A" else "X", "drive": 2,
-        "slews_ns": list(SLEWS_NS), "loads_pf": [UNIT_LOADS_PF[0], *(2 * load for load in UNIT_LOADS_PF[1:])],
+        "slews_ns": list(SLEWS_NS), "loads_pf": list(drive_loads(2, least or 0.001)), "min_capacitance_pf": least,
         "tables": tables, "leakage_pw": {"!A": 100.0, "A": 300.0},
     }
 
 
 @pytest.fixture
 def written(tmp_path):
-    results = [result("INV", "!A", 0.004, 0.003), result("BUF", "A", 0.002, 0.005)]
+    results = [result("INV", "!A", 0.004, 0.003), result("BUF", "A", 0.002, 0.005, least=0.02)]
     text = "\n".join(liberty.library_lines("test_lib", results, {"INV": 4.5, "BUF": 6.25}, "synthetic results")) + "\n"
     path = tmp_path / "test.lib"
     path.write_text(text)
@@ -60,13 +60,33 @@ def test_cell_attributes_read_back(written):
     assert liberty.attribute(liberty.groups(output, "timing")[0], "timing_sense") == "negative_unate"
 
 
+# min_capacitance is written where the cell has one, and the templates hold the loads of drive 1
+
+def test_min_capacitance_where_the_cell_has_one(written):
+    _, library = written
+    outputs = {cell: [pin for pin in liberty.groups(liberty.cell_group(library, cell), "pin")
+                      if liberty.attribute(pin, "direction") == "output"][0] for cell in ("INV", "BUF")}
+    assert liberty.attribute(outputs["BUF"], "min_capacitance") == "0.02"
+    assert liberty.timing_table(library, "BUF", "cell_rise").loads[0] == 0.02
+    with pytest.raises(LibertyError, match="0 attributes min_capacitance"):
+        liberty.attribute(outputs["INV"], "min_capacitance")
+
+
+def test_templates_have_9_loads(written):
+    _, library = written
+    for kind in ("lu_table_template", "power_lut_template"):
+        template = liberty.groups(library, kind)[0]
+        assert liberty.index_values(template, "index_2") == pytest.approx(drive_loads(1), rel=1e-5)
+        assert len(liberty.index_values(template, "index_1")) == 7
+
+
 # the capacitance range holds the least and the greatest, whichever edge is larger
 
 @pytest.mark.parametrize("cell, rise, fall", [("INV", 0.004, 0.003), ("BUF", 0.002, 0.005)])
 def test_capacitance_of_both_edges(written, cell, rise, fall):
     _, library = written
     pin = [pin for pin in liberty.groups(liberty.cell_group(library, cell), "pin") if pin["name"] == ["A"]][0]
-    mean_rise = (48 * rise + 1.1 * rise) / 49
+    mean_rise = (62 * rise + 1.1 * rise) / 63
     assert float(liberty.attribute(pin, "rise_capacitance")) == pytest.approx(mean_rise, rel=1e-5)
     assert float(liberty.attribute(pin, "fall_capacitance")) == pytest.approx(fall, rel=1e-5)
     assert [float(value) for value in liberty.attribute(pin, "rise_capacitance_range")] == pytest.approx([rise, 1.1 * rise])
@@ -117,7 +137,7 @@ def test_results_of_two_corners_fail(tmp_path):
 def test_short_table_fails():
     found = result("INV", "!A", 1, 1)
     found["tables"]["cell_fall"] = found["tables"]["cell_fall"][:6]
-    with pytest.raises(LibertyError, match="cell_fall is not 7 by 7"):
+    with pytest.raises(LibertyError, match="cell_fall is not 7 by 9"):
         liberty.cell_lines(found, 1.0)
 
 

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -20,9 +21,15 @@ KIT = "ihp-sg13g2"
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-# the kit's 7 by 7 grid in ns and pF, with every load but the first scaled by the drive
+# the kit's input transitions in ns, and its least load and the largest of a drive 1 cell in pF
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-UNIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+LEAST_LOAD_PF = 0.001
+UNIT_LARGEST_LOAD_PF = 0.3
+
+# Load steps are held to 2.3, under the 2.5 that the specification allows, because CKINV_X6 read
+# 3.03 % optimistic in delay at its largest input transition with steps of 2.49.
+LOAD_POINTS = 9
+LOAD_STEP = 2.3
 
 # A straight ramp spends 60 % of its time between the 20 % and 80 % thresholds.
 RAMP_SHARE = 0.6
@@ -47,6 +54,31 @@ class Corner:
     temp: float
 
 
+def round_up(value, digits):
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return float(f"{math.ceil(round(value / scale, 9)) * scale:.{digits}g}")
+
+
+# Nine points in steps of 2.3 span a ratio of at most 783, less than 1 fF to the largest load of a
+# drive of 3 or more, so there the index starts at the largest load over 2.3 to the eighth, rounded up.
+def load_index(largest, least=LEAST_LOAD_PF):
+    if not 0 < least < largest:
+        raise CharError(f"the least load {least:g} pF is not between 0 and the largest, {largest:g} pF")
+    start = max(least, round_up(largest / LOAD_STEP ** (LOAD_POINTS - 1), 2))
+    ratio = (largest / start) ** (1 / (LOAD_POINTS - 1))
+    points = [float(f"{start * ratio**k:.6g}") for k in range(LOAD_POINTS - 1)] + [largest]
+
+    # the six digits that the Liberty writes may round a step up by 1e-5 of itself
+    steps = [b / a for a, b in zip(points, points[1:])]
+    if max(steps) > LOAD_STEP * (1 + 1e-5) or min(steps) <= 1:
+        raise CharError(f"the load index {points} has a step outside 1 to {LOAD_STEP}")
+    return tuple(points)
+
+
+def drive_loads(drive, least=LEAST_LOAD_PF):
+    return load_index(float(f"{UNIT_LARGEST_LOAD_PF * drive:.6g}"), least)
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -55,10 +87,8 @@ class Cell:
     ports: tuple
     output: str
     netlist: Path
-
-    @property
-    def loads(self):
-        return (UNIT_LOADS_PF[0], *(float(f"{load * self.drive:.6g}") for load in UNIT_LOADS_PF[1:]))
+    loads: tuple
+    min_capacitance: float | None
 
     @property
     def sense(self):
@@ -140,10 +170,14 @@ def load_cell(name, library, netlist):
         raise CharError(f"{name}: the function {function!r} is not one of {', '.join(SENSES)}")
     if not isinstance(drive, int) or drive < 1:
         raise CharError(f"{name}: the drive {drive!r} is not a whole number from 1")
+    least = entry.get("min_capacitance")
+    if least is not None and (isinstance(least, bool) or not isinstance(least, (int, float)) or least <= 0):
+        raise CharError(f"{name}: the min_capacitance {least!r} is not a load in pF above 0")
     ports = subcircuit_ports(netlist, name)
     if len(ports) != 4 or ports[1:] != ("A", "VDD", "VSS"):
         raise CharError(f"{name}: ports {' '.join(ports)}, expected an output, then A VDD VSS")
-    return Cell(name, function, drive, ports, ports[0], Path(netlist))
+    least = None if least is None else float(least)
+    return Cell(name, function, drive, ports, ports[0], Path(netlist), drive_loads(drive, least or LEAST_LOAD_PF), least)
 
 
 # Round every edge to 0.1 ps, so that the deck and the measurement use the same times.
@@ -348,6 +382,7 @@ def assemble(cell, corner, results):
         "drive": cell.drive,
         "slews_ns": list(SLEWS_NS),
         "loads_pf": list(cell.loads),
+        "min_capacitance_pf": cell.min_capacitance,
         "tables": tables,
         "leakage_pw": {state: float(f"{value * 1e12:.6g}") for state, value in leakage.items()},
     }

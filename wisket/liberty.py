@@ -7,7 +7,7 @@ from pathlib import Path
 
 from wisket import rules as rule_table
 from wisket.area import AreaError, boundary_area
-from wisket.char import SLEWS_NS, UNIT_LOADS_PF
+from wisket.char import SLEWS_NS, drive_loads
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY = {"rise_power": "rise_energy", "fall_power": "fall_energy"}
@@ -103,6 +103,7 @@ def cell_lines(result, area):
         f"  pin ({result['output']}) {{",
         "    direction : output;",
         f'    function : "{result["function"]}";',
+        *([f"    min_capacitance : {number(result['min_capacitance_pf'])};"] if result.get("min_capacitance_pf") else []),
         f"    max_capacitance : {number(loads[-1])};",
         "    timing () {",
         *indented(timing, 3),
@@ -124,6 +125,8 @@ def cell_lines(result, area):
 
 def library_lines(name, results, areas, source):
     first = results[0]
+    # each table gives its cell's own loads, and the templates those of a drive 1 cell
+    unit_loads = drive_loads(1)
     corner = first["corner"]
     thresholds = []
     for edge in ("fall", "rise"):
@@ -156,13 +159,13 @@ def library_lines(name, results, areas, source):
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 {index(SLEWS_NS)};",
-        f"    index_2 {index(UNIT_LOADS_PF)};",
+        f"    index_2 {index(unit_loads)};",
         "  }",
         "  power_lut_template (energy_template) {",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 {index(SLEWS_NS)};",
-        f"    index_2 {index(UNIT_LOADS_PF)};",
+        f"    index_2 {index(unit_loads)};",
         "  }",
     ]
     for result in results:

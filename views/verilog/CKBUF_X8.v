@@ -7,9 +7,9 @@ module CKBUF_X8 (X, A);
 
   buf (X, A);
 
-  // typical corner at an input transition of 0.0966 ns and a load of 0.1872 pF
+  // typical corner at an input transition of 0.0966 ns and a load of 0.198104 pF
   specify
-    (A => X) = (0.160, 0.161);
+    (A => X) = (0.164, 0.164);
   endspecify
 endmodule
 `endcelldefine

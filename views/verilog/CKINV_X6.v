@@ -7,9 +7,9 @@ module CKINV_X6 (Y, A);
 
   not (Y, A);
 
-  // typical corner at an input transition of 0.0966 ns and a load of 0.1404 pF
+  // typical corner at an input transition of 0.0966 ns and a load of 0.147977 pF
   specify
-    (A => Y) = (0.114, 0.102);
+    (A => Y) = (0.118, 0.105);
   endspecify
 endmodule
 `endcelldefine

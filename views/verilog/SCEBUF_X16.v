@@ -7,9 +7,9 @@ module SCEBUF_X16 (X, A);
 
   buf (X, A);
 
-  // typical corner at an input transition of 0.0966 ns and a load of 0.3744 pF
+  // typical corner at an input transition of 0.0966 ns and a load of 0.396207 pF
   specify
-    (A => X) = (0.298, 0.301);
+    (A => X) = (0.302, 0.304);
   endspecify
 endmodule
 `endcelldefine

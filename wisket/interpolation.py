@@ -1,0 +1,165 @@
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from wisket import char, liberty
+from wisket.char import CharError, Setup
+from wisket.liberty import LibertyError
+from wisket.measure import MeasureError
+
+# largest error of the Liberty's bilinear look-up against ngspice, as a share of ngspice
+LIMITS = {"delay": 0.03, "transition": 0.05}
+KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
+
+
+class InterpolationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Error:
+    kind: str
+    slew_ns: float
+    load_pf: float
+    table_ns: float
+    simulated_ns: float
+
+    @property
+    def share(self):
+        return (self.table_ns - self.simulated_ns) / self.simulated_ns
+
+    def describe(self):
+        return (f"{100 * self.share:+.2f} % ({self.kind} at {self.slew_ns:g} ns and {self.load_pf:g} pF, "
+                f"table {self.table_ns:.5g} ns, ngspice {self.simulated_ns:.5g} ns)")
+
+
+# the geometric midpoints of the load index, at the middle input transition and at the largest
+def points(table):
+    slews = (table.slews[len(table.slews) // 2], table.slews[-1])
+    loads = [float(f"{math.sqrt(a * b):.6g}") for a, b in zip(table.loads, table.loads[1:])]
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def compare(tables, slew, load, simulated):
+    found = []
+    for kind in KINDS:
+        value = simulated.get(kind)
+        if not isinstance(value, float) or not value > 0:
+            raise InterpolationError(f"no {kind} from ngspice at {slew:g} ns and {load:g} pF")
+        found.append(Error(kind, slew, load, tables[kind].value(slew, load), value * 1e9))
+    return found
+
+
+def worst(errors, what):
+    chosen = [error for error in errors if KINDS[error.kind] == what]
+    if not chosen:
+        raise InterpolationError(f"no {what} errors to judge")
+    return max(chosen, key=lambda error: abs(error.share))
+
+
+def judge(errors):
+    worst_of = {what: worst(errors, what) for what in LIMITS}
+    failed = [what for what, error in worst_of.items() if abs(error.share) > LIMITS[what]]
+    return worst_of, failed
+
+
+def cell_tables(library, cell):
+    tables = {kind: liberty.timing_table(library, cell, kind) for kind in KINDS}
+    first = tables["cell_rise"]
+    if any(table.slews != first.slews or table.loads != first.loads for table in tables.values()):
+        raise InterpolationError(f"{cell}: the delay and transition tables have different indices")
+    return tables
+
+
+def run(cells, setups, libraries, jobs):
+    work = []
+    for setup in setups:
+        for cell in cells:
+            tables = cell_tables(libraries[setup.corner.name], cell.name)
+            folder = setup.runs / setup.corner.name / cell.name
+            for k, (slew, load) in enumerate(points(tables["cell_rise"])):
+                work.append((setup.corner.name, cell.name, tables, slew, load,
+                             (cell, setup, slew, load, folder / f"m{k}")))
+
+    failures = []
+    errors = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(entry, pool.submit(char.table_point, *entry[-1])) for entry in work]
+        for (corner, name, tables, slew, load, _), future in futures:
+            try:
+                found = compare(tables, slew, load, future.result())
+            except (CharError, MeasureError, LibertyError, InterpolationError) as error:
+                failures.append(f"{name} at {corner}: {error}")
+                continue
+            errors.setdefault((name, corner), []).extend(found)
+    if failures:
+        raise InterpolationError(f"{len(failures)} of {len(work)} runs failed, the first: {failures[0]}")
+    return errors, len(work)
+
+
+def report(errors):
+    lines, failed, records = [], [], []
+    for (cell, corner), found in errors.items():
+        worst_of, over = judge(found)
+        for what, error in worst_of.items():
+            mark = "over" if what in over else "within"
+            lines.append(f"{cell} {corner} worst {what} error {error.describe()}, {mark} "
+                         f"{100 * LIMITS[what]:g} %")
+        failed += [f"{cell} {corner} {what}" for what in over]
+        records += [dict(asdict(error), cell=cell, corner=corner, share=error.share) for error in found]
+    return lines, failed, records
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wisket.interpolation")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", default="signoff/wisket.toml")
+    parser.add_argument("--library", default="hdl/library.toml")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--liberty", default="build/lib/wisket_{corner}.lib")
+    parser.add_argument("--corner", action="append", help="default: every corner of the configuration")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--runs", default="build/interpolation/runs")
+    parser.add_argument("--out", default="build/interpolation/errors.json")
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        if args.jobs < 1:
+            raise InterpolationError("--jobs must be 1 or more")
+        corners, options = char.signoff_settings(args.config)
+        unknown = [name for name in args.corner or [] if name not in corners]
+        if unknown:
+            raise InterpolationError(f"{args.config} has no corner {', '.join(unknown)}")
+        pdk = char.pdk_folder()
+        library = char.read_toml(args.library)
+        cells = [char.load_cell(name, library, args.netlist.format(cell=name)) for name in args.cells]
+        setups = [Setup(corners[name], options, pdk, Path(args.runs)) for name in args.corner or corners]
+        libraries = {setup.corner.name: liberty.read_library(args.liberty.format(corner=setup.corner.name))
+                     for setup in setups}
+        errors, runs = run(cells, setups, libraries, args.jobs)
+    except (CharError, LibertyError, InterpolationError) as error:
+        print(f"wisket.interpolation: {error}", file=sys.stderr)
+        return 1
+
+    lines, failed, records = report(errors)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(records, indent=1) + "\n")
+    for line in lines:
+        print(line)
+    print(f"wisket.interpolation: {runs} ngspice runs in {time.monotonic() - started:.1f} s on {args.jobs} workers, "
+          f"wrote {out}")
+    if failed:
+        print(f"wisket.interpolation: over the limit: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
