@@ -57,7 +57,8 @@ on the half of the run that holds that edge, with the conduction intervals
 cut at the start of the falling input ramp.
 
 Each cell that the bench can measure is an entry of ``CELLS`` in the script,
-with its figure prefix, its schematic and its stages.
+with its figure prefix, its schematic, its stages and its drive, which sets
+the least load of its tables.
 
 .. list-table::
    :header-rows: 1
@@ -66,22 +67,27 @@ with its figure prefix, its schematic and its stages.
      - Figure prefix
      - Schematic
      - Stage ``out``
+     - Drive
    * - SCEBUF_X16
      - ``scebuf_x16``
      - ``build/cdl/SCEBUF_X16.cdl``
      - PMOS on X and VDD, NMOS on X and VSS
+     - 16
    * - CKBUF_X16
      - ``ckbuf_x16``
      - ``build/cdl/CKBUF_X16.cdl``
      - PMOS on X and VDD, NMOS on X and VSS
+     - 16
    * - CKBUF_X8
      - ``ckbuf_x8``
      - ``build/cdl/CKBUF_X8.cdl``
      - PMOS on X and VDD, NMOS on X and VSS
+     - 8
    * - sg13g2_buf_16
      - ``sg13g2_buf_16``
      - the kit's ``sg13g2_stdcell.cdl``
      - PMOS on X and VDD, NMOS on X and VSS
+     - 16
 
 A cell with more than one stage, such as CRBUF_X16 with its stages ``out``,
 ``a`` and ``b``, is measured in the same runs, one set of figures for each
@@ -117,10 +123,12 @@ one run is one cycle of a rising and a falling edge.
      - the clock spine of ``wisket.spine``
      - largest input transition of the tables over ``wisket.char.RAMP_SHARE``
    * - ``least_fast``
-     - the least load of the tables, ``wisket.char.UNIT_LOADS_PF[0]``
+     - the least load of the cell's tables, 6.2 fF for a drive of 16, from
+       ``wisket.char.drive_loads``
      - 50 ps
    * - ``least_slow``
-     - the least load of the tables, ``wisket.char.UNIT_LOADS_PF[0]``
+     - the least load of the cell's tables, 6.2 fF for a drive of 16, from
+       ``wisket.char.drive_loads``
      - largest input transition of the tables over ``wisket.char.RAMP_SHARE``
 
 The loads and the slow ramp are read from ``wisket.char`` on every run, so the

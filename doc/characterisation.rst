@@ -44,12 +44,53 @@ cell of the specification.
 Table grid
 ----------
 
-Every table is 7 by 7, indexed by input transition and output load on the
-grid of the kit's ``sg13g2_stdcell`` Liberty. The input transitions are those
-of the kit, from 0.0186 ns to 2.5074 ns. The loads are the kit's X1 loads
-times the drive of the cell, except the first, which stays at 0.001 pF, as in
-the kit's larger cells. CKINV_X6 is indexed from 0.001 pF to 1.8 pF,
-CKBUF_X8 from 0.001 pF to 2.4 pF and SCEBUF_X16 from 0.001 pF to 4.8 pF. The grid is defined in ``wisket/char.py``.
+Every table is 7 by 9, indexed by input transition and output load. The
+input transitions are those of the kit's ``sg13g2_stdcell`` Liberty, from
+0.0186 ns to 2.5074 ns. The load index has 9 points in equal geometric steps
+up to the kit's largest load of a drive 1 cell, 0.3 pF, times the drive. It
+starts at 1 fF, or at the cell's ``min_capacitance`` where
+``hdl/library.toml`` gives one, unless steps of 2.3 cannot reach the
+largest load from there in 8 steps. The index then starts at the largest
+load divided by 2.3 to the eighth power, rounded up to two digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 20
+
+   * - Cell
+     - Least load
+     - Largest load
+     - Step
+   * - CKINV_X6
+     - 2.3 fF
+     - 1.8 pF
+     - 2.300
+   * - CKBUF_X8
+     - 3.1 fF
+     - 2.4 pF
+     - 2.297
+   * - SCEBUF_X16
+     - 6.2 fF
+     - 4.8 pF
+     - 2.297
+
+Delay does not grow linearly with the load, so a timing tool that reads the
+tables by bilinear interpolation is optimistic between two loads. The
+project's earlier grid, the kit's scaled by the drive, whose first step ran
+from 1 fF to 140 fF for CKINV_X6, read that cell about 20 % short at 20 fF,
+as the issue "Liberty load index that timing tools can interpolate, and a
+parallel make", section What was measured, gives. At the largest input
+transition delay grows about as the square root of the load, and the error
+at the midpoint of a step grows with the step. The specification allows steps
+of up to 2.5. In a trial run on 2026-12-20 of the tree of commit fa036b8 with
+a step of 2.5 in place of 2.3, which gave steps of 2.49 from 1.2 fF to
+1.8 pF, the interpolation check below read CKINV_X6 3.03 % short in delay at
+the typical corner, past its 3 % limit, so the characteriser takes steps of
+2.3. Nine points at that step span a ratio
+of at most 783, less than 1 fF to the largest load of any cell of drive 3 or
+more, which is why those cells start above 1 fF. A timing tool extends the
+first step of the table to lighter loads. The grid is defined in
+``wisket/char.py``.
 
 Runs
 ----
@@ -61,7 +102,7 @@ by 0.6, because a straight ramp spends 60 % of its time between the 20 % and
 80 % thresholds. After each edge the input holds for twice the ramp, 1 ns, and
 up to 10 ns more in proportion to the load. The output must then be within
 1 % of VDD of its rail, or the run fails. Two operating-point runs, one with A
-low and one with A high, give the leakage. A cell at a corner thus takes 51
+low and one with A high, give the leakage. A cell at a corner thus takes 65
 runs.
 
 Each run has its own folder under ``build/char/runs/CORNER/CELL/``, with its
@@ -124,8 +165,10 @@ Each library has the units of the kit's Liberty files (ns, pF, pJ and pW),
 50 % delay thresholds, 20 % and 80 % transition thresholds and the operating
 conditions of its corner. Each cell has its area, which is that of its
 placement boundary, leakage for each input state, and one output pin with
-its function, ``max_capacitance`` at the largest load, the timing arc from A
-and its internal power. The input pin has its capacitance and a
+its function, ``max_capacitance`` at the largest load, ``min_capacitance``
+where the cell has one, the timing arc from A and its internal power. The
+templates of the delay and energy tables hold the load index of a drive 1
+cell, from 1 fF to 0.3 pF, and every table gives its own loads. The input pin has its capacitance and a
 ``max_transition`` of 2.5074 ns.
 
 Verilog
@@ -134,7 +177,73 @@ Verilog
 Each model is a Verilog primitive (``not`` or ``buf``) with a ``specify``
 path from A to the output. The rise and fall delays are the ``cell_rise`` and
 ``cell_fall`` entries of the typical Liberty at the second input transition,
-0.0966 ns, and the second load of the cell, 0.0234 pF times the drive.
+0.0966 ns, and the sixth load of the cell's index, 148 fF for CKINV_X6,
+198 fF for CKBUF_X8 and 396 fF for SCEBUF_X16.
+
+Interpolation check
+-------------------
+
+``signoff`` simulates the tables again only at their own points, so
+``wisket.interpolation`` checks them between the points, where a timing tool
+reads them. For every cell and corner it runs the characteriser's stimulus
+at the geometric midpoint of each load step, at the middle input transition
+of the index, 0.3294 ns, and at the largest, 2.5074 ns. That is 16 ngspice
+runs a cell and corner. Each delay and transition of the run is compared
+with the Liberty read back through the range-checked bilinear look-up of
+``wisket.liberty``, and the error is the table value less the ngspice value,
+over the ngspice value. ``make interpolation`` prints the worst delay and
+transition error of each cell and corner with its point, writes every error
+to ``build/interpolation/errors.json``, and fails where a delay error exceeds
+3 % or a transition error 5 %. ``make test`` runs it before pytest.
+
+The worst errors below come from ``make interpolation`` in a ``make -j4
+test`` on a clean clone of commit fa036b8. The worst delay errors of CKINV_X6
+lie at the largest input transition between 340 fF and 783 fF, where delay
+grows more slowly than the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 20 20
+
+   * - Cell
+     - Corner
+     - Worst delay error
+     - Worst transition error
+     - Point of the worst delay
+   * - CKINV_X6
+     - typ_1p20V_25C
+     - -2.49 %
+     - -2.03 %
+     - cell_rise, 2.5074 ns, 516 fF
+   * - CKINV_X6
+     - slow_1p08V_125C
+     - -2.44 %
+     - +2.67 %
+     - cell_rise, 2.5074 ns, 516 fF
+   * - CKBUF_X8
+     - typ_1p20V_25C
+     - -0.58 %
+     - +2.17 %
+     - cell_rise, 2.5074 ns, 131 fF
+   * - CKBUF_X8
+     - slow_1p08V_125C
+     - -0.52 %
+     - +1.87 %
+     - cell_rise, 2.5074 ns, 131 fF
+   * - SCEBUF_X16
+     - typ_1p20V_25C
+     - -0.12 %
+     - +0.58 %
+     - cell_fall, 0.3294 ns, 261 fF
+   * - SCEBUF_X16
+     - slow_1p08V_125C
+     - -0.13 %
+     - +0.52 %
+     - cell_fall, 0.3294 ns, 114 fF
+
+The output stage of a buffer is driven by its inner stage, whose edge
+changes little with the input transition, which is the likely reason that
+the buffers err less than the inverter at the largest input transition.
 
 Balance testbench
 -----------------
@@ -162,16 +271,30 @@ The tests in ``tests/`` check the measurements as follows.
        ln 2 and transitions RC ln 4 within 1 %, the energy beyond the load
        must be under 0.1 % of CV², the input capacitance 5 fF and the leakage
        VDD² over 1 TOhm. Missing or garbled netlists, models and ngspice
-       results must fail.
+       results must fail. The load index of drive 1 and of drive 16 and one
+       that starts at a ``min_capacitance``, and library entries whose
+       ``min_capacitance`` is not a load below the largest, which must fail.
    * - ``test_measure.py``
      - Crossings, delays and transitions of exponential edges against RC ln 2
        and RC ln 4, glitches in both orders, windows and integrals, and
        garbled waveform files.
    * - ``test_liberty.py``
-     - A written library read back, the capacitance range with the larger
+     - A written library read back, ``min_capacitance`` where a cell has
+       one, templates of 9 loads, the capacitance range with the larger
        edge either way, table look-up just past each end of both indices,
        garbled Liberty text, and the Verilog delays of the built views
        against their table entries.
+   * - ``test_interpolation.py``
+     - The check's limits with a delay and a transition error just past
+       3 % and 5 % of either sign, the worse of two unequal errors in both
+       orders, and a missing, negative or not-a-number result, a point off
+       the table and a missing or garbled Liberty, which must fail. The
+       switched RC stage characterised and checked at its 16 points, where
+       the table and ngspice must both give RC ln 2 and RC ln 4 within 1 %
+       between the two largest loads. OpenSTA reads the built typical
+       Liberty through ``report_dcalc`` at the point of the worst delay
+       error of CKINV_X6, and its delays and transitions must agree with the
+       project's look-up within 0.5 %.
    * - ``test_balance.py``
      - The balance testbench at the typical corner against the characteriser
        run at the same point, 100 ps and n times 10 fF, for each edge within
@@ -179,11 +302,8 @@ The tests in ``tests/`` check the measurements as follows.
        the same run. The inverter's rise is the slower edge and the buffer's
        fall, so the difference is taken in both orders.
 
-The balance testbench is compared with the characteriser at its own point
-and not with the Liberty, because the Liberty's bilinear interpolation
-between the loads of 0.001 pF and 0.1404 pF reads the delays of CKINV_X6 at
-60 fF about 19 % short of the simulation. The delay does not grow linearly
-with the load over that first interval of the grid.
+The balance testbench is compared with the characteriser at its own point,
+which is not a point of the load index.
 
 ``signoff`` simulates every table again at one grid point and at each sharp
 bend (check ``arcs``), and the pin capacitance, leakage and energy within a
@@ -193,12 +313,12 @@ falling tables under the rising names and must fail ``arcs``.
 Run time
 --------
 
-In ``make test`` on 2026-12-19, on a machine of 8 cores, the characteriser
-made 204 ngspice runs for both cells at both corners in 12.3 s on 8 workers,
-or 0.48 worker-seconds a run and 24.5 worker-seconds a cell and corner. A
-separate run of ``wisket.char --jobs 2`` on the same machine took 52.1 s for
-the same 204 runs and wrote the same results, byte for byte. At 0.51
-worker-seconds a run, the ten cells of the specification at both corners,
-about 1,020 runs, would take about 4.5 minutes on 2 cores against the 12
-minutes of the budget. The X16 cells have more devices and will take longer a
-run than these two, which has not been measured yet.
+In the ``make -j4 test`` on a clean clone of commit fa036b8, on 2026-12-20 on
+a machine of 8 cores, the characteriser made 390 ngspice runs for the three
+cells at both corners in 33.1 s on 8 workers, or 0.68 worker-seconds a run
+and 44.1 worker-seconds a cell and corner. The interpolation check made its
+96 runs in 7.7 s on 8 workers. At 0.68 worker-seconds a run, the ten cells of
+the specification at both corners, 1,300 runs of the characteriser and 320 of
+the check, would take about 9 minutes on 2 cores, against the 14 minutes of
+the budget. The runs of each cell were not timed apart, so the estimate
+takes the mean of these three cells.

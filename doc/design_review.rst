@@ -322,8 +322,8 @@ Findings
      - The report of the sign-off run lists both rows at slow_1p08V_125C with
        30 samples.
      - Partly built and run. The report lists scebuf_dead_time with 60
-       values, 30 samples at each corner, from 33.0 ps (typical corner) to
-       82.9 ps, against at least 10 ps. bridge_gap waits for CRBUF_X16.
+       values, 30 samples at each corner, from 34.3 ps (typical corner) to
+       84.4 ps, against at least 10 ps. bridge_gap waits for CRBUF_X16.
    * - R5
      - A second configuration run with the drawn group cannot pass
      - The drawn group includes the routed check, which needs a block with
@@ -372,9 +372,19 @@ Findings
      - medium
      - Tables of 7 by 9 with load steps of at most 2.5, and an interpolation
        check of the project's own at a middle input transition and at the
-       largest.
+       largest. Nine points in steps of 2.5 reach only 1.53 pF from 1 fF,
+       so the index keeps the kit's largest load times the drive, which is
+       ``max_capacitance``, and starts above 1 fF where it must. In a trial
+       run, steps of 2.49 read CKINV_X6 3.03 % short at the typical corner
+       (Characterisation, section Table grid), so the characteriser takes
+       steps of 2.3 and starts CKINV_X6 at 2.3 fF, CKBUF_X8 at 3.1 fF and
+       SCEBUF_X16 at 6.2 fF.
      - The interpolation check on every cell at both corners.
-     - Not built yet.
+     - Built and run. The worst delay error is -2.49 % (CKINV_X6, typical
+       corner, at 2.5074 ns and 516 fF) and the worst transition error
+       +2.67 % (CKINV_X6, slow corner). At the first of these points,
+       OpenSTA's ``report_dcalc`` gave the delays and transitions of the
+       project's look-up to the six digits that it prints.
    * - T4
      - The starting P and N widths of CRBUF_X16 are off the 5 nm grid
      - 14.336 um and 9.472 um fold into no finger count on the 5 nm grid, so
@@ -392,20 +402,22 @@ Findings
 States
 ------
 
-The states are those after SCEBUF_X16, the probe step and the crowbar and
-energy testbenches landed. Built and run means that the test or run is in the
-repository and runs in CI. Partly built and run names the part that was run
-and the part that was not. Not run yet, part not built, means that the test
-or run belongs to a part that does not exist yet, which for these findings is
-the overlap and monotonic testbenches or CRBUF_X16. Not built yet marks the
-rules of the second review and the interpolation check of T3, which stand in
-the table so that the later part is built to them. The rule table and its
-test against the kit's DRC deck, the characteriser and the balance testbench
-answer no finding, and all of them are built and run.
+The states are those after the load index of 9 points and the interpolation
+check landed. Built and run means that the test or run is in the repository
+and runs in CI. Partly built and run names the part that was run and the part
+that was not. Not run yet, part not built, means that the test or run belongs
+to a part that does not exist yet, which for these findings is the overlap
+and monotonic testbenches or CRBUF_X16. Not built yet marks the rules of the
+second review, which stand in the table so that the later part is built to
+them. The rule table and its test against the kit's DRC deck, the
+characteriser and the balance testbench answer no finding, and all of them
+are built and run.
 
-The figures of the states come from the library sign-off run in the
-``.ci/run`` on a clean clone of commit 85c065f, on 2026-12-20 on a machine of
-8 cores, and from the tests that it ran.
+The figures of the states come from the library sign-off run in a ``make
+-j4 test`` on a clean clone of commit fa036b8, on 2026-12-20 on a machine of
+8 cores, and from the tests that it ran. That commit moved the least load of
+the crowbar testbench for SCEBUF_X16 from 1 fF to 6.2 fF, the first load of
+its new index.
 
 Dead time of SCEBUF_X16
 -----------------------
@@ -415,7 +427,7 @@ four points. On the rising edge it runs from the output NMOS ceasing to
 conduct to the output PMOS starting, and on the falling edge from the PMOS
 ceasing to the NMOS starting. These are the nominal figures of the same run.
 Over the 30 mismatch samples at each corner the least dead time of either
-edge was 33.0 ps, at the typical corner.
+edge was 34.3 ps, at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -424,8 +436,8 @@ edge was 33.0 ps, at the typical corner.
      - Rising edge, NMOS off to PMOS on (ps)
      - Falling edge, PMOS off to NMOS on (ps)
    * - typ_1p20V_25C
-     - 49.4
-     - 39.0
+     - 50.3
+     - 40.2
    * - slow_1p08V_125C
-     - 111.2
-     - 71.1
+     - 112.4
+     - 72.7

@@ -414,6 +414,19 @@ def characterise(cells, setups, jobs, out):
     return written, len(work), time.monotonic() - started
 
 
+# cells and corners of a command line of wisket.char or wisket.interpolation
+def load_runs(args):
+    corners, options = signoff_settings(args.config)
+    unknown = [name for name in args.corner or [] if name not in corners]
+    if unknown:
+        raise CharError(f"{args.config} has no corner {', '.join(unknown)}")
+    pdk = pdk_folder()
+    library = read_toml(args.library)
+    cells = [load_cell(name, library, args.netlist.format(cell=name)) for name in args.cells]
+    setups = [Setup(corners[name], options, pdk, Path(args.runs)) for name in args.corner or corners]
+    return cells, setups
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wisket.char")
     parser.add_argument("cells", nargs="+")
@@ -429,14 +442,7 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise CharError("--jobs must be 1 or more")
-        corners, options = signoff_settings(args.config)
-        unknown = [name for name in args.corner or [] if name not in corners]
-        if unknown:
-            raise CharError(f"{args.config} has no corner {', '.join(unknown)}")
-        pdk = pdk_folder()
-        library = read_toml(args.library)
-        cells = [load_cell(name, library, args.netlist.format(cell=name)) for name in args.cells]
-        setups = [Setup(corners[name], options, pdk, Path(args.runs)) for name in args.corner or corners]
+        cells, setups = load_runs(args)
         written, runs, seconds = characterise(cells, setups, args.jobs, args.out)
     except CharError as error:
         print(f"wisket.char: {error}", file=sys.stderr)

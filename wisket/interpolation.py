@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from wisket import char, liberty
-from wisket.char import CharError, Setup
+from wisket.char import CharError
 from wisket.liberty import LibertyError
 from wisket.measure import MeasureError
 
@@ -132,14 +132,7 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise InterpolationError("--jobs must be 1 or more")
-        corners, options = char.signoff_settings(args.config)
-        unknown = [name for name in args.corner or [] if name not in corners]
-        if unknown:
-            raise InterpolationError(f"{args.config} has no corner {', '.join(unknown)}")
-        pdk = char.pdk_folder()
-        library = char.read_toml(args.library)
-        cells = [char.load_cell(name, library, args.netlist.format(cell=name)) for name in args.cells]
-        setups = [Setup(corners[name], options, pdk, Path(args.runs)) for name in args.corner or corners]
+        cells, setups = char.load_runs(args)
         libraries = {setup.corner.name: liberty.read_library(args.liberty.format(corner=setup.corner.name))
                      for setup in setups}
         errors, runs = run(cells, setups, libraries, args.jobs)

@@ -10,18 +10,18 @@ Wisket is a clock cell library for IHP SG13G2 and the Python tool that draws it.
 | CKBUF_X8 | X = A | X A VDD VSS | 12 | 21.773 | 25.946 |
 | SCEBUF_X16 | X = A, no short-circuit current in the output stage | X A VDD VSS | 33 | 59.875 | 72.576 |
 
-Areas are those of the placement boundary, as printed by `wisket.area` in `make test` in the `.ci/run` on a clean clone of commit 85c065f. The other cells of the specification are not drawn yet and are listed in `signoff/pending`.
+Areas are those of the placement boundary, as printed by `wisket.area` in a `make -j4 test` on a clean clone of commit fa036b8, on 2026-12-20 on a machine of 8 cores. The other figures of this page come from the same run unless they name another. The other cells of the specification are not drawn yet and are listed in `signoff/pending`.
 
-SCEBUF_X16 drives its output PMOS and NMOS (17.92 um and 11.84 um, as an X16 buffer) from two chains of three stages. The chain of the PMOS gate starts with a weak long pull-down and the chain of the NMOS gate with a weak long pull-up, so that one output device always stops conducting before the other starts. It is the first library cell that the track router draws, at its predicted 33 sites with split gate columns in the output stage, and its layout step took 0.66 s in `make cells`. The crowbar testbench reads 0 fC of crowbar charge at all four of its points and a least dead time of 39.0 ps (typical) and 71.1 ps (slow), and 33.0 ps over 30 mismatch samples at each corner, against at least 10 ps. The energy testbench drives the clock spine of the specification through the kit's sg13g2_buf_2 at 40 MHz. Its energy per cycle is a result, not a pass mark:
+SCEBUF_X16 drives its output PMOS and NMOS (17.92 um and 11.84 um, as an X16 buffer) from two chains of three stages. The chain of the PMOS gate starts with a weak long pull-down and the chain of the NMOS gate with a weak long pull-up, so that one output device always stops conducting before the other starts. It is the first library cell that the track router draws, at its predicted 33 sites with split gate columns in the output stage, and its layout step took 0.68 s in `make cells`. The crowbar testbench reads 0 fC of crowbar charge at all four of its points and a least dead time of 40.2 ps (typical) and 72.7 ps (slow), and 34.3 ps over 30 mismatch samples at each corner, against at least 10 ps. The energy testbench drives the clock spine of the specification through the kit's sg13g2_buf_2 at 40 MHz. Its energy per cycle is a result, not a pass mark:
 
 | cell | typ_1p20V_25C (fJ) | slow_1p08V_125C (fJ) | far-end transition, typ / slow (ps) |
 | --- | --- | --- | --- |
 | SCEBUF_X16 | 753.8 | 608.0 | 111.0 / 167.4 |
 | sg13g2_buf_16 | 725.6 | 585.6 | 110.9 / 167.3 |
 
-These figures are from the library sign-off run in the same `.ci/run`. SCEBUF_X16 takes 3.9 % more than the kit's buffer at both corners. Design review of the architecture, finding 10, expected about 1 % more than CKBUF_X16, because the second chain switches more capacitance than the kit's output stage loses to crowbar current (0.92 fC a cycle on the spine in the crowbar testbench). CKBUF_X16 is not drawn yet, so that comparison and the saving row are not run. The testbenches are described in Testbenches.
+These figures are from the library sign-off run. SCEBUF_X16 takes 3.9 % more than the kit's buffer at both corners. Design review of the architecture, finding 10, expected about 1 % more than CKBUF_X16, because the second chain switches more capacitance than the kit's output stage loses to crowbar current (0.92 fC a cycle on the spine in the crowbar testbench). CKBUF_X16 is not drawn yet, so that comparison and the saving row are not run. The testbenches are described in Testbenches.
 
-All three cells have Liberty at the typical and slow corners and a Verilog model. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv` on 2026-12-19:
+All three cells have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
 
 | cell | load (fF) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
 | --- | --- | --- | --- |
@@ -37,7 +37,8 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, models and benches |
 | IHP SG13G2 0.3.0 in `$PDK_ROOT/ihp-sg13g2` | rules, models, kit cells |
 | KLayout, Magic, Netgen | run by `signoff` |
-| ngspice | run by `wisket.char` and by `signoff` |
+| ngspice | run by `wisket.char`, `wisket.interpolation` and by `signoff` |
+| OpenSTA (`sta`) | reads the typical Liberty in a test of the interpolation check |
 | Python 3.11 | both virtual environments |
 | OpenROAD flow scripts in `$FLOW_HOME`, with its `ihp-sg13g2` platform, OpenROAD and Yosys | the demonstrator block |
 
@@ -54,12 +55,13 @@ On a fresh machine with `PDK_ROOT` set:
 | `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
 | `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
 | `make cases` | draws the topology cases of `tests/fixtures/` and `tests/cases/topology/` into `build/cases/`, and the library cells into `build/cases/library/`, in one process held to one CPU, and prints their predicted and drawn widths, areas, step times and lists of misses |
-| `make test` | builds what is missing, runs pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
+| `make interpolation` | runs ngspice at the midpoints of each load step and checks the Liberty tables between their points, as Characterisation, section Interpolation check, describes |
+| `make test` | builds what is missing, runs the interpolation check, pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
-`make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default.
+`make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default. `make -jN` runs independent steps side by side. The flow's own make always runs one step at a time, because its steps are not safe in parallel, and does not take the jobs of the parent.
 
-In the `.ci/run` on a clean clone of commit 85c065f, on 2026-12-20 on a machine of 8 cores, `make cells` took 49 s, most of which installs the two virtual environments. `make models` took 33 s, `make block` 77 s, pytest 73 s with the topology cases that it draws first, the library's sign-off run 83 s and the cases' sign-off run 7 s. `make test` took 322 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In a `make -j4 test` on a clean clone of commit fa036b8, `make cells` took 37 s, most of which installs the two virtual environments. `make models` took 36 s, `make block` 73 s, the interpolation check 8 s, pytest 94 s with the topology cases that it draws first, the library's sign-off run 97 s and the cases' sign-off run 8 s. The whole run took 5 min 53 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -73,6 +75,7 @@ In the `.ci/run` on a clean clone of commit 85c065f, on 2026-12-20 on a machine 
 | characterisation | extracted netlist, kit models | `build/char/CORNER/CELL.json` | `wisket.char` with ngspice |
 | Liberty | characterisation results, GDS | `build/lib/wisket_CORNER.lib` | `wisket.liberty` |
 | model | typical Liberty | `build/verilog/CELL.v` | `wisket.verilog` |
+| interpolation check | extracted netlist, Liberty, kit models | `build/interpolation/errors.json` | `wisket.interpolation` with ngspice |
 | kit cells for the testbenches | the kit's sg13g2_buf_2 and sg13g2_buf_16 | `build/extracted/sg13g2_buf_2.spice`, `build/extracted/sg13g2_buf_16.spice` | `signoff extract`, in `make models` |
 | block | `block/`, LEF, GDS, Liberty | `build/block/6_final.odb`, `build/block/6_final.gds` | OpenROAD flow scripts, then `wisket.block` |
 | topology cases | `tests/fixtures/*.cdl`, `tests/cases/topology/*.cdl` | `build/cases/` | `wisket.cases`, which runs the stick, layout and abstract steps |
@@ -82,7 +85,7 @@ The documents under `doc/` are reStructuredText. The row template, the pin track
 
 ## Demonstrator block
 
-The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops through CKBUF_X8, two CKINV_X6 and SCEBUF_X16 in series, placed and routed by OpenROAD flow scripts on the kit's platform with its own tracks. `signoff` judges it in its routed check, which passes. These figures are from the flow's final report in the `.ci/run` on a clean clone of commit 85c065f, on 2026-12-20 on a machine of 8 cores:
+The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops through CKBUF_X8, two CKINV_X6 and SCEBUF_X16 in series, placed and routed by OpenROAD flow scripts on the kit's platform with its own tracks. `signoff` judges it in its routed check, which passes. These figures are from the flow's final report:
 
 | figure | value |
 | --- | --- |
@@ -91,11 +94,11 @@ The block in `block/` clocks a register of 64 kit `sg13g2_dfrbp_1` flip-flops th
 | cells, not counting fill | 158 |
 | cell area | 4,596 um2 |
 | utilisation | 32.8 % |
-| clock skew at the register | 45 ps |
+| clock skew at the register | 44 ps |
 | worst setup slack at 10 ns | 7.27 ns |
-| `make block` | 77 s |
+| `make block` | 73 s |
 
-The same flow alone on that clone, held to two cores with `taskset` and `make block JOBS=2` on the same machine and day, took 109 s, against the 6 minutes that Wisket architecture allows the block in its section Budgets. The design, the flow settings that keep the cells and the connection check are described in Demonstrator block.
+On a clean clone of commit 85c065f, the same flow alone, held to two cores with `taskset` and `make block JOBS=2` on the same machine and day, took 109 s, against the 6 minutes that Wisket architecture allows the block in its section Budgets. The design, the flow settings that keep the cells and the connection check are described in Demonstrator block.
 
 ## Topology cases
 
@@ -140,8 +143,8 @@ In the same run the stick and abstract steps took at most 0.05 s for every case,
 | path | contents |
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
-| `hdl/library.toml` | function and drive of each cell, for the Liberty and Verilog views |
-| `wisket/` | rule table loader, stick model, layout and its track router, LEF writer, topology case runner, boundary area report, characteriser, Liberty and Verilog writers, block connection check, clock spine, device probe and conduction intervals |
+| `hdl/library.toml` | function and drive of each cell, and its least load where it has one, for the Liberty and Verilog views |
+| `wisket/` | rule table loader, stick model, layout and its track router, LEF writer, topology case runner, boundary area report, characteriser and its interpolation check, Liberty and Verilog writers, block connection check, clock spine, device probe and conduction intervals |
 | `rules/sg13g2.toml` | the rule table |
 | `benches/` | SPICE testbenches and testbench scripts that `signoff` runs |
 | `block/` | demonstrator design, constraints, flow configuration and flow hooks |
