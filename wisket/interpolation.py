@@ -83,20 +83,19 @@ def run(cells, setups, libraries, jobs):
             tables = cell_tables(libraries[setup.corner.name], cell.name)
             folder = setup.runs / setup.corner.name / cell.name
             for k, (slew, load) in enumerate(points(tables["cell_rise"])):
-                work.append((setup.corner.name, cell.name, tables, slew, load,
-                             (cell, setup, slew, load, folder / f"m{k}")))
+                work.append((cell, setup, tables, slew, load, folder / f"m{k}"))
 
     failures = []
     errors = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(entry, pool.submit(char.table_point, *entry[-1])) for entry in work]
-        for (corner, name, tables, slew, load, _), future in futures:
+        futures = [pool.submit(char.table_point, cell, setup, slew, load, folder)
+                   for cell, setup, _, slew, load, folder in work]
+        for (cell, setup, tables, slew, load, _), future in zip(work, futures):
+            where = (cell.name, setup.corner.name)
             try:
-                found = compare(tables, slew, load, future.result())
+                errors.setdefault(where, []).extend(compare(tables, slew, load, future.result()))
             except (CharError, MeasureError, LibertyError, InterpolationError) as error:
-                failures.append(f"{name} at {corner}: {error}")
-                continue
-            errors.setdefault((name, corner), []).extend(found)
+                failures.append(f"{cell.name} at {setup.corner.name}: {error}")
     if failures:
         raise InterpolationError(f"{len(failures)} of {len(work)} runs failed, the first: {failures[0]}")
     return errors, len(work)
