@@ -1,6 +1,9 @@
 SHELL := /bin/bash
 
 CELLS := CKINV_X6 CKBUF_X8 SCEBUF_X16
+
+# cells whose schematic is built and benched before they are drawn
+SCHEMATIC_CELLS := CRBUF_X16
 KIT_CELLS := sg13g2_buf_2 sg13g2_buf_16
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
@@ -17,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 TOOL := wisket/rules.py wisket/netlist.py wisket/geometry.py wisket/stick.py wisket/shapes.py wisket/draw.py wisket/route.py wisket/lef.py rules/sg13g2.toml
 
-CDL := $(CELLS:%=build/cdl/%.cdl)
+CDL := $(CELLS:%=build/cdl/%.cdl) $(SCHEMATIC_CELLS:%=build/cdl/%.cdl)
 STICK := $(CELLS:%=build/stick/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

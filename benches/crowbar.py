@@ -76,22 +76,32 @@ class Setting:
 
 
 OUTPUT = Stage("out", ("X", "VDD"), ("X", "VSS"))
+NODE_A = Stage("a", ("node_a", "VDD"), ("node_a", "VSS"), "dead_a")
+NODE_B = Stage("b", ("node_b", "VDD"), ("node_b", "VSS"), "dead_b")
 EDGES = ("rise", "fall")
 
 CELLS = {
     "SCEBUF_X16": Cell("SCEBUF_X16", "scebuf_x16", "build/cdl/SCEBUF_X16.cdl", (OUTPUT,), 16),
+    "CRBUF_X16": Cell("CRBUF_X16", "crbuf_x16", "build/cdl/CRBUF_X16.cdl", (OUTPUT, NODE_A, NODE_B), 16),
     "CKBUF_X16": Cell("CKBUF_X16", "ckbuf_x16", "build/cdl/CKBUF_X16.cdl", (OUTPUT,), 16),
     "CKBUF_X8": Cell("CKBUF_X8", "ckbuf_x8", "build/cdl/CKBUF_X8.cdl", (OUTPUT,), 8),
     "sg13g2_buf_16": Cell("sg13g2_buf_16", "sg13g2_buf_16", f"$PDK_ROOT/{KIT_LIBRARY}", (OUTPUT,), 16),
 }
 KIT = CELLS["sg13g2_buf_16"]
 KIT_NETLIST = "build/extracted/sg13g2_buf_16.spice"
+LIBRARY = ROOT / "hdl" / "library.toml"
+
+
+# the first load of the cell's tables, which starts at its min_capacitance where hdl/library.toml gives one
+def least_load(cell):
+    least = char.read_toml(LIBRARY).get(cell.name, {}).get("min_capacitance", char.LEAST_LOAD_PF)
+    return char.drive_loads(cell.drive, least)[0]
 
 
 # the spine and the least load of the cell's tables, each at a 50 ps edge and at the largest table transition
 def points(cell):
     slow_ns = round(char.SLEWS_NS[-1] / char.RAMP_SHARE, 4)
-    least_pf = char.drive_loads(cell.drive)[0]
+    least_pf = least_load(cell)
     return (
         Point("spine_fast", FAST_EDGE_NS, True),
         Point("spine_slow", slow_ns, True),

@@ -55,6 +55,24 @@ def test_points_follow_the_tables(monkeypatch):
     assert not (found["least_fast"].spine or found["least_slow"].spine)
 
 
+def test_least_load_starts_at_the_min_capacitance(tmp_path, monkeypatch):
+    library = tmp_path / "library.toml"
+    library.write_text("[CRBUF_X16]\nfunction = \"A\"\ndrive = 16\nmin_capacitance = 0.0162\n")
+    monkeypatch.setattr(crowbar, "LIBRARY", library)
+    assert crowbar.least_load(crowbar.CELLS["CRBUF_X16"]) == 0.0162
+    assert crowbar.least_load(crowbar.CELLS["SCEBUF_X16"]) == 0.0062
+
+    # a least load under the first point of the drive's index leaves the index as it is
+    library.write_text("[SCEBUF_X16]\nfunction = \"A\"\ndrive = 16\nmin_capacitance = 0.002\n")
+    assert crowbar.least_load(crowbar.CELLS["SCEBUF_X16"]) == 0.0062
+
+
+def test_least_load_without_a_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crowbar, "LIBRARY", tmp_path / "missing.toml")
+    with pytest.raises(char.CharError, match="missing"):
+        crowbar.least_load(crowbar.CELLS["CRBUF_X16"])
+
+
 @pytest.mark.parametrize("charges, deads", [((0.5e-15, 0.2e-15), (30e-12, -4e-12)), ((0.2e-15, 0.5e-15), (-4e-12, 30e-12))])
 def test_largest_charge_and_least_dead_time_in_either_order(charges, deads):
     results = [(name, {"out": {"charge": charge, "dead": dead, "rise": dead + 1e-12, "fall": -dead}})
