@@ -129,6 +129,14 @@ def judge(conducting, fall):
     return result
 
 
+# the largest overdrive of the bridge in the rising half of the cycle, negative while it stays off
+def rising_overdrive(wave, device, threshold, fall):
+    inside = wave["time"] < fall
+    first, second = (wave[f"v({node(net)})"][inside] for net in device.channel)
+    gate = wave[f"v({node(device.gate)})"][inside]
+    return float(conduction.overdrive(device.kind, gate, first, second, threshold).max())
+
+
 # lead, on delay and off delay of each enable input on the falling edge of X, where the bridge opens
 def enable_timing(wave, conducting, vdd, fall, stop, inputs=INPUTS):
     time = wave["time"]
@@ -169,6 +177,7 @@ def measure_point(cell, setting, netlist, devices, thresholds, point, inputs=INP
         conducting = intervals(wave, devices, thresholds)
         result = judge(conducting, fall)
         result["share"] = shared_level(wave, conducting, setting.vdd, fall, stop)
+        result["rising_overdrive"] = rising_overdrive(wave, devices["bridge"], thresholds["bridge"], fall)
         result["timing"] = enable_timing(wave, conducting, setting.vdd, fall, stop, inputs)
     except (BenchError, ConductionError, MeasureError) as error:
         raise BenchError(f"{cell.name} at {point.name}, in {folder}: {error}") from None
@@ -178,17 +187,17 @@ def measure_point(cell, setting, netlist, devices, thresholds, point, inputs=INP
     return result
 
 
-def prepare(cell, setting, netlist):
+def prepare(cell, setting, netlist, log=print):
     ports = tuple(port.lower() for port in probe.read(netlist, cell.name).ports)
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"{cell.name}: ports {' '.join(ports)} in {netlist}, expected X A VDD VSS")
     devices = find_devices(netlist, cell)
     for role, device in devices.items():
-        print(f"{device}: {role}, {device.finger_count} fingers of {device.width:.4g} um in all, gate net {device.gate}")
+        log(f"{device}: {role}, {device.finger_count} fingers of {device.width:.4g} um in all, gate net {device.gate}")
     found = crowbar.thresholds(cell, setting, list(devices.values()))
     thresholds = dict(zip(devices, found))
     for role, threshold in thresholds.items():
-        print(f"{devices[role]}: threshold {threshold:.4f} V at {setting.corner}")
+        log(f"{devices[role]}: threshold {threshold:.4f} V at {setting.corner}")
     return devices, thresholds
 
 
@@ -202,6 +211,7 @@ def summarise(results):
             figures[f"{name}_bridge_gap_ps"] = result["gap"] * 1e12
             figures[f"{name}_bridge_n_gap_ps"] = result["n_gap"] * 1e12
         figures[f"{name}_rising_window"] = result["rising_window"]
+        figures[f"{name}_rising_overdrive_v"] = result["rising_overdrive"]
         figures[f"{name}_bridge_on_ps"] = result["on"] * 1e12
         figures[f"{name}_x_shared_share"] = result["share"]
         for key, value in result["timing"].items():

@@ -105,6 +105,12 @@ def test_sweep_is_read_by_its_scale(tmp_path):
         read_wrdata(path, ["i(vsweep)"])
 
 
+def test_repeated_time_keeps_its_first_sample(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a)\n 0 0\n 1e-9 0.5\n 1e-9 0.6\n 2e-9 1\n")
+    wave = read_wrdata(path, ["v(a)"])
+    assert list(wave["time"]) == [0, 1e-9, 2e-9] and list(wave["v(a)"]) == [0, 0.5, 1]
+
+
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasureError, match="wrote no data"):
         read_wrdata(tmp_path / "none.txt", ["v(a)"])

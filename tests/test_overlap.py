@@ -134,7 +134,7 @@ def test_other_device_that_never_conducts_stops_the_bench(role):
 def point_result(overlap_ps, n_overlap_ps, gap_ps):
     return {"overlap": overlap_ps * PS, "n_overlap": n_overlap_ps * PS,
             "gap": None if gap_ps is None else gap_ps * PS, "n_gap": None if gap_ps is None else 80 * PS,
-            "rising_window": 0, "on": 140 * PS, "share": 0.95, "timing": {}}
+            "rising_window": 0, "on": 140 * PS, "share": 0.95, "rising_overdrive": -0.3, "timing": {}}
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
@@ -311,3 +311,17 @@ def test_gap_agrees_with_measure_statements(tmp_path):
               for name in ("pn_off", "bridge_on", "bridge_off", "pp_on")}
     deck = min(events["bridge_on"] - events["pn_off"], events["pp_on"] - events["bridge_off"])
     assert bench == pytest.approx(deck, abs=1 * PS)
+
+
+# the bridge overdrive of the rising half, taken against the higher channel terminal
+
+def test_rising_overdrive_is_the_largest_of_the_rising_half():
+    time = np.linspace(0, 2e-9, 201)
+    wave = {
+        "time": time,
+        "v(x)": np.where(time < 1e-9, 0.2, 1.2),
+        "v(xdut.node_a)": np.full_like(time, 1.1),
+        "v(xdut.bridge_gate)": np.where((time > 0.4e-9) & (time < 0.6e-9), 0.5, 1.2),
+    }
+    found = overlap.rising_overdrive(wave, DEVICES["bridge"], 0.4, 1e-9)
+    assert found == pytest.approx(1.1 - 0.5 - 0.4)

@@ -28,9 +28,11 @@ def read_wrdata(path, names, scale="time"):
     table = values.reshape(-1, len(wanted)).T
     if not np.isfinite(table).all():
         raise MeasureError(f"{path}: a value that is not finite")
-    time = table[0]
-    if time.size < 3 or np.any(np.diff(time) < 0):
+    if table.shape[1] < 3 or np.any(np.diff(table[0]) < 0):
         raise MeasureError(f"{path}: {scale} does not run forward")
+
+    # wrdata prints nine digits, so two time points closer than that print as one. The first is kept.
+    table = table[:, np.concatenate(([True], np.diff(table[0]) > 0))]
     return {name: column for name, column in zip(wanted, table)}
 
 
