@@ -11,13 +11,11 @@ import numpy as np
 from benches import crowbar, energy, overlap
 from benches.crowbar import BenchError
 from wisket import char, conduction, measure, spine
-from wisket.char import CharError
 from wisket.conduction import ConductionError
 from wisket.measure import MeasureError
-from wisket.probe import ProbeError
 
 CELL = overlap.CELL
-ERRORS = (BenchError, CharError, ConductionError, MeasureError, ProbeError)
+ERRORS = crowbar.ERRORS
 
 VARIANTS = ("falling", "both")
 SCALES = (0.5, 1.0, 2.0)

@@ -35,6 +35,9 @@ class BenchError(Exception):
     pass
 
 
+ERRORS = (BenchError, CharError, ConductionError, MeasureError, ProbeError)
+
+
 @dataclass(frozen=True)
 class Stage:
     name: str
@@ -338,6 +341,12 @@ def measure_cell(cell, setting, netlist):
     return summarise(cell, results)
 
 
+# signoff reads every line of the form name = value as a figure
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.crowbar")
     parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="default: SCEBUF_X16")
@@ -353,11 +362,10 @@ def main(argv=None):
             figures.update(measure_cell(CELLS[name], setting, setting.netlist))
         if setting.nominal and KIT.name not in names:
             figures.update(measure_cell(KIT, setting, resolve(KIT_NETLIST)))
-    except (BenchError, CharError, ConductionError, MeasureError, ProbeError) as error:
+    except ERRORS as error:
         print(f"benches.crowbar: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print(f"benches.crowbar: {', '.join(names)} at {setting.corner} took {monotonic() - started:.1f} s")
     return 0
 

@@ -8,10 +8,8 @@ from time import monotonic
 from benches import crowbar
 from benches.crowbar import BenchError, Point, Setting
 from wisket import char, conduction, measure, probe, spine
-from wisket.char import CharError
 from wisket.conduction import ConductionError
 from wisket.measure import MeasureError
-from wisket.probe import ProbeError
 
 CELL = crowbar.Cell("CRBUF_X16", "crbuf_x16", "build/cdl/CRBUF_X16.cdl", (), 16)
 PORTS = ("x", "a", "vdd", "vss")
@@ -324,11 +322,10 @@ def main(argv=None):
         setting = crowbar.environment()
         setting.folder.mkdir(parents=True, exist_ok=True)
         figures = measure_cell(setting, setting.netlist)
-    except (BenchError, CharError, ConductionError, MeasureError, ProbeError) as error:
+    except crowbar.ERRORS as error:
         print(f"benches.overlap: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    crowbar.print_figures(figures)
     print(f"benches.overlap: {CELL.name} at {setting.corner} took {monotonic() - started:.1f} s")
     return 0
 

@@ -6,7 +6,9 @@ drivers on the clock spine of Wisket architecture, section Clock-spine load
 and benches. Both are command benches of ``signoff/wisket.toml``. ``signoff``
 runs them on the extracted netlist of SCEBUF_X16 at each corner, and the
 crowbar testbench also in 30 mismatch samples at each corner for the dead-time
-row. The balance testbench is described in Characterisation.
+row. The overlap testbench times the bridge of CRBUF_X16 and runs on its
+schematic until the cell is drawn. The balance testbench is described in
+Characterisation.
 
 Crowbar testbench
 -----------------
@@ -57,8 +59,9 @@ on the half of the run that holds that edge, with the conduction intervals
 cut at the start of the falling input ramp.
 
 Each cell that the bench can measure is an entry of ``CELLS`` in the script,
-with its figure prefix, its schematic, its stages and its drive, which sets
-the least load of its tables.
+with its figure prefix, its schematic, its stages and its drive. The drive
+and the cell's ``min_capacitance`` in ``hdl/library.toml``, where it has one,
+set the least load of its tables.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +71,11 @@ the least load of its tables.
      - Schematic
      - Stage ``out``
      - Drive
+   * - CRBUF_X16
+     - ``crbuf_x16``
+     - ``build/cdl/CRBUF_X16.cdl``
+     - PMOS on X and VDD, NMOS on X and VSS
+     - 16
    * - SCEBUF_X16
      - ``scebuf_x16``
      - ``build/cdl/SCEBUF_X16.cdl``
@@ -89,9 +97,12 @@ the least load of its tables.
      - PMOS on X and VDD, NMOS on X and VSS
      - 16
 
-A cell with more than one stage, such as CRBUF_X16 with its stages ``out``,
-``a`` and ``b``, is measured in the same runs, one set of figures for each
-stage.
+A cell with more than one stage is measured in the same runs, one set of
+figures for each stage. CRBUF_X16 has the stage ``a``, PP on node_a and VDD
+with PN on node_a and VSS, whose dead time is printed as ``dead_a``, and the
+stage ``b``, NP on node_b and VDD with NN on node_b and VSS, printed as
+``dead_b``. The sign-off configuration does not run CRBUF_X16 through this
+bench yet.
 
 Operation
 ~~~~~~~~~
@@ -123,12 +134,12 @@ one run is one cycle of a rising and a falling edge.
      - the clock spine of ``wisket.spine``
      - largest input transition of the tables over ``wisket.char.RAMP_SHARE``
    * - ``least_fast``
-     - the least load of the cell's tables, 6.2 fF for a drive of 16, from
-       ``wisket.char.drive_loads``
+     - the least load of the cell's tables from ``wisket.char.drive_loads``,
+       6.2 fF for a drive of 16 and 16.2 fF for CRBUF_X16
      - 50 ps
    * - ``least_slow``
-     - the least load of the cell's tables, 6.2 fF for a drive of 16, from
-       ``wisket.char.drive_loads``
+     - the least load of the cell's tables from ``wisket.char.drive_loads``,
+       6.2 fF for a drive of 16 and 16.2 fF for CRBUF_X16
      - largest input transition of the tables over ``wisket.char.RAMP_SHARE``
 
 The loads and the slow ramp are read from ``wisket.char`` on every run, so the
@@ -223,6 +234,199 @@ status 1, so that ``signoff`` fails the rows that read it.
      - the output did not reach the rail within the hold time
    * - ``never conducts``
      - a device of the stage did not conduct at all in a run
+
+Overlap testbench
+-----------------
+
+Design
+~~~~~~
+
+``benches/overlap.py`` measures how the bridge of CRBUF_X16 is timed against
+the devices that drive node A and X. It gives the figures of the rows
+``bridge_overlap``, ``bridge_gap`` and ``bridge_n_overlap`` of the locked
+limits. It is a command bench with ``cell = "CRBUF_X16"``. Until the cell has
+a layout it stands in ``signoff/crbuf_schematic.toml``, which includes
+``signoff/wisket.toml`` and adds CRBUF_X16 as a cell without a layout, so that
+``signoff sim`` can run it on the schematic.
+
+The bench finds four devices with ``wisket.probe``, by kind and the unordered
+pair of their channel nets, and checks their widths against the schematic as
+the crowbar testbench does. Each gate net is read from the gate terminals of
+the fingers found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Kind
+     - Channel nets
+     - Gate net in the schematic
+   * - bridge
+     - PMOS
+     - X and node_a
+     - bridge_gate
+   * - PP
+     - PMOS
+     - node_a and VDD
+     - gate_pp
+   * - PN
+     - NMOS
+     - node_a and VSS
+     - gate_pn
+   * - N
+     - NMOS
+     - X and VSS
+     - node_b
+
+Conduction is decided from gate overdrive against the constant-current
+threshold of each device at the corner, measured by the DC sweep of the
+crowbar testbench. The bench runs at the four points of the crowbar
+testbench, with the least load of CRBUF_X16 from ``hdl/library.toml``. One
+run is one cycle of a rising and a falling input edge.
+
+The overlap with PP or PN is the time in the cycle in which the bridge
+conducts together with either device, and the overlap with N likewise. The
+gap is the least time from the end of one conducting interval to the start
+of the other, over every pair of intervals of the bridge and PP and of the
+bridge and PN. Where two intervals overlap, the gap is negative by the
+overlap. A bridge that never conducts has overlaps of 0 ps and no gap.
+
+The enable NAND of CRBUF_X16 has four inputs. Each stands for one device
+event on the falling edge of X, which is the only edge on which the bridge
+opens. The bench times each input by its crossing of half VDD on that edge.
+The lead L of an input is the time from that crossing to the event of its
+device. The on delay d_on is the time from a rising input to the bridge
+starting to conduct, and the off delay d_off the time from a falling input to
+the bridge ceasing to conduct. The bridge turns on after PN is off when
+L < d_on for the PN side, and turns off before PP or N turns on when
+L > d_off for that side (Wisket architecture, section Clock buffers of the
+study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input net
+     - Edge
+     - Device event
+     - Delay printed
+   * - ``shape_pn``
+     - rising
+     - PN ceases to conduct
+     - d_on
+   * - ``tap_pp``
+     - falling
+     - PP starts to conduct
+     - d_off
+   * - ``tap_np``
+     - falling
+     - N starts to conduct
+     - d_off
+   * - ``sense``
+     - falling
+     - none
+     - d_off
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+``signoff`` starts the bench once for each corner and mismatch sample, with
+the variables of the crowbar testbench::
+
+    .venv/bin/python -m benches.overlap
+
+On the schematic, before the layout exists, the rows are run with::
+
+    signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30
+
+The bench makes one DC run for the thresholds and one transient run for each
+point, each in its own folder of ``SIGNOFF_DIR``. It prints the devices found
+and their thresholds, the worst point of each row and its corner, its
+figures, and its run time. A waveform is deleted once it has been measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``bridge_overlap_ps``
+     - ps
+     - largest overlap of the bridge with PP or PN over the four points
+   * - ``bridge_gap_ps``
+     - ps
+     - least gap over the four points, absent when the bridge never conducts
+   * - ``bridge_n_overlap_ps``
+     - ps
+     - largest overlap of the bridge with N over the four points
+   * - ``POINT_bridge_overlap_ps``, ``POINT_bridge_gap_ps``, ``POINT_bridge_n_overlap_ps``
+     - ps
+     - the same at one point
+   * - ``POINT_bridge_n_gap_ps``
+     - ps
+     - least time between the bridge and N at one point
+   * - ``POINT_bridge_on_ps``
+     - ps
+     - time for which the bridge conducts on the falling edge of X
+   * - ``POINT_rising_window``
+     -
+     - 1 when the bridge conducts during the rising half of the cycle, else 0
+   * - ``POINT_rising_overdrive_v``
+     - V
+     - largest overdrive of the bridge during the rising half of the cycle,
+       negative while the bridge stays off
+   * - ``POINT_x_shared_share``
+     -
+     - lowest X, as a share of VDD, from the falling input edge until N
+       starts to conduct
+   * - ``POINT_NET_lead_ps``, ``POINT_NET_on_ps``, ``POINT_NET_off_ps``
+     - ps
+     - L, d_on and d_off of the enable input NET
+
+Only the first three figures are judged by rows.
+
+Least load
+~~~~~~~~~~
+
+Until CRBUF_X16 has a Liberty, its least load is found on the schematic::
+
+    .venv/bin/python -m benches.overlap --least-load
+
+For each corner of ``signoff/wisket.toml`` it writes a nominal header and
+searches for the lightest load at which ``x_shared_share`` stays above 0.8
+with both the 50 ps and the slowest input ramp. The search halves the
+interval from 1 fF to 400 fF on a log scale ten times and prints each load
+that it tried. The larger result of the two corners is entered by hand as
+``min_capacitance`` of CRBUF_X16 in ``hdl/library.toml``, where the crowbar
+and overlap testbenches read it.
+
+Errors
+~~~~~~
+
+The bench stops in the same way as the crowbar testbench, with one line
+starting with ``benches.overlap:`` on standard error and exit status 1, for
+the causes listed there. It also stops when PP, PN or N never conducts in a
+run, when N does not start to conduct on the falling edge, and when an enable
+input does not cross half VDD on that edge. The least load search also stops
+when X falls below 80 % of VDD even at 400 fF.
+
+Verification
+~~~~~~~~~~~~
+
+``tests/test_overlap.py`` reads synthetic waveforms with a known 10 ps
+overlap of the bridge with PP, PN and N, in both orders, as 10 ps, and a
+known 25 ps gap as 25 ps whichever edge comes first. It checks that the worst
+point is taken over points given in either order, the lead and delays of a
+rising and a falling input, the count of halvings of the least load search
+and a share just above and just below 0.8. A missing bridge, a garbled width
+and an ngspice failure each stop the bench with a message naming the cause.
+Two tests run ngspice on the schematic. With the bridge gate tied to VDD the
+bench reads 0 ps of overlap with PP, PN and N at every point and prints no
+gap, as finding 1 of Design review asks. At the point ``spine_fast`` at the
+typical corner, a deck of the test's own with ``.measure`` statements on the
+same overdrive expressions gives the bench's gap and its time from the bridge
+to N within 1 ps, and its lowest X after sharing within 1 mV. A further test
+reads the largest overdrive of the bridge in the rising half of a synthetic
+waveform.
 
 Energy testbench
 ----------------

@@ -52,13 +52,18 @@ Findings
      - Overlap testbench on CRBUF_X16 with the bridge gate tied to VDD reports
        0 ps. A unit test on synthetic waveforms with a known 10 ps overlap, in
        both device orders, reports 10 ps.
-     - Partly built and run. ``tests/test_conduction.py`` reads 10 ps of
-       overlap on synthetic waveforms with a known 10 ps overlap, with the
-       devices in either order, and 0 ps of overlap with a 1 ps gap. The
-       crowbar testbench decides conduction from gate overdrive against the
-       thresholds that it measures at each corner, 0.435 V (PMOS) and 0.444 V
-       (NMOS) at the typical corner and 0.426 V and 0.436 V at the slow
-       corner. The overlap testbench and CRBUF_X16 are not built yet.
+     - Built and run on the schematic of CRBUF_X16. ``tests/test_overlap.py``
+       runs the overlap testbench on the schematic with the bridge gate tied
+       to VDD, which reads 0 ps of overlap with PP, PN and N at all four
+       points and prints no gap. On synthetic waveforms it reads a known
+       10 ps overlap of the bridge with PP, PN or N as 10 ps in either order,
+       as ``tests/test_conduction.py`` does for two devices. The overlap
+       testbench measured thresholds of 0.433 V (bridge), 0.434 V (PP),
+       0.439 V (PN) and 0.401 V (N) at the typical corner, and 0.424 V,
+       0.425 V, 0.428 V and 0.385 V at the slow corner, in the overlap run
+       named under States. The crowbar testbench measured 0.435 V (PMOS) and
+       0.444 V (NMOS) for the output stage of SCEBUF_X16 at the typical
+       corner and 0.426 V and 0.436 V at the slow corner.
    * - 2
      - Probe devices matched by ordered drain and source
      - The extracted kit inv_8 has four NMOS fingers written as VSS A Y and
@@ -81,8 +86,10 @@ Findings
        and four of the eight PMOS fingers are written drain for source. A
        missing device, a width that does not add up, fingers on two gate nets
        and a garbled netlist fail. The crowbar testbench finds the 16 + 16
-       output fingers of SCEBUF_X16 this way. The bridge fault waits for
-       CRBUF_X16.
+       output fingers of SCEBUF_X16 this way. The overlap testbench finds the
+       bridge of CRBUF_X16 as the PMOS between X and node_a and reads its
+       gate net from the gate terminal, on the schematic so far. The
+       whole-cell bridge fault waits for the layout of CRBUF_X16.
    * - 3
      - Tap diffusion inset from the cell edge
      - A tap inset by the edge keep-out stands 0.105 um from the full-width
@@ -108,13 +115,60 @@ Findings
      - The bridge is safe on both edges only if d_off < L < d_on with margin
        (Wisket architecture, section Clock buffers of the study). The enable
        path is skewed slow to turn on and fast to turn off, so that the gap
-       of the specification holds at both corners and under mismatch. L,
-       d_on and d_off are entered here when the overlap testbench has
-       measured them.
+       of the specification holds at both corners and under mismatch. In
+       CRBUF_X16 the PN side of the enable NAND is the output of the PN
+       shaper, one stage ahead of the PN gate. The PP and N sides are the
+       stage after their shapers, two stages ahead of the PP and NP gates.
+       The NAND turns the bridge on through a stack of four NMOS and off
+       through one PMOS.
      - Overlap testbench on CRBUF_X16 at both corners with 30 mismatch
        samples. Schematic sweep of tap depths of 1 to 4 stages, printing both
        margins.
-     - Not run yet, part not built.
+     - Partly run, on the schematic. The overlap run named under States gave
+       these figures at the point ``spine_fast``, where the gap was least at
+       both corners and in every sample. Each is the nominal value and, in
+       brackets, the least and greatest of 30 samples, in ps.
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Input
+            - Corner
+            - L
+            - d_on or d_off
+          * - PN side, rising
+            - typical
+            - 44.4 (40.5 to 48.0)
+            - d_on 106.0 (101.8 to 111.4)
+          * - PP side, falling
+            - typical
+            - 180.1 (168.4 to 191.0)
+            - d_off 64.1 (40.8 to 76.8)
+          * - N side, falling
+            - typical
+            - 189.3 (178.5 to 196.7)
+            - d_off 60.4 (23.2 to 80.8)
+          * - PN side, rising
+            - slow
+            - 68.8 (62.4 to 75.4)
+            - d_on 178.8 (171.5 to 188.5)
+          * - PP side, falling
+            - slow
+            - 321.8 (298.0 to 342.3)
+            - d_off 109.0 (33.8 to 135.3)
+          * - N side, falling
+            - slow
+            - 319.4 (301.0 to 331.4)
+            - d_off 102.6 (20.0 to 147.0)
+
+       The PP and N sides fall within a few picoseconds of each other, and
+       either may close the bridge, so each off delay is taken to the bridge
+       ceasing to conduct whichever side closed it. The wide spread of the
+       off delays is that choice, not a spread of the bridge. The margins
+       L less d_off and d_on less L stay above 53.7 ps (typical) and 96.9 ps
+       (slow) in every sample. The sweep of tap depths was not run. A tap
+       must be in phase with the gate that it stands for, so in chains of
+       two and four stages only the taps described here qualify.
    * - 5
      - The PMOS bridge cannot pull node A low while X rises
      - While X rises, node A stalls at about 0.59 V (typical) and 0.57 V
@@ -126,7 +180,15 @@ Findings
        it is taken from. A schematic testbench compares one window with two
        and prints delay, transition and energy.
      - One-window and two-window schematic testbench at both corners.
-     - Not run yet, part not built.
+     - Run on the schematic. In CRBUF_X16 the fourth NAND input is X
+       through two minimum inverters. Bridge window study compares the
+       cell with a variant whose bridge may open on both edges, at both
+       corners, three loads and the four points of the overlap testbench,
+       and in 30 samples at the typical corner. Neither opens a rising
+       window, the variant staying at least 0.289 V of bridge overdrive
+       short of it, and the sense costs 4.0 fJ (typical) and 3.1 fJ (slow)
+       a cycle on the spine. The cell keeps the sense, for the reason given
+       in that study.
    * - 6
      - CRBUF_X16 falls non-monotonically at light loads
      - At 1 fF and at 20 fF, charge sharing pulls X to 0.77 V and P recharges
@@ -139,7 +201,13 @@ Findings
        place.
      - Monotonic testbench at the least load at both corners, with one
        crossing of each level an edge.
-     - Not run yet, part not built.
+     - Partly run, on the schematic. At the typical corner the least load
+       search of the overlap testbench found X falling to 0.736 of VDD at
+       1 fF and to 0.812 at 20 fF, and the lightest load that keeps X above 0.8 of VDD with both
+       input ramps is 16.1 fF at both corners. ``hdl/library.toml`` gives
+       CRBUF_X16 a ``min_capacitance`` of 16.2 fF, which the overlap and
+       crowbar testbenches take as their least load. The monotonic
+       testbench and the Liberty of CRBUF_X16 are not built yet.
    * - 7
      - Built views overwrite committed views
      - With views built straight into ``views/``, each ``[[rebuilt]]`` entry
@@ -349,7 +417,14 @@ Findings
        devices where they cut the sigma.
      - Overlap testbench in 30 samples at both corners, at the 50 ps and
        largest-transition points.
-     - Not run yet, part not built.
+     - Met on the schematic. In the overlap run named under States the
+       least gap is at the point ``spine_fast`` at both corners. It is
+       61.6 ps nominal at the typical corner and 110.1 ps at the slow corner.
+       Over 30 samples it has a mean of 61.8 ps and a sigma of 3.45 ps, with
+       its least at 53.7 ps (typical), and a mean of 110.6 ps and a sigma of
+       5.91 ps, with its least at 96.9 ps (slow). The sizing that reached
+       this is given under Changes to the starting sizing. The extracted
+       cell is not run yet.
    * - T2
      - The bridge overlaps N, and P then conducts with N
      - Without an input from the N side, the bridge and N overlap for 44 ps
@@ -362,7 +437,15 @@ Findings
        30 samples at both corners at the four crowbar points.
      - Overlap and crowbar testbenches at the largest table transition, on
        the spine and at the least load.
-     - Not run yet, part not built. The locked limits hold the row.
+     - Met on the schematic. In the overlap run named under States the
+       bridge and N overlap for 0 ps at all four points at both corners and
+       in all 30 samples. The bridge stops conducting at least 129.0 ps
+       (typical) and 216.8 ps (slow) before N starts, nominal, and at least
+       105.1 ps and 165.8 ps over the samples. The crowbar run named under
+       States reads 0 fC for P and N, PP and PN, and NP and NN at all four
+       points at both corners, nominal, with least dead times of 23.6 ps,
+       88.7 ps and 29.6 ps at the typical corner and 47.0 ps, 178.6 ps and
+       82.1 ps at the slow corner. The extracted cell is not run yet.
    * - T3
      - A 7-point geometric load index cannot meet a 3 % interpolation check
      - At the largest input transition, delay grows about as the square root
@@ -402,14 +485,16 @@ Findings
 States
 ------
 
-The states are those after the load index of 9 points and the interpolation
-check landed. Built and run means that the test or run is in the repository
-and runs in CI. Partly built and run names the part that was run and the part
-that was not. Not run yet, part not built, means that the test or run belongs
-to a part that does not exist yet, which for these findings is the overlap
-and monotonic testbenches or CRBUF_X16. Not built yet marks the rules of the
-second review, which stand in the table so that the later part is built to
-them. The rule table and its test against the kit's DRC deck, the
+The states are those after the schematic of CRBUF_X16 and the overlap
+testbench landed. Built and run means that the test or run is in the
+repository and runs in CI. Partly built and run names the part that was run
+and the part that was not. Run on the schematic, met on the schematic and
+partly run mean that the run was made on the schematic of CRBUF_X16 with the
+commands below, outside CI, because the cell has no layout yet. Not run yet,
+part not built, means that the test or run belongs to a part that does not
+exist yet, which for these findings is the monotonic testbench or the layout
+of CRBUF_X16. Not built yet marks the rules of the second review, which stand
+in the table so that the later part is built to them. The rule table and its test against the kit's DRC deck, the
 characteriser and the balance testbench answer no finding, and all of them
 are built and run.
 
@@ -418,6 +503,22 @@ The figures of the states come from the library sign-off run in a ``make
 8 cores, and from the tests that it ran. That commit moved the least load of
 the crowbar testbench for SCEBUF_X16 from 1 fF to 6.2 fF, the first load of
 its new index.
+
+The figures of CRBUF_X16 come from three runs on commit a57e87a, on
+2026-12-20 on a machine of 8 cores. The overlap run took 79 s and the
+crowbar run 14 s. The study is described in Bridge window study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - overlap run
+     - ``signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30``
+   * - crowbar run
+     - ``signoff sim signoff/crbuf_schematic.toml crbuf_crowbar --schematic --samples 0``
+   * - least load search
+     - ``.venv/bin/python -m benches.overlap --least-load``
 
 Dead time of SCEBUF_X16
 -----------------------

@@ -293,24 +293,29 @@ def measure_deck(setting, netlist, thresholds, point):
         f"meas tran bridge_on when bridge=0 rise=1 td={fall:g}n",
         f"meas tran bridge_off when bridge=0 fall=1 td={fall:g}n",
         f"meas tran pp_on when pp=0 rise=1 td={fall:g}n",
+        f"let n = v(xdut.node_b) - {lower('v(x)', 'v(vss)')} - {thresholds['n']:.6f}",
+        f"meas tran n_on when n=0 rise=1 td={fall:g}n",
+        f"meas tran x_least min v(x) from={fall:g}n to=$&n_on",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def test_gap_agrees_with_measure_statements(tmp_path):
+def test_gap_and_shared_level_agree_with_measure_statements(tmp_path):
     pdk = char.pdk_folder()
     netlist = simulation_copy(tmp_path)
     setting = Setting(write_header(HEADERS / "header.spice", tmp_path), netlist, tmp_path / "bench", VDD, CORNER, "", pdk)
     point = next(point for point in overlap.points() if point.name == "spine_fast")
     devices, thresholds = overlap.prepare(overlap.CELL, setting, netlist)
-    bench = overlap.measure_point(overlap.CELL, setting, netlist, devices, thresholds, point)["gap"]
+    bench = overlap.measure_point(overlap.CELL, setting, netlist, devices, thresholds, point)
 
     text = char.run_ngspice(tmp_path / "deck", measure_deck(setting, netlist, thresholds, point), pdk)
     events = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", text, re.M).group(1))
-              for name in ("pn_off", "bridge_on", "bridge_off", "pp_on")}
+              for name in ("pn_off", "bridge_on", "bridge_off", "pp_on", "n_on", "x_least")}
     deck = min(events["bridge_on"] - events["pn_off"], events["pp_on"] - events["bridge_off"])
-    assert bench == pytest.approx(deck, abs=1 * PS)
+    assert bench["gap"] == pytest.approx(deck, abs=1 * PS)
+    assert bench["n_gap"] == pytest.approx(events["n_on"] - events["bridge_off"], abs=1 * PS)
+    assert bench["share"] * VDD == pytest.approx(events["x_least"], abs=1e-3)
 
 
 # the bridge overdrive of the rising half, taken against the higher channel terminal

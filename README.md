@@ -21,7 +21,11 @@ SCEBUF_X16 drives its output PMOS and NMOS (17.92 um and 11.84 um, as an X16 buf
 
 These figures are from the library sign-off run. SCEBUF_X16 takes 3.9 % more than the kit's buffer at both corners. Design review of the architecture, finding 10, expected about 1 % more than CKBUF_X16, because the second chain switches more capacitance than the kit's output stage loses to crowbar current (0.92 fC a cycle on the spine in the crowbar testbench). CKBUF_X16 is not drawn yet, so that comparison and the saving row are not run. The testbenches are described in Testbenches.
 
-All three cells have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
+CRBUF_X16, the charge-recycling buffer, exists so far as a schematic of 47 devices, `hdl/CRBUF_X16.py`, whose CDL is built and committed with the others. It is described in CRBUF_X16. On its schematic the overlap testbench reads no overlap of the bridge with PP, PN or N and a least bridge gap of 53.7 ps (typical) and 96.9 ps (slow) over 30 mismatch samples at each corner, and the crowbar testbench reads 0 fC in all three of its stages. It takes 783.6 fJ a cycle on the spine at the typical corner and 630.9 fJ at the slow corner, more than the kit's buffer, for the reasons given in Bridge window study. These figures name their runs in Design review, section States. Its layout, Liberty and place in the block come with the next issues, so `signoff/wisket.toml` does not list it yet.
+
+The schematic is benched with `signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30` (about 80 s on 8 cores) and `crbuf_crowbar` in the same way. `.venv/bin/python -m benches.overlap --least-load` finds its least load, and `.venv/bin/python -m benches.bridge_window --jobs 6` runs the window study (484 ngspice runs, about 230 s on 6 workers). None of these runs in `make test`.
+
+All three drawn cells have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
 
 | cell | load (fF) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
 | --- | --- | --- | --- |
@@ -146,11 +150,11 @@ In the same run the stick and abstract steps took at most 0.05 s for every case,
 | `hdl/library.toml` | function and drive of each cell, and its least load where it has one, for the Liberty and Verilog views |
 | `wisket/` | rule table loader, stick model, layout and its track router, LEF writer, topology case runner, boundary area report, characteriser and its interpolation check, Liberty and Verilog writers, block connection check, clock spine, device probe and conduction intervals |
 | `rules/sg13g2.toml` | the rule table |
-| `benches/` | SPICE testbenches and testbench scripts that `signoff` runs |
+| `benches/` | SPICE testbenches and testbench scripts that `signoff` runs, and the bridge window study |
 | `block/` | demonstrator design, constraints, flow configuration and flow hooks |
 | `views/` | committed CDL, LEF, Liberty and Verilog, each generated, with its generator named in its first line |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | row template, characterisation, testbenches, demonstrator block and design review |
+| `signoff/` | sign-off configuration, locked limits and the pending list, and `crbuf_schematic.toml`, which adds CRBUF_X16 without a layout for `signoff sim` on its schematic |
+| `doc/` | row template, characterisation, testbenches, demonstrator block, design review, CRBUF_X16 and the bridge window study |
 | `tests/` | pytest, with `tests/cases/` for inputs written here (the topology cases written here in `tests/cases/topology/`), `tests/fixtures/` for the topology cases copied from elsewhere and `tests/faults/` for planted faults |
 
 Tests run with `.venv/bin/python -m pytest` from the repository root, or as part of `make test`.
