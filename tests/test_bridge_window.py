@@ -14,8 +14,13 @@ FIXTURES = ROOT / "tests" / "fixtures"
 CONFIG = ROOT / "signoff" / "wisket.toml"
 CELL = "CRBUF_X16"
 
-# the kit folder in the header that signoff wrote for sample 4
-SIGNOFF_PDK = Path("/opt/pdk/ihp-sg13g2")
+SIGNOFF_HEADER = FIXTURES / "typ_1p20V_25C_sample_4.spice"
+
+
+# the kit folder of the header that signoff wrote, read from its first model library
+def signoff_pdk():
+    library = Path(SIGNOFF_HEADER.read_text().splitlines()[1].split()[1])
+    return library.parents[3]
 
 
 def instances(text, folder):
@@ -106,14 +111,14 @@ def test_failed_run_names_its_folder(tmp_path):
 
 def test_mismatch_header_is_the_one_signoff_writes():
     corners, options = char.signoff_settings(CONFIG)
-    text = bridge_window.header_text(corners["typ_1p20V_25C"], options, SIGNOFF_PDK, seed=4)
-    assert text == (FIXTURES / "typ_1p20V_25C_sample_4.spice").read_text()
+    text = bridge_window.header_text(corners["typ_1p20V_25C"], options, signoff_pdk(), seed=4)
+    assert text == SIGNOFF_HEADER.read_text()
 
 
 def test_nominal_header_has_no_mismatch_and_no_seed():
     corners, options = char.signoff_settings(CONFIG)
-    sampled = bridge_window.header_text(corners["slow_1p08V_125C"], options, SIGNOFF_PDK, seed=7)
-    nominal = bridge_window.header_text(corners["slow_1p08V_125C"], options, SIGNOFF_PDK)
+    sampled = bridge_window.header_text(corners["slow_1p08V_125C"], options, char.pdk_folder(), seed=7)
+    nominal = bridge_window.header_text(corners["slow_1p08V_125C"], options, char.pdk_folder())
     assert "mos_ss_mismatch" in sampled and "res_typ_mismatch" in sampled and "seed=7" in sampled
     assert "_mismatch" not in nominal and "seed" not in nominal
     assert f".option {options}" in nominal and "mos_ss\n" in nominal
