@@ -4,6 +4,7 @@ CELLS := CKINV_X6 CKBUF_X8 SCEBUF_X16
 
 # cells whose schematic is built and benched before they are drawn
 SCHEMATIC_CELLS := CRBUF_X16
+
 KIT_CELLS := sg13g2_buf_2 sg13g2_buf_16
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C

@@ -11,7 +11,7 @@ from wisket import char, conduction, measure, probe, spine
 from wisket.conduction import ConductionError
 from wisket.measure import MeasureError
 
-CELL = crowbar.Cell("CRBUF_X16", "crbuf_x16", "build/cdl/CRBUF_X16.cdl", (), 16)
+CELL = crowbar.CELLS["CRBUF_X16"]
 PORTS = ("x", "a", "vdd", "vss")
 
 # devices of the rows, by kind and channel nets

@@ -247,7 +247,8 @@ the devices that drive node A and X. It gives the figures of the rows
 limits. It is a command bench with ``cell = "CRBUF_X16"``. Until the cell has
 a layout it stands in ``signoff/crbuf_schematic.toml``, which includes
 ``signoff/wisket.toml`` and adds CRBUF_X16 as a cell without a layout, so that
-``signoff sim`` can run it on the schematic.
+``signoff sim`` can run it on the schematic. In ``signoff/wisket.toml`` such
+an entry would fail drc, lvs, pex, lef and original for the missing layout.
 
 The bench finds four devices with ``wisket.probe``, by kind and the unordered
 pair of their channel nets, and checks their widths against the schematic as
