@@ -330,3 +330,14 @@ def test_rising_overdrive_is_the_largest_of_the_rising_half():
     }
     found = overlap.rising_overdrive(wave, DEVICES["bridge"], 0.4, 1e-9)
     assert found == pytest.approx(1.1 - 0.5 - 0.4)
+
+
+# The devices of the rows in the schematic, by the gate nets that the schematic gives them, so that a
+# wrong channel pair in the bench's table finds another device and fails here.
+
+def test_devices_of_the_rows_in_the_schematic():
+    found = overlap.find_devices(SCHEMATIC)
+    assert {role: device.gate for role, device in found.items()} == {
+        "bridge": "bridge_gate", "pp": "gate_pp", "pn": "gate_pn", "n": "node_b"}
+    assert {role: device.kind for role, device in found.items()} == {
+        "bridge": "pmos", "pp": "pmos", "pn": "nmos", "n": "nmos"}
