@@ -228,19 +228,13 @@ def edges(point):
     return ramp, rise, fall, round(fall + ramp + HOLD_NS, 4)
 
 
-def transient_deck(cell, setting, netlist, ports, stages, point):
+# one cycle of the ideal input ramp into the cell and its load, saving and writing the given vectors
+def cycle_deck(cell, setting, netlist, ports, point, vectors):
     vdd = setting.vdd
     ramp, rise, fall, stop = edges(point)
     corners = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
     pwl = " ".join(f"{at:.4f}n {volts:g}" for at, volts in corners)
     load = ["xspine x far spine", *spine.subcircuit()] if point.spine else [f"cload x 0 {point.load_pf:g}p"]
-
-    voltages = sorted({f"v({node(net, ports)})" for _, pmos, nmos in stages
-                       for device in (pmos, nmos) for net in (device.gate, *device.channel)}
-                      | {"v(a)", "v(x)"})
-    currents = [probe.channel_current("xdut", finger.name, device.kind)
-                for _, pmos, nmos in stages for device in (pmos, nmos) for finger in device.fingers]
-    vectors = [*voltages, *currents]
     return "\n".join([
         *header_lines(f"{cell.name} at {setting.corner}, {point.name}", setting, [netlist]),
         f"va a 0 pwl({pwl})",
@@ -255,7 +249,17 @@ def transient_deck(cell, setting, netlist, ports, stages, point):
         f"wrdata wave.txt {' '.join(vectors)}",
         ".endc",
         ".end",
-    ]) + "\n", vectors
+    ]) + "\n"
+
+
+def transient_deck(cell, setting, netlist, ports, stages, point):
+    voltages = sorted({f"v({node(net, ports)})" for _, pmos, nmos in stages
+                       for device in (pmos, nmos) for net in (device.gate, *device.channel)}
+                      | {"v(a)", "v(x)"})
+    currents = [probe.channel_current("xdut", finger.name, device.kind)
+                for _, pmos, nmos in stages for device in (pmos, nmos) for finger in device.fingers]
+    vectors = [*voltages, *currents]
+    return cycle_deck(cell, setting, netlist, ports, point, vectors), vectors
 
 
 def check_settled(wave, setting, point):

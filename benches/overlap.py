@@ -7,7 +7,7 @@ from time import monotonic
 
 from benches import crowbar
 from benches.crowbar import BenchError, Point, Setting
-from wisket import char, conduction, measure, probe, spine
+from wisket import char, conduction, measure, probe
 from wisket.conduction import ConductionError
 from wisket.measure import MeasureError
 
@@ -65,28 +65,9 @@ def node(net):
 
 
 def transient_deck(cell, setting, netlist, devices, inputs, point):
-    vdd = setting.vdd
-    ramp, rise, fall, stop = crowbar.edges(point)
-    corners = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
-    pwl = " ".join(f"{at:.4f}n {volts:g}" for at, volts in corners)
-    load = ["xspine x far spine", *spine.subcircuit()] if point.spine else [f"cload x 0 {point.load_pf:g}p"]
     nets = {net for device in devices.values() for net in (device.gate, *device.channel)}
     vectors = sorted({f"v({node(net)})" for net in nets | set(inputs)} | {"v(a)", "v(x)"})
-    return "\n".join([
-        *crowbar.header_lines(f"{cell.name} at {setting.corner}, {point.name}", setting, [netlist]),
-        f"va a 0 pwl({pwl})",
-        f"xdut {' '.join(PORTS)} {cell.name}",
-        *load,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(vectors)}",
-        f"tran {ramp / 10:.6g}n {stop:.4f}n",
-        f"wrdata wave.txt {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]) + "\n", vectors
+    return crowbar.cycle_deck(cell, setting, netlist, PORTS, point, vectors), vectors
 
 
 def intervals(wave, devices, thresholds):
