@@ -67,10 +67,11 @@ NN_DRIVER_NMOS = 0.4 * µ
 
 # The enable NAND turns the bridge on through its four-high stack and off through one PMOS,
 # so it is slow on and fast off. Only the PMOS of the PP and N sides must close the bridge in
-# time, so the other two are small and load the bridge gate little.
-ENABLE_TAP_PMOS = 1.2 * µ
+# time, so the other two are small and load the bridge gate little. Each device fits one finger of
+# its strip, so that the NAND takes four gate columns and no input of it crosses its own columns.
+ENABLE_TAP_PMOS = 1.12 * µ
 ENABLE_PMOS = 0.3 * µ
-ENABLE_NMOS = 0.8 * µ
+ENABLE_NMOS = 0.74 * µ
 
 
 def pmos(width, length=LENGTH):
