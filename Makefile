@@ -2,8 +2,9 @@ SHELL := /bin/bash
 
 CELLS := CKINV_X6 CKBUF_X8 SCEBUF_X16
 
-# cells whose schematic is built and benched before they are drawn
-SCHEMATIC_CELLS := CRBUF_X16
+# cells that are drawn and checked before they are characterised
+LAYOUT_CELLS := CRBUF_X16
+DRAWN := $(CELLS) $(LAYOUT_CELLS)
 
 KIT_CELLS := sg13g2_buf_2 sg13g2_buf_16
 CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -21,10 +22,10 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 TOOL := wisket/rules.py wisket/netlist.py wisket/geometry.py wisket/stick.py wisket/shapes.py wisket/draw.py wisket/route.py wisket/lef.py rules/sg13g2.toml
 
-CDL := $(CELLS:%=build/cdl/%.cdl) $(SCHEMATIC_CELLS:%=build/cdl/%.cdl)
-STICK := $(CELLS:%=build/stick/%.json)
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
+CDL := $(DRAWN:%=build/cdl/%.cdl)
+STICK := $(DRAWN:%=build/stick/%.json)
+GDS := $(DRAWN:%=build/gds/%.gds)
+LEF := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/wisket_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -66,8 +67,8 @@ block: build/block/6_final.odb
 build/cdl/%.cdl: hdl/%.py hdl/export.py .venv-hdl21/done
 	$(HDL21) hdl/export.py $* $@
 
-build/stick/%.json: build/cdl/%.cdl $(TOOL) .venv/done
-	$(PYTHON) -m wisket.stick $< $* $@ build/stick/$*.svg
+build/stick/%.json: build/cdl/%.cdl hdl/library.toml $(TOOL) .venv/done
+	$(PYTHON) -m wisket.stick $< $* $@ build/stick/$*.svg --table hdl/library.toml
 
 build/gds/%.gds: build/stick/%.json $(TOOL) .venv/done
 	$(PYTHON) -m wisket.draw $< $@
@@ -86,7 +87,7 @@ build/char/done: $(EXTRACTED) $(CHARACTERISER) .venv/done
 	$(PYTHON) -m wisket.char --jobs $(JOBS) $(CELLS)
 	touch $@
 
-build/lib/wisket_%.lib: build/char/done $(GDS) wisket/liberty.py wisket/area.py
+build/lib/wisket_%.lib: build/char/done $(CELLS:%=build/gds/%.gds) wisket/liberty.py wisket/area.py
 	$(PYTHON) -m wisket.liberty $* $(CELLS)
 
 build/verilog/%.v: build/lib/wisket_$(TYPICAL).lib wisket/verilog.py
@@ -98,7 +99,7 @@ build/interpolation/done: $(LIB) $(EXTRACTED) wisket/interpolation.py $(CHARACTE
 	$(PYTHON) -m wisket.interpolation --jobs $(JOBS) $(CELLS)
 	touch $@
 
-build/block/6_final.odb: $(GDS) $(LEF) build/lib/wisket_$(TYPICAL).lib $(BLOCK) wisket/block.py .venv/done
+build/block/6_final.odb: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/lib/wisket_$(TYPICAL).lib $(BLOCK) wisket/block.py .venv/done
 	rm -rf build/block
 	mkdir -p build/block
 	env -u MAKEFLAGS -u MFLAGS $(MAKE) -j $(FLOW_JOBS) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/flow \
@@ -122,7 +123,7 @@ signoff: cells models block
 cases: build/cases/done
 
 build/cases/done: $(TOOL) wisket/cases.py $(CDL) $(wildcard tests/fixtures/*.cdl tests/cases/topology/*.cdl) signoff/cases.toml tests/cases/case_misses.toml .venv/done
-	$(PYTHON) -m wisket.cases --cells $(CELLS)
+	$(PYTHON) -m wisket.cases --cells $(DRAWN) --table hdl/library.toml
 	touch $@
 
 test: all
@@ -131,7 +132,7 @@ test: all
 	@$(call TIMED,signoff run signoff/wisket.toml | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0,signoff run)
 	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)'
 	@$(call TIMED,$(MAKE) --no-print-directory cases && { signoff run signoff/cases.toml --only $(CASE_CHECKS) | tee build/signoff-cases.txt; test $${PIPESTATUS[0]} -eq 0; },cases and their sign-off)
-	$(PYTHON) -m wisket.area signoff/wisket.limits.toml $(CELLS)
+	$(PYTHON) -m wisket.area signoff/wisket.limits.toml $(DRAWN)
 
 clean:
 	rm -rf build

@@ -173,19 +173,12 @@ from the column's centre instead of 0.19 um, and the stick step counts this
 room in the predicted width.
 
 The stick step places the stages of a cell side by side, each a run of
-columns on shared diffusion. For a cell of up to ten stages it tries every
-order and orientation and keeps the one with the fewest diffusion breaks.
-Among those it prefers the order with the least routing demand between
-stages, which is the number of nets used on both sides of a stage boundary,
-summed over the boundaries. Then it prefers one in which no input gate stands
-at a cell edge whose outer column carries signal contacts in both strips,
-because the straps of that column leave the gate contact little room. The
-order nearest the netlist and then the fewest flips decide what remains. A
-cell of more than ten stages keeps the netlist order, and each stage is
-flipped where that lets it share diffusion with the one before. Within a
-stage, the stick step finds the gate orders with the fewest breaks, up to the
-``most_order_candidates`` of the rule table, and keeps the first of those with
-the fewest tracks short, counted on the stage alone as described below.
+columns on shared diffusion. Within a stage, it finds the gate orders with the
+fewest breaks, up to the ``most_order_candidates`` of the rule table, and
+keeps the first of those with the fewest tracks short, and then the fewest
+nets across its busiest column, counted on the stage alone as described
+below. The order and orientation of the stages is found by the placement
+search of section Placement search.
 
 A column crosses both strips where its P and N fingers share a gate net. A
 split column holds a P finger and an N finger on different gate nets. Its N
@@ -194,7 +187,11 @@ below the PMOS strip, as the table gives, and the two straps run the length of
 the split run. Their contacts stand at opposite ends of the run, each beyond
 the end of the other strap, and the diffusion column at each end of a split
 run is 0.28 um wider to make room for them. A run of one split pair costs more
-than it saves, so a single pair is drawn as two one-sided columns instead. A
+than it saves, so a single pair is drawn as two one-sided columns instead.
+Where a stage has several P and N gate nets left to pair, the longest runs
+are paired first. A one-sided gate next to a split run whose strap carries its
+own net joins that strap, so that it needs no contact of its own between the
+contacts of the split runs around it. A
 one-sided column has a finger in one strip only. Its poly reaches across the
 gap, and the other strip has no diffusion under it, so the diffusion on either
 side of it in that strip is cut.
@@ -239,20 +236,104 @@ tracks at y = 1.26 and 1.68 um, and the gate contact of the input lies under
 it. The output pin is the vertical link of the output net, placed on the drain
 column nearest a Metal2 track. CKINV_X6 and CKBUF_X8 are drawn this way.
 
-Routing demand and room
-~~~~~~~~~~~~~~~~~~~~~~~
+Routing demand
+~~~~~~~~~~~~~~
 
-Before it predicts the width, the stick step counts the routing demand at
-each diffusion column. A net passes a column in metal where it has a column or
-gate run on each side and no gate run of its own across it, because adjacent
-gates of one net are joined in poly. The first column that carries one net in
-both strips adds one more, for the link between the strips. The tracks
-that a column leaves to this demand are the two Metal1 tracks of the gap, the
-net bar of each strip where the column carries no signal contact, and one
-Metal2 row. A column whose demand exceeds its tracks gets a site of room beside
-it for each track short. The room widens the diffusion of that column towards
-the next gate and leaves its contacts where they are. The predicted width
-includes the room, and the stick diagram records it on the column.
+The stick step counts the routing demand at each diffusion column. A net
+passes a column in metal where it has a column or gate run on each side and no
+gate run of its own across it, because adjacent gates of one net are joined in
+poly. The tracks that cross a column are the two Metal1 tracks of the gap, the
+net bar of each strip where the column carries no signal contact, and the
+``metal2_rows`` Metal2 rows of the rule table, and never more than its
+``most_tracks``. A column that carries one routed net in both strips joins
+them through the gap in Metal1, so the gap tracks do not cross it. The excess
+of a column is the number of passing nets beyond its tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Column
+     - Tracks that cross it
+   * - Supply in both strips
+     - 2 + 2 + 4, at most 5
+   * - Signal in one strip, supply or nothing in the other
+     - 2 + 1 + 4, at most 5
+   * - Two signal nets
+     - 2 + 4, at most 5
+   * - One signal net in both strips
+     - 4
+
+Room beside a column adds Metal2 columns but no track across it, so the
+predicted width holds no room for routing. It is the width of the device
+columns and breaks, plus the margin that the cell table gives for the cell.
+The margin is a whole number of sites, measured on the drawn cell, and is zero
+for every cell of the library so far.
+
+Placement search
+~~~~~~~~~~~~~~~~
+
+The order and orientation of the stages is a linear placement problem. Its
+cost compares, in this order, the excess summed over all columns, the
+predicted sites, the number of cell edges at which an input gate stands beside
+a column of signal contacts in both strips, and the summed length of the
+enable nets. The enable nets of a cell are those that its entry in the cell
+table names, for CRBUF_X16 the bridge gate, the NAND inputs and the gates of
+PP, PN, NP and NN. The length of a net is the distance between its outermost
+column or gate centre.
+
+The search starts from one order. For a cell of up to
+``most_ordered_stages`` stages this is the order that an exhaustive pass finds,
+with the fewest diffusion breaks, then the fewest nets across the stage
+boundaries, then no input gate at a closed edge, then the order nearest the
+netlist. A longer cell starts from the netlist order, each stage flipped where
+that lets it share diffusion with the one before. From there the search anneals
+for the ``placement_moves`` of the rule table from its ``placement_seed``, so
+that one netlist always gives one stick diagram. A move flips one stage, or
+takes out a run of up to four stages and puts it back elsewhere, as it was or
+reversed. A move that raises the cost is taken with a chance that falls as the
+search cools, and the lowest cost found is kept. While the search is hot it
+weighs the parts of the cost against each other, and it also counts the
+summed length of all signal nets, so that the wires stay short where nothing
+else decides.
+
+Before the search, the stick step refuses a cell whose devices cannot fit the
+``most_sites`` of the rule table even with every possible column shared. After
+it, the stick step refuses an order with any excess, naming the number of
+passing nets over the tracks. It prints the cost before and after the search
+and the length of each enable net, and the stick diagram records them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Bound
+     - Value
+     - Meaning
+   * - ``metal2_rows``
+     - 4
+     - Metal2 rows that cross a column besides its free Metal1 tracks
+   * - ``most_tracks``
+     - 5
+     - most tracks across one column that the track router finds room for
+   * - ``placement_seed``
+     - 2
+     - seed of the placement search
+   * - ``placement_moves``
+     - 20000
+     - moves of the placement search
+
+The two track bounds and the seed were chosen in trial runs on CRBUF_X16,
+which are not kept. With four Metal2 rows and no limit, the search placed the
+cell at 64 to 65 sites, and the track router closed none of four such orders
+in 100 rounds at that width. With the limit of five, seeds 1, 2, 5, 8 and 9
+reach an order without excess. Of those, only the order from seed 2 is drawn
+at its predicted width, and the others need room that the layout step adds.
+From seeds 3, 4, 6 and 7 the search stops with three passing nets over the
+tracks, which a test lists as a miss. The placement of a dense cell is
+therefore sound in its count of tracks but not yet in the room that its vias
+and gate contacts need, and the seed is the part of the rule table that
+carries this.
 
 The track router
 ~~~~~~~~~~~~~~~~

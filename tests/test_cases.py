@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from wisket import rules as rule_table
-from wisket import stick
 from wisket.cases import Case, CasesError, kit_areas, main, measure
 
 SHORT = """.SUBCKT SHORT Y A VDD VSS
@@ -84,9 +83,8 @@ def test_case_in_two_folders_fails(folder, capsys):
 
 
 # a case that the router draws wider than the stick step predicts
-def test_width_miss_is_printed(folder, capsys, monkeypatch):
-    # without the room that the stick step predicts, the draw step adds room of its own where nets still share
-    monkeypatch.setattr(stick, "routing_room", lambda slots, geometry, ports: {})
+def test_width_miss_is_printed(folder, capsys):
+    # the stick step predicts no room, and the draw step adds room of its own where nets still share
     shutil.copy("tests/cases/topology/TGMUX2.cdl", folder / "fixtures")
     assert cases(folder, '["INV", "TGMUX2"]', 'SHORT = "length below the model"\n') == 0
     out = capsys.readouterr().out

@@ -6,10 +6,12 @@ import klayout.db as db
 import pytest
 
 from wisket import route as router
-from wisket.draw import Plan, track_terminals
+from wisket.draw import Plan, plan_cell, track_terminals, write
 from wisket.shapes import Box, DrawError, nm
 from wisket.geometry import Geometry
 from wisket.lef import LefError, abstract
+from wisket.netlist import read_cdl
+from wisket.stick import build
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build"
@@ -275,3 +277,34 @@ def test_input_pin_on_a_full_strip_names_cell_and_net(geometry):
         plan.add("metal1", "blockage", Box(x - 80, 2010, x + 80, 3380))
     with pytest.raises(DrawError, match=r"^NAND2_X1: no room for the pin of A$"):
         router.Negotiation(plan, terminals, ["A"])
+
+
+# labels of inner nets
+
+def labelled_buffer(tmp_path, geometry, labels):
+    stick = build(read_cdl(ROOT / "tests" / "cases" / "buffer_labels.cdl")["BUFFER_LABELS"], geometry, labels=labels)
+    write(plan_cell(stick, geometry), tmp_path / "buffer.gds")
+    return stick, tmp_path / "buffer.gds"
+
+
+def test_inner_net_label_sits_on_its_own_metal(tmp_path, geometry, rules):
+    stick, gds = labelled_buffer(tmp_path, geometry, ("middle",))
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("BUFFER_LABELS")
+    texts = {shape.text_string: shape.text_trans.disp for shape in shapes(layout, cell, rules, "metal1_text").each()}
+    assert set(texts) == {"middle", "A", "X", "VDD", "VSS"}
+    lef = abstract(gds, stick, rules)
+    assert "PIN middle" not in lef and "PIN A" in lef and "PIN X" in lef
+
+
+def test_label_of_a_net_without_metal_fails(tmp_path, geometry):
+    with pytest.raises(DrawError, match="BUFFER_LABELS: the labelled net nokit_net has no Metal1"):
+        labelled_buffer(tmp_path, geometry, ("nokit_net",))
+
+
+def test_label_of_an_inner_net_not_in_the_stick_diagram_fails(tmp_path, geometry, rules):
+    stick, gds = labelled_buffer(tmp_path, geometry, ("middle",))
+    stick = dict(stick, labels=[])
+    with pytest.raises(LefError, match="label middle is no port"):
+        abstract(gds, stick, rules)

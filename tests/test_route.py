@@ -243,3 +243,26 @@ def test_supply_in_the_other_strip_without_a_rail_column_fails(geometry):
     stick = build(read_cdl(CASE_INPUTS / "supply_strip.cdl")["NFOLLOW"], geometry)
     with pytest.raises(DrawError, match="^NFOLLOW: VDD stands in the other strip but no column ties it to its rail$"):
         plan_cell(stick, geometry)
+
+
+# split runs and pins
+
+def test_one_sided_gate_joins_the_split_strap_of_its_net(geometry):
+    stick = build(read_cdl(CASE_INPUTS / "split_lone.cdl")["SPLIT_LONE"], geometry)
+    plan = Plan(geometry, stick, geometry.first_column)
+    runs = router.runs_of(plan)
+    assert sorted((run.kind, run.net, len(run.gates)) for run in runs) == [("n", "NG", 2), ("p", "PG", 3)]
+    assert plan_cell(stick, geometry).sites == stick["predicted_sites"]
+
+
+def test_pin_beyond_its_terminals_pays_for_the_wire(geometry):
+    plan = Plan(geometry, build(read_cdl(FIXTURES / "BUF3.cdl")["BUF3"], geometry), geometry.first_column)
+    pitch = round(geometry.rules.metal2_pitch * 1000)
+    options, costs = router.pin_options(plan, 4 * pitch, 6 * pitch)
+    by_x = {}
+    for shapes, cost in zip(options, costs):
+        box = shapes[0][1]
+        by_x[(box.left + box.right) // 2] = cost
+    assert by_x[3 * pitch] == by_x[7 * pitch] == 0
+    assert by_x[2 * pitch] == by_x[8 * pitch] == pitch
+    assert by_x[1 * pitch] == 2 * pitch

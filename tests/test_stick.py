@@ -5,14 +5,15 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from wisket.geometry import Geometry
 from wisket.netlist import NetlistError, read_cdl
 from wisket.stick import (
-    Finger, StickError, arrange, build, check_connections, closed_edge, finger_width, main, order_stage,
-    routing_demand, routing_room, strip_width,
+    SUPPLY, Finger, Placer, StickError, arrange, build, cell_entry, check_connections, closed_edge, excess,
+    finger_width, main, order_stage, pair_columns, routing_demand, search_placement, strip_width,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -233,7 +234,7 @@ def test_out_of_bounds_cell_is_refused(geometry, name, message):
 
 def test_chain_past_most_sites_is_refused(geometry):
     start = time.monotonic()
-    with pytest.raises(StickError, match=r"^CHAIN101: \d+ sites, more than 160"):
+    with pytest.raises(StickError, match=r"^CHAIN101: \d+ sites at least, more than 160"):
         build(cell_of("chain101.cdl"), geometry)
     assert time.monotonic() - start < 5
 
@@ -541,20 +542,34 @@ def passing_chain(count):
     return slots, 2 * count + 2
 
 
-@pytest.mark.parametrize("count, room", [(2, 0), (3, 1), (4, 2)])
-def test_room_for_the_tracks_that_the_passing_nets_need(geometry, count, room):
+@pytest.mark.parametrize("count, over", [(4, 0), (5, 1)])
+def test_passing_nets_at_and_one_past_the_tracks_of_a_joined_column(geometry, count, over):
+    # y stands in both strips, so its column joins them through the gap and only the Metal2 rows cross it
     slots, output = passing_chain(count)
     need, tracks = routing_demand(slots, geometry, ["y"])[output]
-    assert (need, tracks) == (count + 1, len(geometry.gap_tracks) + 1)
-    assert routing_room(slots, geometry, ["y"]).get(output, 0.0) == pytest.approx(room * geometry.site)
+    assert (need, tracks) == (count, geometry.rules.metal2_rows)
+    assert max(0, need - tracks) == over
+
+
+def test_supply_column_is_crossed_by_the_gap_and_both_strips(geometry):
+    slots, _ = passing_chain(1)
+    supply = len(slots) - 1
+    rules = geometry.rules
+    assert routing_demand(slots, geometry, ["y"])[supply][1] == min(
+        rules.most_tracks, len(geometry.gap_tracks) + 2 + rules.metal2_rows)
+
+
+def test_excess_adds_what_each_column_lacks():
+    assert excess({0: (5, 4), 2: (3, 4), 4: (6, 4)}) == 3
+    assert excess({0: (4, 4)}) == 0
 
 
 def test_a_gate_run_is_joined_in_poly_and_passes_nothing(geometry):
     slots, output = passing_chain(1)
-    assert routing_demand(slots, geometry, ["y"])[output][0] == 2
+    assert routing_demand(slots, geometry, ["y"])[output][0] == 1
     slots[output - 1] = driven_gate("n0")
     slots[output + 1] = driven_gate("n0")
-    assert routing_demand(slots, geometry, ["y"])[output][0] == 1
+    assert routing_demand(slots, geometry, ["y"])[output][0] == 0
 
 
 @pytest.mark.parametrize("first", ["A", "B"])
@@ -565,3 +580,156 @@ def test_gate_order_of_fewest_breaks_is_chosen_by_its_score(first):
     assert breaks == 0
     assert scored[0][0].gate == first
     assert order_stage(columns, lambda order, joined: 0, most=8)[0] == plain
+
+
+# placement search
+
+def chain_stages():
+    # n1 joins the first and last stage of the netlist, n2 the last two, so the last stage goes in the middle
+    return [inverter("A", "n1"), inverter("n2", "Y"), inverter("n1", "n2")]
+
+
+def placer_of(stages, geometry, enable=("n1", "n2")):
+    return Placer(stages, geometry, ["A", "Y", "VDD", "VSS"], {"A"}, enable)
+
+
+def test_search_finds_the_order_known_by_hand(geometry):
+    placer = placer_of(chain_stages(), geometry)
+    start = [(0, False), (1, False), (2, False)]
+    placement, cost = search_placement(start, placer.cost, 1, 500, geometry.site)
+    assert [index for index, _ in placement] in ([0, 2, 1], [1, 2, 0])
+    assert placer.exact(placement).enable < placer.exact(start).enable
+
+
+def counted(placer):
+    calls = []
+
+    def cost_of(placement):
+        calls.append(list(placement))
+        return placer.cost(placement)
+    return cost_of, calls
+
+
+@pytest.mark.parametrize("moves", [0, 1, 40])
+def test_search_makes_its_count_of_moves_and_no_more(geometry, moves):
+    # the start is costed once, then one candidate for each move, and the move past the count is never made
+    cost_of, calls = counted(placer_of(chain_stages(), geometry))
+    search_placement([(0, False), (1, False), (2, False)], cost_of, 1, moves, geometry.site)
+    assert len(calls) == moves + 1
+
+
+def write_chain_netlist(path, order):
+    devices = {
+        "a": ["MPA n1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u", "MNA n1 A VSS VSS sg13_lv_nmos w=0.4u l=0.13u"],
+        "b": ["MPB n2 n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u", "MNB n2 n1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u"],
+        "c": ["MPC n3 n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u", "MNC n3 n2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u"],
+        "d": ["MPD Y n3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u", "MND Y n3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u"],
+        "e": ["MPE Z n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u", "MNE Z n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u"],
+        "f": ["MPF W n3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u", "MNF W n3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u"],
+    }
+    lines = [".SUBCKT CHAIN Y Z W A VDD VSS"] + [line for key in order for line in devices[key]] + [".ENDS"]
+    path.write_text("\n".join(lines) + "\n")
+    return read_cdl(path)["CHAIN"]
+
+
+def test_two_netlist_orders_reach_one_cost(tmp_path):
+    # the search starts from the netlist order here, not from the exhaustive order of a short cell
+    rules = Geometry().rules
+    rules.most_ordered_stages = 0
+    geometry = Geometry(rules)
+    first = build(write_chain_netlist(tmp_path / "first.cdl", "abcdef"), geometry, ("n1", "n3"))
+    second = build(write_chain_netlist(tmp_path / "second.cdl", "fdbeca"), geometry, ("n1", "n3"))
+    assert first["placement"]["before"] != second["placement"]["before"]
+    assert first["placement"]["after"] == second["placement"]["after"]
+
+
+def test_order_with_passing_nets_over_the_tracks_is_not_drawn(tmp_path):
+    rules = Geometry().rules
+    rules.metal2_rows = 0
+    with pytest.raises(StickError, match=r"^CHAIN: \d+ passing nets more than the tracks"):
+        build(write_chain_netlist(tmp_path / "chain.cdl", "abcdef"), Geometry(rules))
+
+
+def test_enable_net_outside_the_netlist_is_refused(tmp_path, geometry):
+    with pytest.raises(StickError, match="the enable nets nokit_net are not in the netlist"):
+        build(write_chain_netlist(tmp_path / "chain.cdl", "abcdef"), geometry, ("n1", "nokit_net"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[CHAIN]\nenable = \"n1\"\n", "enable of CHAIN is not a list of net names"),
+    ("[CHAIN]\nlabels = [1]\n", "labels of CHAIN is not a list of net names"),
+    ("[CHAIN]\nmargin = -1\n", "margin of CHAIN is not a whole number of sites"),
+    ("[CHAIN]\nmargin = 1.5\n", "margin of CHAIN is not a whole number of sites"),
+    ("[CHAIN\n", "cannot read the cell table"),
+])
+def test_garbled_cell_table_is_refused(tmp_path, text, message):
+    table = tmp_path / "cells.toml"
+    table.write_text(text)
+    with pytest.raises(StickError, match=message):
+        cell_entry(table, "CHAIN")
+
+
+def test_missing_cell_table_is_refused(tmp_path):
+    with pytest.raises(StickError, match="cannot read the cell table"):
+        cell_entry(tmp_path / "missing.toml", "CHAIN")
+
+
+def test_cell_table_gives_nets_and_margin(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text('[CHAIN]\nenable = ["n1"]\nlabels = ["n2"]\nmargin = 2\n')
+    assert cell_entry(table, "CHAIN") == (("n1",), ("n2",), 2)
+    assert cell_entry(table, "OTHER") == ((), (), 0)
+
+
+def test_stick_step_prints_the_cost_and_the_enable_nets(tmp_path, capsys):
+    write_chain_netlist(tmp_path / "chain.cdl", "abcdef")
+    (tmp_path / "cells.toml").write_text('[CHAIN]\nenable = ["n1", "n3"]\nmargin = 1\n')
+    assert main([str(tmp_path / "chain.cdl"), "CHAIN", str(tmp_path / "chain.json"), str(tmp_path / "chain.svg"),
+                 "--table", str(tmp_path / "cells.toml")]) == 0
+    out = capsys.readouterr().out
+    stick = json.loads((tmp_path / "chain.json").read_text())
+    assert "CHAIN: placement cost before the search:" in out and "CHAIN: placement cost after the search:" in out
+    for net in ("n1", "n3"):
+        assert f"CHAIN: enable net {net} spans {stick['placement']['enable'][net]:g} um" in out
+    assert stick["predicted_sites"] == stick["device_sites"] + 1
+
+
+def test_enable_lengths_match_the_placed_columns(tmp_path, geometry):
+    # n1 runs from the output column of its driver to the gates of its two loads
+    stick = build(write_chain_netlist(tmp_path / "chain.cdl", "abcdef"), geometry, ("n1",))
+    columns, gates = geometry.place(stick["slots"])
+    places = iter(columns)
+    centres = iter(gate["left"] + gate["length"] / 2 for gate in gates)
+    xs = []
+    for slot in stick["slots"]:
+        if slot["type"] == "diffusion":
+            x = next(places)
+            xs += [x] if "n1" in (slot["p"], slot["n"]) else []
+        elif slot["type"] == "gate":
+            x = next(centres)
+            xs += [x] if slot["p"]["gate"] == "n1" else []
+    assert len(xs) == 3
+    assert stick["placement"]["enable"]["n1"] == pytest.approx(max(xs) - min(xs))
+
+
+# listed miss: from some seeds the search stops at an order of CRBUF_X16 whose output stage and enable NAND
+# each have a column with one passing net more than its tracks
+@pytest.mark.parametrize("seed", [1, pytest.param(3, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the search from seed 3 stops with three passing nets over the tracks"))])
+def test_other_seeds_reach_an_order_without_excess(seed):
+    rules = Geometry().rules
+    rules.placement_seed = seed
+    enable, labels, _ = cell_entry(ROOT / "hdl" / "library.toml", "CRBUF_X16")
+    stick = build(read_cdl(BUILT / "CRBUF_X16.cdl")["CRBUF_X16"], Geometry(rules), enable, labels)
+    assert stick["placement"]["after"]["excess"] == 0
+
+
+def test_longest_split_runs_are_paired_first():
+    # two P gate nets of 2 and 3 fingers and two N gate nets of 3 and 2 pair in full, longest first
+    def device(name, kind, gate):
+        return SimpleNamespace(name=name, kind=kind, gate=gate, drain="X", source=SUPPLY[kind], length=0.13)
+    devices = [device("P1", "p", "g1"), device("P2", "p", "g2"), device("N1", "n", "h1"), device("N2", "n", "h2")]
+    fingers = {"P1": (2, 1.0), "P2": (3, 1.0), "N1": (3, 0.7), "N2": (2, 0.7)}
+    columns = pair_columns(devices, fingers)
+    assert all(p and n for p, n in columns)
+    assert [(p.gate, n.gate) for p, n in columns] == [("g2", "h1")] * 3 + [("g1", "h2")] * 2

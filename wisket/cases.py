@@ -141,7 +141,7 @@ def run_step(main, argv):
     return seconds, reason or f"exited with status {status} and printed no error"
 
 
-def run_case(name, cdl, build):
+def run_case(name, cdl, build, cell_table=None):
     json_path = build / "stick" / f"{name}.json"
     svg_path = build / "stick" / f"{name}.svg"
     gds_path = build / "gds" / f"{name}.gds"
@@ -153,7 +153,8 @@ def run_case(name, cdl, build):
         path.unlink(missing_ok=True)
 
     steps = (
-        ("stick", stick.main, [str(cdl), name, str(json_path), str(svg_path)]),
+        ("stick", stick.main, [str(cdl), name, str(json_path), str(svg_path)]
+         + (["--table", str(cell_table)] if cell_table else [])),
         ("draw", draw.main, [str(json_path), str(gds_path)]),
         ("lef", lef.main, [str(gds_path), str(json_path), str(lef_path)]),
     )
@@ -209,7 +210,7 @@ def table(cases, kit):
     return columns(rows)
 
 
-def run(folders, cases_path, misses_path, build, cells=(), library="build/cdl"):
+def run(folders, cases_path, misses_path, build, cells=(), library="build/cdl", cell_table=None):
     found = case_netlists(folders)
     netlists = library_netlists(cells, library)
     listed = listed_cases(cases_path)
@@ -241,7 +242,7 @@ def run(folders, cases_path, misses_path, build, cells=(), library="build/cdl"):
 
     # library cells apart from the library's own views
     for name, cdl in netlists.items():
-        case = run_case(name, cdl, Path(build) / "library")
+        case = run_case(name, cdl, Path(build) / "library", cell_table)
         case.library = True
         if not case.failed:
             measure(case, Path(build) / "library", rules)
@@ -286,10 +287,11 @@ def main(argv=None):
     parser.add_argument("--build", default="build/cases")
     parser.add_argument("--cells", nargs="*", default=[])
     parser.add_argument("--library", default="build/cdl")
+    parser.add_argument("--table", help="cell table that names the enable nets and labels of library cells")
     args = parser.parse_args(argv)
 
     try:
-        lines, errors = run(args.folders, args.cases, args.misses, args.build, args.cells, args.library)
+        lines, errors = run(args.folders, args.cases, args.misses, args.build, args.cells, args.library, args.table)
     except (CasesError, rule_table.RuleTableError) as error:
         print(f"wisket.cases: {error}", file=sys.stderr)
         return 1

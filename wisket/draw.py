@@ -444,6 +444,16 @@ def write(plan, path):
         cell.shapes(layers["metal1_text"]).insert(
             db.Text(net, db.Trans((box.left + box.right) // 2, (box.bottom + box.top) // 2))
         )
+
+    # inner nets that the benches read are named by a label on their largest piece of Metal1
+    for net in plan.stick.get("labels", []):
+        boxes = [box for owner, box in plan.shapes["metal1"] if owner == net]
+        if not boxes:
+            raise DrawError(f"{plan.stick['cell']}: the labelled net {net} has no Metal1")
+        box = max(boxes, key=lambda box: ((box.right - box.left) * (box.top - box.bottom), -box.left))
+        cell.shapes(layers["metal1_text"]).insert(
+            db.Text(net, db.Trans((box.left + box.right) // 2, (box.bottom + box.top) // 2))
+        )
     merged = db.Region(cell.shapes(layers["metal1"])).merged()
     cell.shapes(layers["metal1"]).clear()
     cell.shapes(layers["metal1"]).insert(merged)
@@ -462,10 +472,10 @@ def main(argv=None):
         geometry = Geometry()
         stick = json.loads(Path(args.stick).read_text())
         plan = plan_cell(stick, geometry)
+        write(plan, args.gds)
     except (DrawError, StickError, GeometryError, RuleTableError, OSError, json.JSONDecodeError) as error:
         print(f"wisket.draw: {error}", file=sys.stderr)
         return 1
-    write(plan, args.gds)
     for x in plan.stick.get("added_room", []):
         print(f"{stick['cell']}: a site of room added beside the column at x = {x + plan.first_column:g} um, "
               f"where the routing failed")

@@ -84,7 +84,9 @@ def abstract(gds, stick, rules):
         names = {text for text, point in texts if polygon.inside(db.Point(point.x, point.y))}
         if len(names) > 1:
             raise LefError(f"{name}: labels {sorted(names)} sit on one Metal1 shape")
-        if names:
+        if names and names <= set(stick.get("labels", ())):
+            obstructions += rectangles(polygon)
+        elif names:
             net = names.pop()
             if net not in pins:
                 raise LefError(f"{name}: label {net} is no port")

@@ -71,6 +71,18 @@ def runs_of(plan):
                 runs.append(run)
                 following[key] = run
         open_runs = following
+
+    # a one-sided gate beside the strap of its own net in a split run joins that strap, since a pad of its own
+    # would have to fit between the pads of the split runs around it
+    for run in [run for run in runs if run.kind.endswith(" alone")]:
+        side = run.kind.split()[0]
+        columns = {gate["column"] for gate in run.gates}
+        for other in runs:
+            if other.kind == side and other.net == run.net and other is not run and any(
+                    abs(gate["column"] - column) == 1 for gate in other.gates for column in columns):
+                other.gates = sorted(other.gates + run.gates, key=lambda gate: gate["column"])
+                runs.remove(run)
+                break
     return runs
 
 
@@ -154,7 +166,8 @@ def place_split_pads(plan, runs, straps):
     halves = {}
     for run in runs:
         if run.kind in ("n", "p"):
-            halves.setdefault(tuple(gate["x"] for gate in run.gates), {})[run.kind] = run
+            split = tuple(gate["x"] for gate in run.gates if gate["split"])
+            halves.setdefault(split, {})[run.kind] = run
     for pair in halves.values():
         if set(pair) != {"n", "p"}:
             raise DrawError(f"{plan.stick['cell']}: a split run lacks one of its straps")
@@ -175,7 +188,9 @@ def place_split_pads(plan, runs, straps):
     return placed
 
 
-def pin_options(plan):
+def pin_options(plan, low, high):
+    # a pin beyond the reach of its own terminals pays for the wire that takes it there, which crosses other
+    # nets' columns
     r, g = plan.r, plan.g
     half = nm(g.landing_half)
     end = nm(g.landing_end)
@@ -184,12 +199,14 @@ def pin_options(plan):
     highest = nm(r.vdd_rail_bottom) - space
     tracks = [k * nm(r.metal1_pitch) for k in range(int(r.row_height / r.metal1_pitch) + 1)]
     pairs = [(a, b) for a, b in zip(tracks, tracks[1:]) if a - end >= lowest and b + end <= highest]
-    options = []
+    options, costs = [], []
     for k in range(1, plan.sites):
         x = k * nm(r.metal2_pitch)
+        beyond = max(0, low - nm(r.metal2_pitch) - x, x - high - nm(r.metal2_pitch))
         for a, b in pairs:
             options.append([("metal1", Box(x - half, a - end, x + half, b + end))])
-    return options
+            costs.append(float(beyond))
+    return options, costs
 
 
 def track_rows(plan):
@@ -844,7 +861,10 @@ def terminals_of(plan, straps):
             terminals[net] += [Terminal(f"the rail column at x = {(box.left + box.right) / 2000:g} um",
                                         fixed=[("metal1", box)]) for box in plan.rail_straps[net]]
         elif net in ports:
-            terminals[net].append(Terminal("the pin", options=pin_options(plan), pin=True))
+            xs = [(box.left + box.right) // 2 for terminal in terminals[net]
+                  for shapes in terminal.options + [terminal.fixed] for layer, box in shapes if layer == "metal1"]
+            options, costs = pin_options(plan, min(xs), max(xs))
+            terminals[net].append(Terminal("the pin", options=options, costs=costs, pin=True))
     for port in ports:
         if port not in supplies and port not in terminals:
             raise DrawError(f"{cell}: the port {port} reaches no device")

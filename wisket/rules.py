@@ -28,7 +28,10 @@ REQUIRED = {
         "psd_overhang nmos_bottom nmos_top pmos_bottom pmos_top edge_keepout "
         "metal1_pitch metal2_pitch finger_step narrow_finger_step narrow_finger gate_contact_step first_column_step"
     ).split(),
-    "bound": "most_fingers most_sites most_stage_kinds most_order_candidates most_ordered_stages width_tolerance".split(),
+    "bound": (
+        "most_fingers most_sites most_stage_kinds most_order_candidates most_ordered_stages width_tolerance "
+        "metal2_rows most_tracks placement_seed placement_moves"
+    ).split(),
 }
 
 LAYERS = (

@@ -3,15 +3,27 @@ import json
 import math
 import sys
 import time
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from random import Random
 
 from wisket.geometry import Geometry, GeometryError, snap_up
 from wisket.netlist import NetlistError, read_cdl
 from wisket.rules import RuleTableError
 
 SUPPLY = {"p": "VDD", "n": "VSS"}
+
+# weights by which the placement search trades one part of its cost against another while it is hot
+EXCESS_WEIGHT = 30.0
+SITE_WEIGHT = 4.0
+EDGE_WEIGHT = 2.0
+LENGTH_WEIGHT = 0.2
+WIRE_WEIGHT = 0.05
+TEMPERATURE = 8.0
+COOLED = 0.1
+MOST_RUN = 4
 
 
 class StickError(Exception):
@@ -192,12 +204,16 @@ def pair_columns(devices, fingers):
         while sides["p"][gate] and sides["n"].get(gate):
             columns.append((sides["p"][gate].pop(0), sides["n"][gate].pop(0)))
 
-    # split gate columns pay for their strap contacts, so only a run of two or more is split
-    for p_gate, p_rest in sides["p"].items():
-        for n_gate, n_rest in sides["n"].items():
-            if min(len(p_rest), len(n_rest)) >= 2:
-                while p_rest and n_rest:
-                    columns.append((p_rest.pop(0), n_rest.pop(0)))
+    # split gate columns pay for their strap contacts, so only a run of two or more is split, the longest first
+    while True:
+        pairs = [(min(len(p_rest), len(n_rest)), p_gate, n_gate)
+                 for p_gate, p_rest in sides["p"].items() for n_gate, n_rest in sides["n"].items()]
+        longest = max(pairs, key=lambda pair: pair[0], default=(0, None, None))
+        if longest[0] < 2:
+            break
+        p_rest, n_rest = sides["p"][longest[1]], sides["n"][longest[2]]
+        while p_rest and n_rest:
+            columns.append((p_rest.pop(0), n_rest.pop(0)))
     columns += [(f, None) for rest in sides["p"].values() for f in rest]
     columns += [(None, f) for rest in sides["n"].values() for f in rest]
     return columns
@@ -384,6 +400,175 @@ def arrange(ordered, most, inputs=frozenset()):
     return list(reversed(order))
 
 
+def place_stages(ordered, placement):
+    slots = []
+    breaks = 0
+    for index, flip in placement:
+        sequence, joined = ordered[index]
+        if flip:
+            sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
+        breaks += add_stage(slots, sequence, joined, index)
+    return slots, breaks
+
+
+def net_lengths(slots, geometry, nets):
+    columns, gates = geometry.place(slots)
+    spans = {}
+    column_x, gate_x = iter(columns), iter(gates)
+    for slot in slots:
+        if slot["type"] == "diffusion":
+            x = next(column_x)
+            found = {slot["p"], slot["n"]}
+        elif slot["type"] == "gate":
+            place = next(gate_x)
+            x = place["left"] + place["length"] / 2
+            found = {slot[side]["gate"] for side in ("p", "n") if slot[side]}
+        else:
+            continue
+        for net in found & nets:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    return {net: round(high - low, 6) for net, (low, high) in spans.items()}, columns
+
+
+@dataclass(frozen=True, order=True)
+class Cost:
+    excess: int
+    sites: int
+    edges: int
+    enable: float
+    wire: float
+    width: float = field(compare=False)
+
+    def weight(self, site):
+        return (EXCESS_WEIGHT * self.excess + SITE_WEIGHT * self.width / site + EDGE_WEIGHT * self.edges
+                + LENGTH_WEIGHT * self.enable + WIRE_WEIGHT * self.wire)
+
+
+class Placer:
+    def __init__(self, ordered, geometry, ports, inputs, enable):
+        self.ordered = ordered
+        self.geometry = geometry
+        self.ports = ports
+        self.enable = set(enable)
+        self.supplies = set(SUPPLY.values())
+        self.nets = {net for sequence, _ in ordered for net in stage_nets(sequence)}
+
+        # each stage is placed once in each flip, and a placement joins the pieces
+        self.pieces = {}
+        for index, (sequence, joined) in enumerate(ordered):
+            for flip in (False, True):
+                if flip:
+                    sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
+                slots = []
+                add_stage(slots, sequence, joined, index)
+                columns, gates = geometry.place(slots)
+                places = iter(columns)
+                centres = iter(place["left"] + place["length"] / 2 for place in gates)
+                xs = [next(places) if slot["type"] == "diffusion" else next(centres) if slot["type"] == "gate" else None
+                      for slot in slots]
+                edges = (closed_edge(left_nets(sequence), sequence[0], inputs),
+                         closed_edge(right_nets(sequence), sequence[-1], inputs))
+                self.pieces[(index, flip)] = (slots, xs, edges)
+
+    def cost(self, placement):
+        # the pieces' own positions stand for those of the joined row, which may differ by the room that a
+        # neighbour's higher finger asks beside a shared column
+        slots, xs = [], []
+        for key in placement:
+            local, local_x, _ = self.pieces[tuple(key)]
+            if slots and fits((slots[-1]["p"], slots[-1]["n"]), (local[0]["p"], local[0]["n"])):
+                shared = dict(slots[-1])
+                for side in ("p", "n"):
+                    if shared[side] is None:
+                        shared[side] = local[0][side]
+                slots[-1] = shared
+                base = xs[-1]
+                local, local_x = local[1:], local_x[1:]
+            elif slots:
+                base = xs[-1] + self.geometry.pitch
+                slots.append({"type": "break"})
+                xs.append(None)
+            else:
+                base = 0.0
+            slots += local
+            xs += [None if x is None else base + x for x in local_x]
+
+        spans = {}
+        for slot, x in zip(slots, xs):
+            if slot["type"] == "diffusion":
+                found = (slot["p"], slot["n"])
+            elif slot["type"] == "gate":
+                found = [slot[side]["gate"] for side in ("p", "n") if slot[side]]
+            else:
+                continue
+            for net in found:
+                if net not in self.supplies:
+                    low, high = spans.get(net, (x, x))
+                    spans[net] = (min(low, x), max(high, x))
+        edges = self.pieces[tuple(placement[0])][2][0] + self.pieces[tuple(placement[-1])][2][1]
+        return Cost(excess(routing_demand(slots, self.geometry, self.ports)),
+                    self.geometry.sites_for(self.geometry.first_column, xs[-1]), edges,
+                    round(sum(high - low for net, (low, high) in spans.items() if net in self.enable), 6),
+                    round(sum(high - low for low, high in spans.values()), 6), xs[-1])
+
+    def least_sites(self):
+        # every stage end that fits no end of another stage breaks the diffusion, unless it stands at an edge
+        ends = [(index, self.pieces[(index, False)][0][k]) for index in range(len(self.ordered)) for k in (0, -1)]
+        lonely = sum(1 for index, end in ends if not any(
+            other != index and fits((end["p"], end["n"]), (slot["p"], slot["n"])) for other, slot in ends))
+        width = sum(self.pieces[(index, False)][1][-1] for index in range(len(self.ordered)))
+        breaks = -(-max(0, lonely - 2) // 2)
+        return self.geometry.sites_for(self.geometry.first_column, width + breaks * self.geometry.pitch)
+
+    def exact(self, placement):
+        slots, _ = place_stages(self.ordered, placement)
+        lengths, columns = net_lengths(slots, self.geometry, self.nets)
+        edges = self.pieces[tuple(placement[0])][2][0] + self.pieces[tuple(placement[-1])][2][1]
+        return Cost(excess(routing_demand(slots, self.geometry, self.ports)),
+                    self.geometry.sites_for(self.geometry.first_column, columns[-1]), edges,
+                    round(sum(length for net, length in lengths.items() if net in self.enable), 6),
+                    round(sum(lengths.values()), 6), columns[-1])
+
+
+def neighbour(placement, random):
+    # a move flips one stage, or takes out a run of stages and puts it back elsewhere, as it was or reversed
+    candidate = list(placement)
+    kind = random.randrange(3)
+    first = random.randrange(len(candidate))
+    if kind == 0:
+        index, flip = candidate[first]
+        candidate[first] = (index, not flip)
+        return candidate
+    last = min(len(candidate), first + 1 + random.randrange(MOST_RUN))
+    run = candidate[first:last]
+    del candidate[first:last]
+    if kind == 2:
+        run = [(index, not flip) for index, flip in reversed(run)]
+    place = random.randrange(len(candidate) + 1)
+    candidate[place:place] = run
+    return candidate
+
+
+def search_placement(start, cost_of, seed, moves, site):
+    # annealing that cools geometrically over a fixed count of moves, from a fixed seed
+    random = Random(seed)
+    placement, cost = list(start), cost_of(start)
+    best, lowest = placement, cost
+    if len(start) < 2:
+        return best, lowest
+    for move in range(moves):
+        candidate = neighbour(placement, random)
+        found = cost_of(candidate)
+        rise = found.weight(site) - cost.weight(site)
+        heat = TEMPERATURE * (COOLED / TEMPERATURE) ** (move / moves)
+        if rise <= 0 or random.random() < math.exp(-rise / heat):
+            placement, cost = candidate, found
+            if found < lowest:
+                best, lowest = candidate, found
+    return best, lowest
+
+
 def add_stage(slots, sequence, joined, index):
     share = bool(slots) and fits((slots[-1]["p"], slots[-1]["n"]), left_nets(sequence))
     added = 0
@@ -406,76 +591,90 @@ def add_stage(slots, sequence, joined, index):
 
 
 def stage_score(sequence, joined, geometry, ports):
-    # tracks short at the columns of the stage drawn alone
+    # tracks short at the columns of the stage drawn alone, then the most nets that pass one of its columns
     slots = []
     add_stage(slots, sequence, joined, 0)
-    return sum(max(0, need - tracks) for need, tracks in routing_demand(slots, geometry, ports).values())
+    demand = routing_demand(slots, geometry, ports)
+    return (excess(demand), max((need for need, _ in demand.values()), default=0))
 
 
 def routing_demand(slots, geometry, ports):
-    columns, gates = geometry.place(slots)
-    spans = {}
+    # slot indices stand for x, since only the order of columns and gates decides what passes
+    supplies = set(SUPPLY.values())
     diffusions = [index for index, slot in enumerate(slots) if slot["type"] == "diffusion"]
 
     # a supply net in the other strip is routed to the columns that tie it to its rail
     crossed = {slots[index][side] for index in diffusions for side in ("p", "n")
-               if slots[index][side] in SUPPLY.values() and slots[index][side] != SUPPLY[side]}
-    for index, x in zip(diffusions, columns):
+               if slots[index][side] in supplies and slots[index][side] != SUPPLY[side]}
+    spans = {}
+    for index in diffusions:
         for side in ("p", "n"):
             net = slots[index][side]
-            if net and (net != SUPPLY[side] or net in crossed):
-                spans.setdefault(net, []).append([x, x])
+            if net and (net not in supplies or net in crossed):
+                spans.setdefault(net, []).append([index, index])
 
     # adjacent gates of one net are joined by poly, so their run is one span
     last = {}
-    gate_index = 0
     for index, slot in enumerate(slots):
         if slot["type"] != "gate":
             if slot["type"] == "break":
                 last = {}
             continue
-        place = gates[gate_index]
-        gate_index += 1
-        x = place["left"] + place["length"] / 2
         following = {}
         for net in {slot[side]["gate"] for side in ("p", "n") if slot[side]}:
             if net in last:
-                last[net][1] = x
+                last[net][1] = index
             else:
-                last[net] = [x, x]
+                last[net] = [index, index]
                 spans.setdefault(net, []).append(last[net])
             following[net] = last[net]
         last = following
     routed = {net for net, found in spans.items() if len(found) > 1 or net in ports}
 
-    def passes(net, x):
+    # a net passes a column between the end of its first span and the start of its last, unless one of its gate
+    # runs covers the column
+    passing = [0] * (len(slots) + 1)
+    covered = set()
+    bounds = {}
+    for net in routed:
         found = spans[net]
-        return (any(high < x - 1e-9 for _, high in found) and any(low > x + 1e-9 for low, _ in found)
-                and not any(low < x - 1e-9 and high > x + 1e-9 for low, high in found))
+        low, high = min(end for _, end in found), max(start for start, _ in found)
+        if high - low < 2:
+            continue
+        bounds[net] = (low, high)
+        passing[low + 1] += 1
+        passing[high] -= 1
+        for start, end in found:
+            for index in range(max(start, low) + 1, min(end, high)):
+                if slots[index]["type"] == "diffusion":
+                    covered.add((net, index))
+                    passing[index] -= 1
+                    passing[index + 1] += 1
 
-    # nets that pass each diffusion column in metal, and the tracks left to them there, where a net of columns in
-    # both strips needs one link between them and a Metal2 row over the column takes one more net
+    # nets that pass each diffusion column in metal, and the tracks that cross it there, where a column with one
+    # net in both strips joins them through the gap in Metal1 and so leaves the gap tracks no way across
     demand = {}
-    linked = set()
-    for index, x in zip(diffusions, columns):
+    count = 0
+    position = 0
+    rows = int(geometry.rules.metal2_rows)
+    most = int(geometry.rules.most_tracks)
+    for index in diffusions:
+        while position <= index:
+            count += passing[position]
+            position += 1
         slot = slots[index]
-        own = {slot["p"], slot["n"]}
-        passing = sum(1 for net in routed if net not in own and passes(net, x))
-        link = int(slot["p"] == slot["n"] and slot["p"] in routed and slot["p"] not in linked)
-        if link:
-            linked.add(slot["p"])
+        own = 0
+        for net in {slot["p"], slot["n"]}:
+            if net in bounds and bounds[net][0] < index < bounds[net][1] and (net, index) not in covered:
+                own += 1
+        linked = slot["p"] == slot["n"] and slot["p"] in routed
         free = sum(1 for side in ("p", "n") if slot[side] in (None, SUPPLY[side]) or slot[side] not in routed)
-        demand[index] = (passing + link, len(geometry.gap_tracks) + free + 1)
+        demand[index] = (count - own, min(most, (0 if linked else len(geometry.gap_tracks)) + free + rows))
     return demand
 
 
-def routing_room(slots, geometry, ports):
-    # a column whose passing nets outnumber its tracks gets a site of room beside it for each one more
-    rooms = {}
-    for index, (need, tracks) in routing_demand(slots, geometry, ports).items():
-        if need > tracks:
-            rooms[index] = round((need - tracks) * geometry.site, 6)
-    return rooms
+def excess(demand):
+    return sum(max(0, need - tracks) for need, tracks in demand.values())
 
 
 def diffusion(p, n):
@@ -563,7 +762,7 @@ def check_connections(stick):
         raise StickError(f"{cell}: the stick diagram cannot be read: {error!r}") from None
 
 
-def build(cell, geometry):
+def build(cell, geometry, enable=(), labels=(), margin=0):
     for port in SUPPLY.values():
         if port not in cell.ports:
             raise StickError(f"{cell.name}: the port {port} is missing")
@@ -594,21 +793,34 @@ def build(cell, geometry):
         breaks += inner
         ordered.append((sequence, joined))
 
-    slots = []
     inputs = {d.gate for d in cell.devices} & set(cell.ports)
     inputs -= {net for d in cell.devices for net in (d.drain, d.source)}
-    for index, flip in arrange(ordered, geometry.rules.most_ordered_stages, inputs):
-        sequence, joined = ordered[index]
-        if flip:
-            sequence, joined = reverse(sequence), [True] + list(reversed(joined[1:]))
-        breaks += add_stage(slots, sequence, joined, index)
+    missing = sorted(set(enable) - {net for d in cell.devices for net in (d.gate, d.drain, d.source)})
+    if missing:
+        raise StickError(f"{cell.name}: the enable nets {', '.join(missing)} are not in the netlist")
 
-    for index, room in routing_room(slots, geometry, cell.ports).items():
-        slots[index]["room"] = room
-    columns, _ = geometry.place(slots)
-    sites = geometry.sites_for(geometry.first_column, columns[-1])
-    if sites > geometry.rules.most_sites:
-        raise StickError(f"{cell.name}: {sites} sites, more than {int(geometry.rules.most_sites)}")
+    # the exhaustive order of a short cell, or the netlist order of a long one, is where the search starts
+    r = geometry.rules
+    start = arrange(ordered, r.most_ordered_stages, inputs)
+
+    placer = Placer(ordered, geometry, cell.ports, inputs, enable)
+    least = placer.least_sites()
+    if least > r.most_sites:
+        raise StickError(f"{cell.name}: {least} sites at least, more than {int(r.most_sites)}")
+    placement, _ = search_placement(start, placer.cost, int(r.placement_seed), int(r.placement_moves), geometry.site)
+    before, after = placer.exact(start), placer.exact(placement)
+    if after.excess:
+        raise StickError(
+            f"{cell.name}: {after.excess} passing nets more than the tracks that cross their columns, "
+            f"in the best order after {int(r.placement_moves)} moves"
+        )
+    slots, added = place_stages(ordered, placement)
+    breaks += added
+    lengths, columns = net_lengths(slots, geometry, set(enable))
+    devices = geometry.sites_for(geometry.first_column, columns[-1])
+    sites = devices + margin
+    if sites > r.most_sites:
+        raise StickError(f"{cell.name}: {sites} sites, more than {int(r.most_sites)}")
 
     stick = {
         "cell": cell.name,
@@ -628,11 +840,40 @@ def build(cell, geometry):
         "gate_columns": sum(1 for s in slots if s["type"] == "gate"),
         "breaks": breaks,
         "pitch": geometry.pitch,
+        "device_sites": devices,
+        "margin_sites": margin,
         "predicted_sites": sites,
         "predicted_width": round(sites * geometry.site, 6),
+        "placement": {
+            "before": vars(before),
+            "after": vars(after),
+            "enable": {net: lengths[net] for net in enable},
+        },
+        "labels": list(labels),
     }
     check_connections(stick)
     return stick
+
+
+def cell_entry(path, name):
+    if path is None:
+        return (), (), 0
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StickError(f"cannot read the cell table {path}: {error}") from None
+    entry = table.get(name, {})
+    found = []
+    for key in ("enable", "labels"):
+        nets = entry.get(key, [])
+        if not isinstance(nets, list) or not all(isinstance(net, str) for net in nets):
+            raise StickError(f"{path}: {key} of {name} is not a list of net names")
+        found.append(tuple(nets))
+    margin = entry.get("margin", 0)
+    if not isinstance(margin, int) or isinstance(margin, bool) or margin < 0:
+        raise StickError(f"{path}: margin of {name} is not a whole number of sites")
+    return found[0], found[1], margin
 
 
 def svg(stick, geometry):
@@ -692,6 +933,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("json")
     parser.add_argument("svg")
+    parser.add_argument("--table", help="cell table whose entry for the cell may name enable nets and labels")
     args = parser.parse_args(argv)
 
     start = time.perf_counter()
@@ -700,7 +942,8 @@ def main(argv=None):
         cells = read_cdl(args.cdl)
         if args.cell not in cells:
             raise StickError(f"{args.cdl} has no subcircuit {args.cell}")
-        stick = build(cells[args.cell], geometry)
+        enable, labels, margin = cell_entry(args.table, args.cell)
+        stick = build(cells[args.cell], geometry, enable, labels, margin)
     except (StickError, NetlistError, GeometryError, RuleTableError) as error:
         print(f"wisket.stick: {error}", file=sys.stderr)
         return 1
@@ -710,7 +953,14 @@ def main(argv=None):
     Path(args.svg).write_text(svg(stick, geometry))
     for line in roundings(stick):
         print(line)
-    print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted, "
+    for when in ("before", "after"):
+        cost = stick["placement"][when]
+        print(f"{args.cell}: placement cost {when} the search: {cost['excess']} passing nets over the tracks, "
+              f"{cost['sites']} sites, {cost['edges']} input edges closed, {cost['enable']:g} um of enable nets")
+    for net, length in stick["placement"]["enable"].items():
+        print(f"{args.cell}: enable net {net} spans {length:g} um")
+    print(f"{args.cell}: {stick['gate_columns']} gate columns, {stick['predicted_sites']} sites predicted "
+          f"({stick['device_sites']} of devices and {stick['margin_sites']} of margin), "
           f"in {time.perf_counter() - start:.2f} s")
     return 0
 
