@@ -9,8 +9,9 @@ charge of its output X into node A, the gate of its output PMOS, on every
 falling edge. It follows A Low Power Charge-Recycling CMOS Clock Buffer,
 section 2, re-sized for 1.2 V sg13_lv devices, with the changes of Wisket
 architecture, section Clock buffers of the study. Its schematic is
-``hdl/CRBUF_X16.py``, which has 47 devices. The cell is not drawn yet, so it
-has no layout, LEF, Liberty or Verilog.
+``hdl/CRBUF_X16.py``, which has 47 devices. The layout tool draws it at
+65 sites, as section Layout describes. It has a layout and a LEF, and its
+Liberty and Verilog are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +111,10 @@ the reverse.
      - input_inverted, input_buffered
 
 The enable NAND drives the bridge gate. Its inputs are in the table below.
-Its four NMOS of 0.8 um are in series, with ``shape_pn`` at the foot, so it
-turns the bridge on slowly. Its PMOS on ``tap_pp`` and ``tap_np`` are 1.2 um
+Its four NMOS of 0.74 um are in series, with ``shape_pn`` at the foot, so it
+turns the bridge on slowly. Its PMOS on ``tap_pp`` and ``tap_np`` are 1.12 um
 and those on ``sense`` and ``shape_pn`` are 0.3 um, so the PP and N sides
-turn the bridge off fast. The X sense is two minimum inverters of 0.15 um,
+turn the bridge off fast. Each of its devices fits one finger of its strip. The X sense is two minimum inverters of 0.15 um,
 from X to ``sense_inverted`` and ``sense``.
 
 .. list-table::
@@ -195,13 +196,69 @@ and crowbar testbenches on earlier sizings, which are not kept.
    * - NN of 1.0 um and a slower NN shaper
      - NN turned on 90 ps before NP turned off on the rising edge, for
        3.9 fC of crowbar charge in the stage of node B.
-   * - Bridge of 3 um in place of 2 um, and NAND stack of 0.8 um
+   * - Bridge of 3 um in place of 2 um, and NAND stack of 0.8 um in place of
+       0.3 um
      - In a trial with a shorter window, the bridge gate fell only to 0.4 V
        and node A reached 0.2 V before the taps closed the bridge, so P was
        still on when N turned on. A wider bridge and a stronger stack charge
        node A sooner after the bridge opens.
+   * - NAND stack of 0.74 um and PMOS on ``tap_pp`` and ``tap_np`` of
+       1.12 um, in place of 0.8 um and 1.2 um
+     - With two fingers each, every input of the NAND stood twice in its gate
+       order and crossed the NAND's own columns, and the placement search
+       found no order without passing nets over the tracks. With one finger
+       each, the NAND takes four gate columns. The overlap run on the
+       schematic reads a nominal gap of 63.9 ps (typical) and 114.2 ps (slow)
+       at its worst point against 61.6 ps and 110.1 ps before.
 
-The stick step with the devices in the order of the netlist predicts
-168 sites and stops at its limit of 160, in a run on commit a57e87a. The
-area target of CRBUF_X16 is 62 sites. Placing its stages is the work of the
-layout issue.
+Layout
+------
+
+The layout tool draws CRBUF_X16 from ``hdl/CRBUF_X16.py`` at 65 sites,
+3.78 um by 31.2 um, or 117.94 um2 inside its placement boundary. The stick
+step predicts 65 sites, all of them device columns and breaks, with no margin.
+The area target of 62 sites (113.4 um2, 2.50 times sg13g2_buf_16) is a stretch
+row and is missed by three sites. The P and N output devices are folded into
+13 fingers each and paired in split columns, with the bridge beside them on
+the strap of its gate.
+
+The placement search of Row template, section Placement search, orders the
+19 stages. From left to right they are the NN shaper, the input buffer, the NP
+and PP shapers, the NN driver, the NP tap, the node B drivers NP and NN, the PN
+shaper, the NP driver and delay, the PP tap and delay, the enable NAND, the
+second sense inverter, the PN and PP drivers, the output stage with PP, PN and
+the bridge, and the first sense inverter at the right edge. Netlist order
+leaves 41 passing nets over the tracks, and the search none. The stick step
+prints the enable net lengths below, 35.0 um in all against 101.3 um in the
+netlist order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Enable net
+     - Length (um)
+   * - ``bridge_gate``
+     - 7.625
+   * - ``sense``
+     - 0.765
+   * - ``tap_pp``
+     - 2.455
+   * - ``tap_np``
+     - 7.765
+   * - ``shape_pn``
+     - 7.705
+   * - ``gate_pp``
+     - 1.275
+   * - ``gate_pn``
+     - 3.685
+   * - ``gate_np``
+     - 1.905
+   * - ``gate_nn``
+     - 1.815
+
+Node A, node B, the bridge gate and the gates of PP, PN, NP and NN carry
+Metal1 labels, as ``hdl/library.toml`` lists them. The cell passes drc, lvs,
+pex, lef, abutment and original in the library sign-off. The fault
+``bridge_gate_cell`` draws the layout with the bridge gate on ``sense`` and
+leaves the schematic as it is, and lvs fails on it. The overlap, crowbar and
+monotonic testbenches do not run on the extracted cell yet.

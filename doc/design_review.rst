@@ -256,7 +256,10 @@ Findings
        drawn at its predicted 33 sites, 59.875 um2 inside its placement
        boundary against the target of 72.576 um2 (1.32 x kit), and its area
        stretch row reads 71.645 um2 at the bounding box with the NWell
-       overhang. CRBUF_X16 is not written yet.
+       overhang. CRBUF_X16 is drawn at its predicted 65 sites, 117.94 um2
+       inside its placement boundary against the target of 113.4 um2, which
+       its stretch row misses. The widths are those of the cases run named
+       under States.
    * - 10
      - Binding energy savings cannot be met
      - A conventional X16 output stage conducts only 0.98 fC of crowbar charge
@@ -481,6 +484,72 @@ Findings
        rounds to 0.30 um and is kept, 0.297 um is refused
        (``tests/test_stick.py``).
      - Built and run.
+   * - U1
+     - Routing room is counted as width, but the shortage is horizontal tracks
+     - Room beside a column adds Metal2 columns, not a track across it. A
+       held-out netlist of the CRBUF_X16 class failed to route with 8 sites
+       of room for 11 passing nets.
+     - high
+     - The cost of an order is the excess of passing nets over the tracks
+       that cross each column. An order with any excess is not drawn, and the
+       predicted width is the device columns plus the margin of the cell
+       table.
+     - Placement tests in ``tests/test_stick.py``: a column at and one past
+       its tracks, an order known by hand, two netlist orders that reach one
+       cost, the count of moves, and an order with excess refused. Drawn
+       widths against the prediction in ``make cases``.
+     - Built and run. CRBUF_X16 is drawn at its predicted 65 sites with no
+       margin. The dense case CRBUF_CHAINS_X16 is drawn at its predicted
+       width and CRBUF_CONTROL_X8 three sites wider, a listed miss. The
+       figures are those of the cases run named under States.
+   * - U2
+     - The cost does not lead to the placement that the plan prescribed
+     - Every order under 64 sites of the held-out netlist sends chain nets
+       across the output columns.
+     - high
+     - No arrangement is prescribed. The search prefers short enable nets and
+       is judged by the drawn width and the enable net lengths.
+     - The drawn width of CRBUF_X16 in ``make cases``, with the enable net
+       lengths that the stick step prints.
+     - Built and run. The enable nets of CRBUF_X16 take 35.0 um in all after
+       the search against 101.3 um in netlist order. Their lengths are in
+       CRBUF_X16, section Layout. At most two nets pass a column of the 13
+       output fingers, and up to five pass the columns of PP, PN and the
+       bridge beside them.
+   * - U3
+     - The enable nets are long, and their capacitance moves the gap
+     - At 0.07 to 0.09 fF/um, 1 fF on ``tap_pp`` and ``gate_pp`` moves the
+       lead of the PP side by about 30 ps at the typical corner.
+     - medium
+     - The search prefers short enable nets, and the overlap rows are judged
+       on the extracted cell of the drawn placement.
+     - Overlap testbench on the extracted CRBUF_X16 at both corners in
+       30 samples.
+     - Part built. The stick step prints each enable net's length. The
+       overlap testbench does not run on the extracted cell yet.
+   * - U4
+     - Making a port's own Metal2 an obstruction spoils access to that pin
+     - With the rest of a pin's Metal2 made an obstruction, a one-instance
+       route kept a Metal2 area violation at the landing.
+     - medium
+     - Metal2 that a via joins to a port stays in that pin. Each pin place of
+       the track router carries a Metal2 keep-out of the track width and the
+       least area over both landings, which other nets' Metal2 keeps the
+       Metal2 space from.
+     - The pin-access test in ``tests/test_layout.py`` with spacing and area,
+       on every library cell and case, and its unit tests at and 5 nm past
+       the space and the area.
+     - Built and run. All four library cells pass. Six topology cases stay
+       listed misses with the pins that fail.
+   * - U5
+     - The area target is set on a netlist that must still change
+     - The held-out netlist with a fourth NAND input took 59 device sites.
+     - low
+     - The target stays at 62 sites as a stretch row, and the README gives the
+       device and margin sites.
+     - Area stretch row of CRBUF_X16 in every sign-off run.
+     - Built and run. CRBUF_X16 takes 65 device sites and no margin,
+       117.94 um2 against the stretch target of 113.4 um2.
 
 States
 ------

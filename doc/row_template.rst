@@ -96,22 +96,33 @@ Pin tracks
 Pins are Metal1 shapes, and the routing tracks are those of the kit's
 technology LEF. Every signal pin covers at least one Metal2 track at x = k
 times the Metal2 pitch, with k from 1 to the number of sites less one, and
-spans at least two Metal1 tracks there with room for a Via1 landing whose
-Metal2 pad stays off the Metal2 of other nets. The tracks at k = 0 and at the
-last site lie on the cell edges, inside the edge keep-out, and are not
-counted. The track router of the topology cases does not yet keep other nets'
-Metal2 off the pins, and ten of those cases are listed misses of this test in
-``tests/test_layout.py``.
+spans at least two Metal1 tracks there with room for a clear Via1 landing on
+each. A landing is clear when a Metal2 rectangle of the Metal2 width on that
+track, holding the landing's Metal2 pad and of at least the Metal2 least area,
+keeps the Metal2 space from the Metal2 of every other net in the LEF, that is
+from the obstructions and from the other pins. A block router can then land a
+via there and draw a Metal2 pad of the least area around it. The tracks at
+k = 0 and at the last site lie on the cell edges, inside the edge keep-out,
+and are not counted. The track router does not find clear landings for every
+pin of six topology cases at the width of their stick diagrams, and these
+cases are listed misses of this test in ``tests/test_layout.py``.
 
 Metal2 is drawn in a cell only where Metal1 cannot close a net. The LEF
 declares the Metal2 that a via joins to a port's Metal1 as part of that pin,
 and any other Metal2 as an obstruction. A router cannot reach a pin through
 an obstruction of the pin's own net, and the block's router found no access
-point on SCEBUF_X16/A while the Metal2 of A was an obstruction. Inner nets that a testbench reads carry a
-Metal1 text label with their schematic name in the top cell. These are node A,
-node B, the bridge gate and the gates of P, N, PP, PN, NP and NN. The labels
-are needed because ``signoff`` keeps only labelled net names when it extracts
-a faulted layout.
+point on SCEBUF_X16/A while the Metal2 of A was an obstruction.
+
+Inner nets that a testbench reads carry a Metal1 text label with their
+schematic name in the top cell. For CRBUF_X16 these are node A, node B, the
+bridge gate and the gates of P, N, PP, PN, NP and NN. The labels are needed
+because ``signoff`` keeps only labelled net names when it extracts a faulted
+layout. The cell table ``hdl/library.toml`` names them under ``labels``, the
+stick diagram carries the list, and the layout step puts each label at the
+centre of the largest Metal1 rectangle of its net. The layout step stops where
+a labelled net has no Metal1. In the LEF the Metal1 of a labelled inner net is
+an obstruction, and a label of any other net that is no port stops the
+abstract step.
 
 Edge keep-out
 -------------
@@ -359,10 +370,15 @@ to either side of one, where the poly beside it leaves room. The Metal1 of a
 gate contact takes its end caps along x, so that it lies within the gap track
 at its height. The contacts of split runs are placed before routing, each at
 the end nearer the rest of its net. A pin may stand on any Metal2 track over
-two adjacent rows of the Metal1 pitch. A supply net that stands in the other
-strip, such as VDD on the source of a feedback NMOS, takes the columns that tie
-it to its rail as terminals instead of a pin, and its rail stays its pin. Such
-a cell never takes the bars.
+two adjacent rows of the Metal1 pitch. A place more than one Metal2 pitch
+beyond the outermost terminal of its net costs as much as the wire that would
+take the pin there. Each place of a pin carries a keep-out,
+a Metal2 rectangle of the track width on that track that holds the Metal2 pads
+of both landings and has the Metal2 least area, which makes it 0.72 um long.
+The keep-out is not drawn. A supply net that stands in the other strip, such as
+VDD on the source of a feedback NMOS, takes the columns that tie it to its rail
+as terminals instead of a pin, and its rail stays its pin. Such a cell never
+takes the bars.
 
 Every node, via, gate contact place and pin place is a resource, and two
 resources conflict where their shapes on one layer come nearer than the spacing
@@ -372,17 +388,33 @@ its terminals one at a time along the cheapest path from what it already holds.
 A resource costs its length plus its history cost, times one plus the present
 factor times the number of resources of other nets that it conflicts with. The
 present factor starts at 0.3 and grows by 5 % each round, and every resource
-still shared at the end of a round adds to its history. The first round in
-which no resource is shared ends the routing. The contacts and vias of one net
-keep Cnt.b and V1.b from each other as well, and the poly of a gate contact
-overlaps the poly of its own net or keeps Gat.b from it. A net that still
-shares a resource after the last round stops the layout, and the error names
-the net, the other nets, the layer and the place.
+still shared at the end of a round adds to its history. The contacts and vias
+of one net keep Cnt.b and V1.b from each other as well, and the poly of a gate
+contact overlaps the poly of its own net or keeps Gat.b from it. A net that
+still shares a resource after the last round stops the layout, and the error
+names the net, the other nets, the layer and the place.
+
+The first round in which no resource is shared settles the routing. A pin is
+covered where the Metal2 of another net comes nearer than the Metal2 space to
+the keep-out of its place. From the settled round on, keep-outs conflict with
+the Metal2 of other nets as well, for at most twenty more rounds, even past the
+last routing round, and of the rounds that share nothing the one with the
+fewest covered pins is kept. In these rounds a pin pays nothing for standing
+beyond the reach of its terminals. The search ends early at a round without
+covered pins, and after the fifteenth round in a row that shares nothing and
+covers no fewer pins than the kept one. Then the
+net of each pin that is still covered and the nets over its keep-out are routed
+again among themselves for at most ten rounds, with the keep-outs counting and
+all other nets held where they are. Their new routes are kept where they settle
+without sharing or covering. The keep-outs thus never make the negotiation
+fail, and a pin that stays covered is drawn as routed.
 
 Once routed, the cell is drawn and checked for spacing, width and shorts on
 Metal1, Metal2, Via1 and GatPoly. Gaps of less than a space within a net are
 filled first, and a piece below its least area is lengthened, or one of its
-parts is, where it keeps clear of other nets.
+parts is, where it keeps clear of other nets and of the keep-outs of the pins
+that are clear. The check also stops the layout where the Metal2 of another net
+comes nearer than the Metal2 space to such a keep-out.
 
 When the routing or the check fails, the layout step tries again, up to eight
 times in all. Where at least half of the places of failure lie within two sites

@@ -30,17 +30,21 @@ def rules(geometry):
 
 CASES = ["AOI21_X1", "BRIDGE", "BUF3", "NAND2_X1", "NAND3_X1", "SPLIT", "WEAK", "MINIMUM_CHAIN",
          "NARROW_BUF", "SHAPER_CHAIN", "SHAPER_NARROW_N", "SHAPER_NARROW_P", "SHAPER_WEAK_N", "SHAPER_WEAK_P",
-         "CHAINS_CORE_X16", "CLKINV", "CRBUF_CORE_X4", "FA_X1", "SCHMITT_X1", "TGMUX2", "XOR2"]
+         "CHAINS_CORE_X16", "CLKINV", "CRBUF_CHAINS_X16", "CRBUF_CONTROL_X8", "CRBUF_CORE_X4", "FA_X1",
+         "SCHMITT_X1", "TGMUX2", "XOR2"]
 
-# listed misses: the routing demand of the stick step counts too few tracks for the enable NAND and bridge of the
-# output core, for the inner nets of the doubled XOR2 stacks and for the supplies that the Schmitt trigger's
-# feedback devices take into the other strip, so the draw step adds room
-WIDER_THAN_PREDICTED = {"cases/CRBUF_CORE_X4", "cases/SCHMITT_X1", "cases/XOR2"}
+# listed misses: the stick step counts the nets that pass each column against the tracks that cross it, but not
+# the room that the gate contacts and vias of a dense stage take beside its columns, so the track router closes
+# these cases only after the draw step has added room
+WIDER_THAN_PREDICTED = {f"cases/{name}" for name in ("CHAINS_CORE_X16", "CLKINV", "CRBUF_CONTROL_X8", "CRBUF_CORE_X4",
+                                                     "FA_X1", "SCHMITT_X1", "TGMUX2", "XOR2")}
 
-# listed misses: the track router runs the Metal2 of another net over the via landings of a pin, so fewer
-# than two landings on the cell's tracks stay free, and a block router must reach the pin off those tracks
-LANDINGS_COVERED = {f"cases/{name}" for name in ("BUF3", "MINIMUM_CHAIN", "NARROW_BUF", "CHAINS_CORE_X16", "CLKINV",
-                                                 "CRBUF_CORE_X4", "FA_X1", "SCHMITT_X1", "TGMUX2", "XOR2")}
+# listed misses: at the width that the draw step reaches, the track router finds no routing that keeps the Metal2
+# of other nets a space from the landings of every pin, neither in the rounds after the routing settles nor by
+# routing the nets at a covered pin again among themselves, so fewer than two clear landings stay on the cell's
+# tracks for Z and CK of CLKINV, X, PPG, PNG, NNG and NPG of CRBUF_CORE_X4, A of FA_X1 and S, A, B and Z of TGMUX2,
+# where the Metal2 of other pins crosses them, and a block router must reach these pins off those tracks
+LANDINGS_COVERED = {f"cases/{name}" for name in ("CLKINV", "CRBUF_CORE_X4", "FA_X1", "TGMUX2")}
 
 
 class Drawn(tuple):
@@ -56,21 +60,6 @@ def read_drawn(folder, name):
     return drawn
 
 
-def lef_obstructions(path, layer):
-    boxes, inside, current = [], False, None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["OBS"]:
-            inside = True
-        elif inside and words[:1] == ["END"]:
-            inside = False
-        elif inside and words[:1] == ["LAYER"]:
-            current = words[1]
-        elif inside and words[:1] == ["RECT"] and current == layer:
-            boxes.append(db.Box(*(round(float(value) * 1000) for value in words[1:5])))
-    return db.Region(boxes)
-
-
 # the views and cases that make built, not a second drawing of them
 @pytest.fixture(scope="module", params=LIBRARY + [f"cases/{name}" for name in CASES])
 def drawn(request):
@@ -81,7 +70,8 @@ def drawn(request):
 @pytest.fixture
 def landed(drawn, request):
     if request.node.callspec.params["drawn"] in LANDINGS_COVERED:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: Metal2 of another net over a pin"))
+        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason="listed miss: Metal2 of another net at a pin's landings"))
     return drawn
 
 
@@ -116,37 +106,139 @@ def test_boundary_is_whole_sites(drawn, rules):
 
 # pins
 
-def test_signal_pins_take_a_via_on_two_tracks(landed, rules):
-    stick, layout, cell = landed
+class GarbledLef(Exception):
+    pass
+
+
+# statements that the Metal2 reader passes over, by the block they stand in
+LEF_STATEMENTS = {"file": {"VERSION", "BUSBITCHARS", "DIVIDERCHAR"},
+                  "MACRO": {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE"},
+                  "PIN": {"DIRECTION", "USE", "SHAPE"}}
+
+# blocks that the Metal2 reader opens, by the block they stand in, their keyword and their number of words
+LEF_BLOCKS = {("file", "MACRO", 2), ("MACRO", "PIN", 2), ("PIN", "PORT", 1), ("MACRO", "OBS", 1)}
+
+
+def lef_metal2(path, cell):
+    # The Metal2 rectangles of each pin go under its name and those of the obstructions under None. Any line
+    # that is not read stops the reading, so that a garbled LEF cannot pass for one without obstructions.
+    found, blocks, layer, macros = {}, [("file", None)], None, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        where = f"{path}, line {number}: {line.strip()}"
+        if not words:
+            continue
+        if not blocks:
+            raise GarbledLef(f"{where} stands after END LIBRARY")
+        kind, name = blocks[-1]
+        if words[0] == "END":
+            if words[1:] != {"file": ["LIBRARY"], "MACRO": [name], "PIN": [name]}.get(kind, []):
+                raise GarbledLef(f"{where} does not close the {kind}")
+            blocks.pop()
+        elif (kind, words[0], len(words)) in LEF_BLOCKS:
+            blocks.append((words[0], {"PORT": name, "OBS": None}.get(words[0], words[-1])))
+            layer = None
+            if words[0] == "MACRO":
+                macros.append(words[1])
+        elif kind in ("PORT", "OBS") and words[0] == "LAYER" and words[2:] == [";"]:
+            layer = words[1]
+        elif kind in ("PORT", "OBS") and words[0] == "RECT" and layer and len(words) == 6 and words[5] == ";":
+            try:
+                box = db.Box(*(round(float(value) * 1000) for value in words[1:5]))
+            except ValueError:
+                raise GarbledLef(f"{where} is not a rectangle") from None
+            if layer == "Metal2":
+                found.setdefault(name, []).append(box)
+        elif words[0] not in LEF_STATEMENTS.get(kind, ()) or words[-1] != ";":
+            raise GarbledLef(f"{where} is not read")
+    if blocks:
+        raise GarbledLef(f"{path} ends before END LIBRARY")
+    if macros != [cell]:
+        raise GarbledLef(f"{path} holds the macros {macros}, not {cell} alone")
+    return found
+
+
+def landing_is_clear(x, y, others, rules):
+    # Some Metal2 rectangle of the track width on the column, holding the via's pad and of at least the least
+    # area, keeps the Metal2 space from the Metal2 of every other net. The rectangle slides along the column on
+    # the manufacturing grid.
+    half = nm(rules.metal2_width) // 2
+    pad = nm(rules.via1_size / 2 + rules.metal2_via1_endcap)
+    space = nm(rules.metal2_space)
+    step = nm(rules.grid)
+    least = -(-round(rules.metal2_area * 1e6) // (2 * half * step)) * step
+    near = [box for box in others if max(box.left - x - half, x - half - box.right) < space]
+    for bottom in range(y + pad - least, y - pad + step, step):
+        rectangle = db.Box(x - half, bottom, x + half, bottom + least)
+        if all(max(box.left - rectangle.right, rectangle.left - box.right, 0) ** 2
+               + max(box.bottom - rectangle.top, rectangle.bottom - box.top, 0) ** 2 >= space ** 2
+               for box in near):
+            return True
+    return False
+
+
+def pin_landings(drawn, rules):
+    # for each signal pin, the most Via1 landings that one Metal2 column takes on the pin's tracks, each with its
+    # Metal1 landing box inside the pin and clear of the Metal2 of other nets in the LEF
+    stick, layout, cell = drawn
     sites = boundary_width(layout, cell, rules) // nm(rules.site_width)
     half = nm(rules.via1_size / 2 + rules.metal1_via1_enclosure)
     end = nm(rules.via1_size / 2 + rules.metal1_via1_endcap)
-
-    # the landing's Metal2 pad stays off the Metal2 of other nets
-    pad_half = nm(rules.via1_size / 2)
-    pad_end = nm(rules.via1_size / 2 + rules.metal2_via1_endcap)
-    blocked = lef_obstructions(landed.folder / "lef" / f"{cell.name}.lef", "Metal2")
-    rows = range(1, int(rules.row_height / rules.metal1_pitch) + 1)
+    metal2 = lef_metal2(drawn.folder / "lef" / f"{cell.name}.lef", cell.name)
+    tracks = [j * nm(rules.metal1_pitch) for j in range(1, int(rules.row_height / rules.metal1_pitch) + 1)]
     pins = db.Region(shapes(layout, cell, rules, "metal1_pin"))
     signals = [port for port in stick["ports"] if port not in stick["supplies"].values()]
 
-    checked = set()
+    found = {}
     for label in shapes(layout, cell, rules, "metal1_text").each():
         if label.text_string not in signals:
             continue
         pin = pins.interacting(db.Region(db.Box(label.text_pos, label.text_pos).enlarged(1)))
-        best = 0
+        others = [box for owner, boxes in metal2.items() if owner != label.text_string for box in boxes]
+        counts = [0]
         for k in range(1, sites):
             x = k * nm(rules.metal2_pitch)
-            landings = [
-                db.Box(x - half, y - end, x + half, y + end)
-                for y in (j * nm(rules.metal1_pitch) for j in rows)
-                if (blocked & db.Region(db.Box(x - pad_half, y - pad_end, x + pad_half, y + pad_end))).is_empty()
-            ]
-            best = max(best, sum((db.Region(box) - pin).is_empty() for box in landings))
-        assert best >= 2, label.text_string
-        checked.add(label.text_string)
-    assert checked == set(signals)
+            counts.append(sum((db.Region(db.Box(x - half, y - end, x + half, y + end)) - pin).is_empty()
+                              and landing_is_clear(x, y, others, rules) for y in tracks))
+        found[label.text_string] = max(counts)
+    return signals, found
+
+
+def test_signal_pins_take_a_via_on_two_tracks(landed, rules):
+    signals, found = pin_landings(landed, rules)
+    assert sorted(found) == sorted(signals)
+    assert {pin: count for pin, count in found.items() if count < 2} == {}
+
+
+# the landing condition on hand-made geometry
+
+LANDING = (960, 1680)
+
+
+@pytest.mark.parametrize("nearer, clear", [(0, True), (5, False)])
+def test_landing_keeps_the_metal2_space(rules, nearer, clear):
+    x, y = LANDING
+    edge = x + nm(rules.metal2_width) // 2 + nm(rules.metal2_space) - nearer
+    beside = [db.Box(edge, 0, edge + 200, 3780)]
+    assert landing_is_clear(x, y, beside, rules) is clear
+
+
+@pytest.mark.parametrize("shorter, clear", [(0, True), (5, False)])
+def test_landing_keeps_the_least_metal2_area(rules, shorter, clear):
+    # other nets' Metal2 above and below the landing leaves it a free column of just the least area, or 5 nm less
+    x, y = LANDING
+    half, space = nm(rules.metal2_width) // 2, nm(rules.metal2_space)
+    least = round(rules.metal2_area * 1e6) // (2 * half)
+    low = y - least // 2 - space
+    high = low + space + least - shorter + space
+    column = [db.Box(x - half, low - 400, x + half, low), db.Box(x - half, high, x + half, high + 400)]
+    assert 2 * half * least == round(rules.metal2_area * 1e6)
+    assert landing_is_clear(x, y, column, rules) is clear
+
+
+def test_landing_under_metal2_of_another_net_is_not_clear(rules):
+    x, y = LANDING
+    assert not landing_is_clear(x, y, [db.Box(x - 1000, y - 100, x + 1000, y + 100)], rules)
 
 
 # abstract errors
@@ -236,6 +328,53 @@ def test_abstract_refuses_a_port_without_label(tmp_path, rules):
     labels = [label for label in LABELS if label[0] != "A"]
     with pytest.raises(LefError, match="port A has no labelled Metal1"):
         abstract(small_gds(tmp_path / "inv.gds", rules, labels), STICK, rules)
+
+
+# the Metal2 of a LEF
+
+@pytest.fixture
+def small_lef(tmp_path, rules):
+    gds = second_metal(small_gds(tmp_path / "inv.gds", rules), rules, [(300, 1300)], (200, 1150, 1240, 1450))
+    gds = second_metal(gds, rules, [], (200, 2300, 1240, 2500))
+    path = tmp_path / "inv.lef"
+    path.write_text(abstract(gds, STICK, rules))
+    return path
+
+
+def test_lef_metal2_of_pins_and_obstructions(small_lef):
+    assert lef_metal2(small_lef, "INV") == {"A": [db.Box(200, 1150, 1240, 1450)], None: [db.Box(200, 2300, 1240, 2500)]}
+
+
+@pytest.mark.parametrize("damage", ["empty", "truncated", "short rectangle", "no number", "unknown line",
+                                    "other macro", "unclosed pin"])
+def test_garbled_lef_fails(small_lef, damage):
+    text = small_lef.read_text()
+    obstruction = "      RECT 0.2 2.3 1.24 2.5 ;"
+    damaged = {
+        "empty": "",
+        "truncated": text[:len(text) // 2],
+        "short rectangle": text.replace(obstruction, "      RECT 0.2 2.3 1.24 ;"),
+        "no number": text.replace(obstruction, "      RECT 0.2 2.3 1.24 2,5 ;"),
+        "unknown line": text.replace("  OBS", "  OBSTRUCTION"),
+        "other macro": text.replace("INV", "NAND"),
+        "unclosed pin": text.replace("  END A\n", ""),
+    }[damage]
+    assert damaged != text
+    small_lef.write_text(damaged)
+    with pytest.raises(GarbledLef):
+        lef_metal2(small_lef, "INV")
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_pin_landings_of_a_drawn_cell_need_its_lef(tmp_path, rules, damage):
+    drawn = read_drawn(BUILT / "cases", "NAND2_X1")
+    lef = (BUILT / "cases" / "lef" / "NAND2_X1.lef").read_text()
+    (tmp_path / "lef").mkdir()
+    if damage == "garbled":
+        (tmp_path / "lef" / "NAND2_X1.lef").write_text(lef.replace("END LIBRARY", ""))
+    drawn.folder = tmp_path
+    with pytest.raises(FileNotFoundError if damage == "missing" else GarbledLef):
+        pin_landings(drawn, rules)
 
 
 # drawn gates, as length by width in nm

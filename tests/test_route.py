@@ -11,7 +11,7 @@ from wisket.draw import Plan, add_room, plan_cell, track_terminals
 from wisket.draw import main as draw_main
 from wisket.geometry import Geometry
 from wisket.netlist import read_cdl
-from wisket.shapes import Box, DrawError
+from wisket.shapes import Box, DrawError, nm
 from wisket.stick import build
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -189,6 +189,75 @@ def test_negotiation_of_a_small_cell_ends_within_its_rounds(negotiation):
     routes = negotiation.run()
     assert 1 <= negotiation.rounds_taken <= router.ROUNDS
     assert negotiation.shared(routes) == []
+
+
+# pin landings kept clear
+
+def keep_out(shapes):
+    return next(box for layer, box in shapes if layer == "metal2_keep")
+
+
+def test_pin_options_keep_a_metal2_column_of_the_least_area(plan):
+    r = plan.r
+    half, step = nm(r.metal2_width) // 2, nm(r.grid)
+    options, _ = router.pin_options(plan, 0, plan.width)
+    for shapes in options:
+        landing = next(box for layer, box in shapes if layer == "metal1")
+        keep = keep_out(shapes)
+        x = (landing.left + landing.right) // 2
+        assert x % nm(r.metal2_pitch) == 0 and (keep.left, keep.right) == (x - half, x + half)
+        assert (keep.right - keep.left) * (keep.top - keep.bottom) >= round(r.metal2_area * 1e6)
+        assert keep.bottom <= landing.bottom and keep.top >= landing.top
+        assert keep.bottom % step == 0 and keep.top % step == 0
+
+
+def test_keep_out_conflicts_with_other_metal2_nearer_than_its_space(negotiation):
+    tracks = negotiation.tracks
+    pin = next(resource for net, group in negotiation.terminals.items() for terminal, choices in group
+               if terminal.pin for resource, _, _ in choices[len(choices) // 2:])
+    keep = keep_out(tracks.resource_shapes(pin))
+    wires = [tracks.count + node for node in np.nonzero(tracks.second)[0].tolist()]
+    near = {wire for wire in wires if keep.gap(tracks.resource_shapes(wire)[0][1]) < 210}
+    assert near and near != set(wires)
+    assert set(tracks.keep_conflict.getrow(pin).indices.tolist()) & set(wires) == near
+    assert not set(tracks.conflict.getrow(pin).indices.tolist()) & near
+
+
+def test_negotiation_of_a_small_cell_clears_its_pins_and_draws_no_keep_out(negotiation):
+    plan = negotiation.plan
+    routes = negotiation.run()
+    assert negotiation.covered == [] and negotiation.shared(routes, keep=True) == []
+    negotiation.draw(routes)
+    kept = {(box.left, box.bottom, box.right, box.top) for _, _, box in negotiation.keep_outs}
+    assert len(kept) == len([net for net in plan.pins if net not in ("VDD", "VSS")])
+    assert not kept & {(box.left, box.bottom, box.right, box.top) for _, box in plan.shapes["metal2"]}
+    assert "metal2_keep" not in plan.shapes
+
+
+@pytest.mark.parametrize("gap, passes", [(210, True), (205, False)])
+def test_other_metal2_a_space_from_a_keep_out(plan, gap, passes):
+    keep_outs = [("metal2", "A", Box(860, 1110, 1060, 1830))]
+    plan.add("metal2", "B", Box(1060 + gap, 1000, 1260 + gap, 2000))
+    if passes:
+        router.check_keep_outs(plan, keep_outs, {"metal2": 210})
+    else:
+        with pytest.raises(router.RouteError, match=r"^NAND3_X1: metal2 of B comes nearer than 210 nm to the "
+                                                    r"landings of the pin A at x = 0.96 um$"):
+            router.check_keep_outs(plan, keep_outs, {"metal2": 210})
+
+
+def test_short_piece_grows_clear_of_a_keep_out(plan):
+    # the piece of B would grow down over the landings of A, since C leaves it too little room above
+    keep_outs = [("metal2", "A", Box(900, 1000, 1100, 1720))]
+    plan.add("metal2", "B", Box(900, 1930, 1100, 2130))
+    plan.add("metal2", "C", Box(700, 2440, 1300, 2640))
+    plain = Plan(plan.g, plan.stick, plan.first_column)
+    plain.shapes = {layer: list(shapes) for layer, shapes in plan.shapes.items()}
+    router.grow_small(plain, "metal2", 210, plan.r.metal2_area)
+    assert any(net == "B" and box.bottom < 1930 for net, box in plain.shapes["metal2"])
+    router.grow_small(plan, "metal2", 210, plan.r.metal2_area, keep_outs)
+    assert merged_area(plan, "metal2", "B")[0] >= 144000
+    router.check_keep_outs(plan, keep_outs, {"metal2": 210})
 
 
 # room for a cell that the tracks cannot hold

@@ -9,6 +9,9 @@ ROUNDS = 100
 PRESENT_FIRST = 0.3
 PRESENT_GROWTH = 1.05
 HISTORY_STEP = 1.0
+KEEP_ROUNDS = 20
+KEEP_STALE = 15
+LOCAL_ROUNDS = 10
 
 # costs in nm of wire
 VIA_COST = 1200
@@ -17,6 +20,9 @@ MIDDLE_COST = 150
 OPTION_COST = 1000
 HISTORY_COST = 800
 METAL2_ROW_FACTOR = 2
+
+# a keep-out holds other nets' metal of its layer a space away and is not drawn
+KEEP_OUT = {"metal2_keep": "metal2"}
 
 
 class RouteError(DrawError):
@@ -199,12 +205,22 @@ def pin_options(plan, low, high):
     highest = nm(r.vdd_rail_bottom) - space
     tracks = [k * nm(r.metal1_pitch) for k in range(int(r.row_height / r.metal1_pitch) + 1)]
     pairs = [(a, b) for a, b in zip(tracks, tracks[1:]) if a - end >= lowest and b + end <= highest]
+
+    # The block router lands a via on either track and needs a Metal2 pad of the least area there, so the two
+    # landings keep one Metal2 column of that area clear of other nets.
+    half2 = nm(r.metal2_width) // 2
+    pad = nm(r.via1_size) // 2 + nm(r.metal2_via1_endcap)
+    step = nm(r.grid)
+    least = -(-round(r.metal2_area * 1e6) // (2 * half2 * step)) * step
     options, costs = [], []
     for k in range(1, plan.sites):
         x = k * nm(r.metal2_pitch)
         beyond = max(0, low - nm(r.metal2_pitch) - x, x - high - nm(r.metal2_pitch))
         for a, b in pairs:
-            options.append([("metal1", Box(x - half, a - end, x + half, b + end))])
+            reach = max(b - a + 2 * pad, least)
+            bottom = (a + b - reach) // (2 * step) * step
+            options.append([("metal1", Box(x - half, a - end, x + half, b + end)),
+                            ("metal2_keep", Box(x - half2, bottom, x + half2, bottom + reach))])
             costs.append(float(beyond))
     return options, costs
 
@@ -403,14 +419,16 @@ class Tracks:
             if kind in (1, 2, 3) and not self.second[node]:
                 continue
             for layer, box in self.resource_shapes(resource):
-                by_layer.setdefault(layer, []).append((resource, box.left, box.bottom, box.right, box.top))
+                by_layer.setdefault(KEEP_OUT.get(layer, layer), []).append(
+                    (resource, box.left, box.bottom, box.right, box.top, layer in KEEP_OUT))
         rows, columns = [np.arange(self.resources)], [np.arange(self.resources)]
+        keeps = ([np.zeros(0, dtype=np.int64)], [np.zeros(0, dtype=np.int64)])
         contacts = ([], [])
         for layer, items in by_layer.items():
             space = self.space[layer]
             table = np.array(items, dtype=np.int64)
             table = table[np.argsort(table[:, 1], kind="stable")]
-            owner, left, bottom, right, top = table.T
+            owner, left, bottom, right, top, keep = table.T
             reach = np.searchsorted(left, right + space, side="left")
             for k in range(len(table)):
                 others = np.arange(k + 1, reach[k])
@@ -420,6 +438,11 @@ class Tracks:
                 dy = np.maximum(np.maximum(bottom[others] - top[k], bottom[k] - top[others]), 0)
                 near = dx * dx + dy * dy < space * space
                 near &= owner[others] != owner[k]
+                covering = near & ((keep[others] > 0) | (keep[k] > 0))
+                hits = owner[others[covering]]
+                keeps[0].extend([np.full(len(hits), owner[k]), hits])
+                keeps[1].extend([hits, np.full(len(hits), owner[k])])
+                near &= ~covering
                 hits = owner[others[near]]
                 rows += [np.full(len(hits), owner[k]), hits]
                 columns += [hits, np.full(len(hits), owner[k])]
@@ -428,16 +451,20 @@ class Tracks:
                 if layer in ("cont", "via1", "gatpoly"):
                     contacts[0].extend([int(owner[k])] * len(hits))
                     contacts[1].extend(hits.tolist())
-        rows, columns = np.concatenate(rows), np.concatenate(columns)
-        matrix = coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(self.resources, self.resources)).tocsr()
-        matrix.data[:] = 1.0
-        self.conflict = matrix
+        self.conflict = self.pairs(rows, columns)
+        self.keep_conflict = self.pairs(*keeps)
 
         # contacts and vias keep Cnt.b and V1.b within a net too, and poly pads overlap or keep Gat.b
         self.contact_conflict = {}
         for one, two in zip(*contacts):
             self.contact_conflict.setdefault(one, set()).add(two)
             self.contact_conflict.setdefault(two, set()).add(one)
+
+    def pairs(self, rows, columns):
+        rows, columns = np.concatenate(rows), np.concatenate(columns)
+        matrix = coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(self.resources, self.resources)).tocsr()
+        matrix.data[:] = 1.0
+        return matrix
 
 
 class Route:
@@ -454,6 +481,7 @@ class Negotiation:
         self.cell = plan.stick["cell"]
         self.rounds = rounds
         self.order = [net for net in order if len(terminals[net]) > 1]
+        self.pin_costs = True
         marks = {(box.left + box.right) // 2 for group in terminals.values() for terminal in group
                  for shapes in terminal.options + [terminal.fixed] for layer, box in shapes if layer == "metal1"}
         self.tracks = tracks = Tracks(plan, marks)
@@ -505,6 +533,7 @@ class Negotiation:
                 continue
             if not plan.inside(box):
                 return False
+            layer = KEEP_OUT.get(layer, layer)
             # poly of the own net is overlapped or kept a space away, since filling the gap can leave a neck
             space = self.tracks.space[layer]
             for other, shape in fixed[layer]:
@@ -572,11 +601,16 @@ class Negotiation:
         order = sorted(range(len(group)), key=lambda k: (group[k][0].pin, not group[k][0].fixed))
         first = order[0]
         starts = {}
+        blocked = self.blocked[net]
         for resource, nodes, cost in group[first][1]:
+            if resource is not None and blocked[resource]:
+                continue
             price = self.option_cost(resource, cost, pressure, history, factor)
             for node in nodes.tolist():
                 if node not in starts or price < starts[node][1]:
                     starts[node] = (resource, price)
+        if not starts:
+            raise RouteError(f"{self.cell}: no free place for {group[first][0].name} of {net}", net)
         tree = None
         if group[first][1][0][0] is None:
             tree = {state for node in starts for state in (node, count + node)}
@@ -595,8 +629,10 @@ class Negotiation:
             candidates = []
             for k in pending:
                 for resource, nodes, cost in group[k][1]:
-                    if resource in excluded:
+                    if resource in excluded or resource is not None and blocked[resource]:
                         continue
+                    if group[k][0].pin and not self.pin_costs:
+                        cost = 0.0
                     price = self.option_cost(resource, cost, pressure, history, factor)
                     reach = np.minimum(distance[nodes], distance[count + nodes])
                     at = int(np.argmin(reach))
@@ -647,7 +683,7 @@ class Negotiation:
         route.resources |= set(route.vias.values())
         return route
 
-    def shared(self, routes):
+    def shared(self, routes, keep=False):
         tracks = self.tracks
         use = {net: np.zeros(tracks.resources) for net in routes}
         for net, route in routes.items():
@@ -655,9 +691,11 @@ class Negotiation:
         total = sum(use.values(), np.zeros(tracks.resources))
         found = []
         for net in routes:
-            crowd = tracks.conflict @ (total - use[net])
+            crowd = (tracks.keep_conflict if keep else tracks.conflict) @ (total - use[net])
             for resource in np.nonzero((use[net] > 0) & (crowd > 0))[0].tolist():
                 found.append((net, resource))
+            if keep:
+                continue
             vias = set(routes[net].vias.values())
             for via in sorted(vias):
                 if tracks.contact_conflict.get(via, set()) & vias:
@@ -671,27 +709,116 @@ class Negotiation:
         use = {net: np.zeros(tracks.resources) for net in self.order}
         total = np.zeros(tracks.resources)
         factor = PRESENT_FIRST
-        for round_number in range(self.rounds):
+        kept, settled, stale = None, None, 0
+
+        # the rounds for the landings follow the settled round, even where it is the last of the routing rounds
+        for round_number in range(self.rounds + KEEP_ROUNDS):
+            if not settled and round_number == self.rounds:
+                break
             # every net is ripped up and routed again against the present use of the others
             for net in self.order:
                 total -= use[net]
                 pressure = tracks.conflict @ total
+                if settled:
+                    pressure = pressure + tracks.keep_conflict @ total
+
+                # once settled, a pin may leave the reach of its terminals for a place whose landings are clear
+                self.pin_costs = not settled
                 routes[net] = self.route_net(net, pressure, history, factor)
                 use[net] = np.zeros(tracks.resources)
                 use[net][list(routes[net].resources)] = 1.0
                 total += use[net]
             found = self.shared(routes)
+
+            # Once no resource is shared, the landings of the pins count too for a few more rounds, and the
+            # routing that covers the fewest pins is kept, so that the landings never make a settled routing fail.
             if not found:
-                self.rounds_taken = round_number + 1
-                return routes
+                settled = settled or round_number + 1
+                covered = self.covered_pins(routes)
+                if kept is None or len(covered) < len(kept[1]):
+                    kept, stale = (dict(routes), covered, round_number + 1), 0
+                else:
+                    stale += 1
+            if settled:
+                if not kept[1] or stale == KEEP_STALE or round_number + 1 >= settled + KEEP_ROUNDS:
+                    break
+                found += self.shared(routes, keep=True)
             for _, resource in found:
                 history[resource] += HISTORY_STEP
             factor *= PRESENT_GROWTH
+        self.pin_costs = True
+        if settled:
+            routes, _, self.rounds_taken = kept
+            self.clear_landings(routes, history, factor)
+            return routes
         net, resource = found[0]
         error = self.sharing(net, resource, routes)
         error.places = sorted({(box.left + box.right) // 2 for _, resource in found
                                for box in [tracks.resource_shapes(resource)[0][1]]})
         raise error
+
+    def pin_choice(self, net, route):
+        return next((resource for k, resource in route.chosen.items() if self.terminals[net][k][0].pin), None)
+
+    def covered_pins(self, routes):
+        return sorted({net for net, resource in self.shared(routes, keep=True)
+                       if resource == self.pin_choice(net, routes[net])})
+
+    def clear_landings(self, routes, history, factor):
+        # The net of a covered pin and the nets over it are routed again among themselves, with the landings
+        # counting as conflicts and all other nets held where they are. Where they settle, the pin is clear, and
+        # where they do not, the routing stays as it was.
+        tracks = self.tracks
+        for net in self.covered_pins(routes):
+            pin = self.pin_choice(net, routes[net])
+            row = set(tracks.keep_conflict.getrow(pin).indices.tolist())
+            covering = sorted(other for other, route in routes.items() if other != net and route.resources & row)
+            if not covering:
+                continue
+
+            # a pin that is covered near its own terminals may move to any track, at no cost for the distance
+            self.pin_costs = False
+            moved = self.settle([net] + covering, routes, history.copy(), factor)
+            self.pin_costs = True
+            if moved is not None:
+                routes.update(moved)
+        self.covered = self.covered_pins(routes)
+
+    def settle(self, nets, routes, history, factor):
+        tracks = self.tracks
+        held = np.zeros(tracks.resources)
+        for other, route in routes.items():
+            if other not in nets:
+                held[list(route.resources)] += 1.0
+        crowd = tracks.conflict @ held + tracks.keep_conflict @ held
+        saved = {net: self.blocked[net] for net in nets}
+        for net in nets:
+            self.blocked[net] = saved[net] | (crowd > 0)
+        trial = {net: routes[net] for net in nets}
+        try:
+            for _ in range(LOCAL_ROUNDS):
+                for net in nets:
+                    total = np.zeros(tracks.resources)
+                    for other in nets:
+                        if other != net:
+                            total[list(trial[other].resources)] += 1.0
+                    pressure = tracks.conflict @ total + tracks.keep_conflict @ total
+                    trial[net] = self.route_net(net, pressure, history, factor)
+                found = self.shared(trial) + self.shared(trial, keep=True)
+                if not found:
+                    break
+                for _, resource in found:
+                    history[resource] += HISTORY_STEP
+                factor *= PRESENT_GROWTH
+            else:
+                return None
+        except RouteError:
+            return None
+        finally:
+            self.blocked.update(saved)
+        if any(crowd[list(route.resources)].any() for route in trial.values()):
+            return None
+        return trial
 
     def sharing(self, net, resource, routes):
         tracks = self.tracks
@@ -708,7 +835,7 @@ class Negotiation:
             for near in sorted(routes[other].resources & row):
                 for one, mine in tracks.resource_shapes(resource):
                     for two, theirs in tracks.resource_shapes(near):
-                        if one == two and mine.gap(theirs) < tracks.space[one]:
+                        if one == two and one not in KEEP_OUT and mine.gap(theirs) < tracks.space[one]:
                             layer, box = one, mine
         x = (box.left + box.right) // 2
         message = (f"{self.cell}: {net} still shares {layer} with {', '.join(others)} at x = {x / 1000:g} um, "
@@ -718,13 +845,18 @@ class Negotiation:
     def draw(self, routes):
         plan, tracks = self.plan, self.tracks
         count = tracks.count
+        self.keep_outs = []
         for net, route in routes.items():
             for k, resource in route.chosen.items():
                 if resource is None:
                     continue
                 shapes = tracks.resource_shapes(resource)
                 for layer, box in shapes:
-                    plan.add(layer, net, box)
+                    if layer in KEEP_OUT:
+                        if net not in self.covered:
+                            self.keep_outs.append((KEEP_OUT[layer], net, box))
+                    else:
+                        plan.add(layer, net, box)
                 if self.terminals[net][k][0].pin:
                     plan.pins[net] = [box for layer, box in shapes if layer == "metal1"]
             for steps in route.paths:
@@ -769,7 +901,7 @@ def close_gaps(plan, layer, space):
                 plan.add(layer, net, Box(box.left, box.bottom, box.right, box.top))
 
 
-def grow_small(plan, layer, space, area):
+def grow_small(plan, layer, space, area, keep_outs=()):
     least = area * 1e6
     nets = {}
     for net, box in plan.shapes[layer]:
@@ -796,6 +928,8 @@ def grow_small(plan, layer, space, area):
                     options.append(Box(part.left - step, part.bottom, part.right + across - step, part.top))
             for grown in options:
                 if not plan.inside(grown) or plan.conflict(layer, net, grown, space / 1000):
+                    continue
+                if any(kept == layer and other != net and grown.gap(box) < space for kept, other, box in keep_outs):
                     continue
                 if (piece + db.Region(grown.db())).merged().area() >= least - 1e-6:
                     plan.add(layer, net, grown)
@@ -827,6 +961,15 @@ def check_layer(plan, layer, space, width):
             raise RouteError(f"{cell}: {layer} {what} at x = {box.center().x / 1000:g} um, "
                              f"y = {box.center().y / 1000:g} um", None, x=box.center().x)
     return merged
+
+
+def check_keep_outs(plan, keep_outs, spaces):
+    for layer, net, box in keep_outs:
+        for other, shape in plan.shapes[layer]:
+            if other != net and box.gap(shape) < spaces[layer]:
+                x = (box.left + box.right) // 2
+                raise RouteError(f"{plan.stick['cell']}: {layer} of {other} comes nearer than {spaces[layer]} nm to "
+                                 f"the landings of the pin {net} at x = {x / 1000:g} um", other, x=x)
 
 
 def terminals_of(plan, straps):
@@ -886,8 +1029,9 @@ def route(plan, terminals, order, rounds=ROUNDS):
     close_gaps(plan, "metal1", nm(r.metal1_space))
     close_gaps(plan, "metal2", nm(r.metal2_space))
     close_gaps(plan, "gatpoly", nm(r.poly_space))
-    grow_small(plan, "metal2", nm(r.metal2_space), r.metal2_area)
+    grow_small(plan, "metal2", nm(r.metal2_space), r.metal2_area, negotiation.keep_outs)
     grow_small(plan, "metal1", nm(r.metal1_space), r.metal1_area)
+    check_keep_outs(plan, negotiation.keep_outs, negotiation.tracks.space)
     check_layer(plan, "metal1", nm(r.metal1_space), nm(r.metal1_width))
     check_layer(plan, "metal2", nm(r.metal2_space), nm(r.metal2_width))
     check_layer(plan, "via1", nm(r.via1_space), nm(r.via1_size))

@@ -9,7 +9,7 @@ module SCEBUF_X16 (X, A);
 
   // typical corner at an input transition of 0.0966 ns and a load of 0.396207 pF
   specify
-    (A => X) = (0.302, 0.304);
+    (A => X) = (0.323, 0.308);
   endspecify
 endmodule
 `endcelldefine
