@@ -503,7 +503,7 @@ Findings
        width and CRBUF_CONTROL_X8 three sites wider, a listed miss. The
        figures are those of the cases run named under States.
    * - U2
-     - The cost does not lead to the placement that the plan prescribed
+     - The cost does not lead to the placement that the architecture prescribed
      - Every order under 64 sites of the held-out netlist sends chain nets
        across the output columns.
      - high
@@ -573,9 +573,55 @@ The figures of the states come from the library sign-off run in a ``make
 the crowbar testbench for SCEBUF_X16 from 1 fF to 6.2 fF, the first load of
 its new index.
 
-The figures of CRBUF_X16 come from three runs on commit a57e87a, on
-2026-12-20 on a machine of 8 cores. The overlap run took 79 s and the
-crowbar run 14 s. The study is described in Bridge window study.
+The figures of CRBUF_X16 in findings 1, 2, 4, 5, 6, T1 and T2 come from
+three runs on commit a57e87a, on 2026-12-20 on a machine of 8 cores. The
+overlap run took 79 s and the crowbar run 14 s. The study is described in
+Bridge window study.
+
+The layout issue then gave the enable NAND one finger per device, a stack of
+0.74 um and PMOS of 1.12 um on ``tap_pp`` and ``tap_np`` in place of 0.8 um
+and 1.2 um (CRBUF_X16, section Changes to the starting sizing). The overlap,
+crowbar and least load runs were made again on the sizing of commit 5dafb1e,
+on the same machine and day. They read the figures below. The table of L,
+d_on and d_off in finding 4 and the window study were not made again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - Nominal bridge gap at the worst point, ``spine_fast``
+     - 63.9 ps
+     - 114.2 ps
+   * - Least bridge gap over 30 samples
+     - 56.1 ps
+     - 101.1 ps
+   * - Sigma of the bridge gap over 30 samples
+     - 3.47 ps
+     - 5.96 ps
+   * - Overlap of the bridge with PP, PN or N, all samples
+     - 0 ps
+     - 0 ps
+   * - Least time from the bridge ceasing to N starting, all samples
+     - 104.0 ps
+     - 163.5 ps
+   * - Crowbar charge of each stage, nominal
+     - 0 fC
+     - 0 fC
+   * - Least dead time of P and N, PP and PN, NP and NN
+     - 19.5, 87.8 and 32.6 ps
+     - 40.1, 176.6 and 86.8 ps
+   * - Least load
+     - 15.6 fF
+     - 15.9 fF
+
+The least load stays below the ``min_capacitance`` of 16.2 fF that
+``hdl/library.toml`` gives.
+
+The figures of U1, U2, U4, U5 and finding 9 come from ``make cases`` and the
+library sign-off run in the ``.ci/run`` on a clean clone of commit 769cb93,
+on 2026-12-20 on a machine of 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,4 @@
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,7 +7,9 @@ from wisket import block
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUTED = ROOT / "build" / "block" / "6_final.odb"
-CELLS = tomllib.loads((ROOT / "signoff" / "wisket.toml").read_text())["library"]["cells"]
+# the characterised cells, which have Liberty and Verilog views and stand in the block, are the Makefile's CELLS
+CELLS = next(line.split(":=")[1].split() for line in (ROOT / "Makefile").read_text().splitlines()
+             if line.startswith("CELLS :="))
 REGISTERS = 64
 
 EDIT = """

@@ -1,6 +1,5 @@
 import json
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,9 @@ from wisket.liberty import LibertyError, Table
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build"
-CELLS = tomllib.loads((ROOT / "signoff" / "wisket.toml").read_text())["library"]["cells"]
+# the characterised cells, which have Liberty and Verilog views and stand in the block, are the Makefile's CELLS
+CELLS = next(line.split(":=")[1].split() for line in (ROOT / "Makefile").read_text().splitlines()
+             if line.startswith("CELLS :="))
 KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
 
 

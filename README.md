@@ -9,6 +9,7 @@ Wisket is a clock cell library for IHP SG13G2 and the Python tool that draws it.
 | CKINV_X6 | Y = !A | Y A VDD VSS | 8 | 14.515 | 19.958 |
 | CKBUF_X8 | X = A | X A VDD VSS | 12 | 21.773 | 25.946 |
 | SCEBUF_X16 | X = A, no short-circuit current in the output stage | X A VDD VSS | 33 | 59.875 | 72.576 |
+| CRBUF_X16 | X = A, output charge recycled into the gate of the output PMOS | X A VDD VSS | 65 | 117.936 | 113.400 |
 
 Areas are those of the placement boundary, as printed by `wisket.area` in a `make -j4 test` on a clean clone of commit fa036b8, on 2026-12-20 on a machine of 8 cores. The other figures of this page come from the same run unless they name another. The other cells of the specification are not drawn yet and are listed in `signoff/pending`.
 
@@ -21,11 +22,11 @@ SCEBUF_X16 drives its output PMOS and NMOS (17.92 um and 11.84 um, as an X16 buf
 
 These figures are from the library sign-off run. SCEBUF_X16 takes 3.9 % more than the kit's buffer at both corners. Design review of the architecture, finding 10, expected about 1 % more than CKBUF_X16, because the second chain switches more capacitance than the kit's output stage loses to crowbar current (0.92 fC a cycle on the spine in the crowbar testbench). CKBUF_X16 is not drawn yet, so that comparison and the saving row are not run. The testbenches are described in Testbenches.
 
-CRBUF_X16, the charge-recycling buffer, exists so far as a schematic of 47 devices, `hdl/CRBUF_X16.py`, whose CDL is built and committed with the others. It is described in CRBUF_X16. On its schematic the overlap testbench reads no overlap of the bridge with PP, PN or N and a least bridge gap of 53.7 ps (typical) and 96.9 ps (slow) over 30 mismatch samples at each corner, and the crowbar testbench reads 0 fC in all three of its stages. It takes 783.6 fJ a cycle on the spine at the typical corner and 630.9 fJ at the slow corner, more than the kit's buffer, for the reasons given in Bridge window study. These figures name their runs in Design review, section States. Its layout, Liberty and place in the block come with the next issues, so `signoff/wisket.toml` does not list it yet.
+CRBUF_X16, the charge-recycling buffer, has 47 devices, `hdl/CRBUF_X16.py`, and is described in CRBUF_X16. The layout tool draws it at 65 sites, 117.936 um2. All 65 are device columns and breaks, and the margin of the cell table is zero. Its area target of 62 sites (113.4 um2) is a stretch row that it misses. It passes drc, lvs, pex, lef, abutment and original in the library sign-off, and the fault `bridge_gate_cell`, which draws the bridge gate on an input of the enable NAND in the layout only, fails lvs. On its schematic, with the enable NAND of this layout, the overlap testbench reads no overlap of the bridge with PP, PN or N and a least bridge gap of 56.1 ps (typical) and 101.1 ps (slow) over 30 mismatch samples at each corner, and the crowbar testbench reads 0 fC in all three of its stages. With the NAND of the earlier sizing it took 783.6 fJ a cycle on the spine at the typical corner and 630.9 fJ at the slow corner, more than the kit's buffer, for the reasons given in Bridge window study. These figures name their runs in Design review, section States. Its Liberty, its benches on the extracted netlist and its place in the block come with the next issue, and `signoff/pending` holds those checks for it.
 
 The schematic is benched with `signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30` (about 80 s on 8 cores) and `crbuf_crowbar` in the same way. `.venv/bin/python -m benches.overlap --least-load` finds its least load, and `.venv/bin/python -m benches.bridge_window --jobs 6` runs the window study (484 ngspice runs, about 230 s on 6 workers). None of these runs in `make test`.
 
-All three drawn cells have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
+CKINV_X6, CKBUF_X8 and SCEBUF_X16 have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
 
 | cell | load (fF) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
 | --- | --- | --- | --- |
@@ -147,7 +148,7 @@ In the same run the stick and abstract steps took at most 0.05 s for every case,
 | path | contents |
 | --- | --- |
 | `hdl/` | Hdl21 cell sources and the CDL export |
-| `hdl/library.toml` | function and drive of each cell, and its least load where it has one, for the Liberty and Verilog views |
+| `hdl/library.toml` | function and drive of each cell, and its least load where it has one, for the Liberty and Verilog views, and the enable nets, labels and margin that the stick step reads |
 | `wisket/` | rule table loader, stick model, layout and its track router, LEF writer, topology case runner, boundary area report, characteriser and its interpolation check, Liberty and Verilog writers, block connection check, clock spine, device probe and conduction intervals |
 | `rules/sg13g2.toml` | the rule table |
 | `benches/` | SPICE testbenches and testbench scripts that `signoff` runs, and the bridge window study |
