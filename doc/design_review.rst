@@ -406,8 +406,8 @@ Findings
        a printed list of misses.
      - The test-cell run ends in SIGNOFF PARTIAL with exit 0.
      - Built and run. ``make test`` runs ``signoff run signoff/cases.toml
-       --only drc,lvs,lef`` on the fourteen topology cases, which all pass,
-       and prints the list of misses.
+       --only drc,lvs,lef`` on the twenty-three topology cases, which all
+       pass, and prints the list of misses.
    * - T1
      - The starting sizing of CRBUF_X16 fails the bridge gap in mismatch
      - The study's sizing has a nominal bridge gap of 25.5 ps at the typical
@@ -620,7 +620,7 @@ The least load stays below the ``min_capacitance`` of 16.2 fF that
 ``hdl/library.toml`` gives.
 
 The figures of U1, U2, U4, U5 and finding 9 come from ``make cases`` and the
-library sign-off run in the ``.ci/run`` on a clean clone of commit 769cb93,
+library sign-off run in the ``.ci/run`` on a clean clone of commit 1fd3270,
 on 2026-12-20 on a machine of 8 cores.
 
 .. list-table::

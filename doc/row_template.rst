@@ -338,8 +338,9 @@ The two track bounds and the seed were chosen in trial runs on CRBUF_X16,
 which are not kept. With four Metal2 rows and no limit, the search placed the
 cell at 64 to 65 sites, and the track router closed none of four such orders
 in 100 rounds at that width. With the limit of five, seeds 1, 2, 5, 8 and 9
-reach an order without excess. Of those, only the order from seed 2 is drawn
-at its predicted width, and the others need room that the layout step adds.
+reach an order without excess. In those trials the track router closed only
+the order from seed 2 at its predicted width, and the others needed room that
+the layout step adds.
 From seeds 3, 4, 6 and 7 the search stops with three passing nets over the
 tracks, which a test lists as a miss. The placement of a dense cell is
 therefore sound in its count of tracks but not yet in the room that its vias

@@ -66,7 +66,7 @@ On a fresh machine with `PDK_ROOT` set:
 
 `make JOBS=N` sets the number of ngspice runs at a time and the cores of the block flow, which is the number of cores by default. `make -jN` runs independent steps side by side. The flow's own make always runs one step at a time, because its steps are not safe in parallel, and does not take the jobs of the parent.
 
-In a `make -j4 test` on a clean clone of commit fa036b8, `make cells` took 37 s, most of which installs the two virtual environments. `make models` took 36 s, `make block` 73 s, the interpolation check 8 s, pytest 94 s with the topology cases that it draws first, the library's sign-off run 97 s and the cases' sign-off run 8 s. The whole run took 5 min 53 s. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
+In the `.ci/run` on a clean clone of commit 1fd3270, with an empty HOME, `make cells` took 80 s, most of which installs the two virtual environments. `make models` took 32 s, `make block` 50 s, the interpolation check 6 s, pytest 314 s with the topology cases that it draws first, the library's sign-off run 116 s with its five faults and the cases' sign-off run 6 s. `make test` took 604 s and the whole `.ci/run` 10 min 7 s. The topology cases take most of the pytest step, 217 s on one CPU. `.ci/run` installs the Debian packages it uses, checks the tools, runs `make test` and prints the pending list.
 
 ## Flow
 
@@ -107,41 +107,45 @@ On a clean clone of commit 85c065f, the same flow alone, held to two cores with 
 
 ## Topology cases
 
-Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. The other fourteen, in `tests/cases/topology/`, were written here.
+Seven small netlists in `tests/fixtures/` hold the topologies that the central cells need: series stacks (NAND2_X1, NAND3_X1, AOI21_X1), a three-stage tapered chain (BUF3), an X16 output stage whose PMOS and NMOS have separate gate nets (SPLIT), a PMOS with neither channel net on a supply (BRIDGE), and an NMOS of 0.3 um by 0.5 um (WEAK). They were copied unchanged from the topology cases given to the project with Wisket architecture. The other sixteen, in `tests/cases/topology/`, were written here.
 
 Seven of these are the shaper stages at the head of every chain of SCEBUF_X16 and CRBUF_X16. SHAPER_WEAK_N has a PMOS of 2.24 um beside a weak NMOS of 0.3 um by 0.5 um, and SHAPER_WEAK_P is its mirror with a weak PMOS. SHAPER_NARROW_N and SHAPER_NARROW_P have weak devices of 0.15 um by 1.5 um and 0.2 um by 1 um. SHAPER_CHAIN is SHAPER_WEAK_N followed by an X4 inverter. NARROW_BUF is an inverter of 0.15 um devices followed by an X4 inverter, and MINIMUM_CHAIN two such inverters followed by an X2 inverter.
 
 Seven are the dense cells of the track router. TGMUX2 is a transmission-gate multiplexer with its select inverter, whose P and N pass devices cross their gates. XOR2 is a static XOR2 with its input inverters and series stacks of two fingers. CLKINV is a clocked inverter of the kind that a CMOS latch uses. FA_X1 is a mirror full adder of 28 devices. SCHMITT_X1 is a Schmitt trigger whose feedback devices take VDD into the NMOS strip and VSS into the PMOS strip. CRBUF_CORE_X4 is the output core of CRBUF_X16 at X4: P, N, PP, PN, NP and NN, a bridge PMOS between X and node A, and an enable NAND of four inputs (the PP gate, the inverted PN gate, the NN gate and X through a buffer of two minimum inverters). CHAINS_CORE_X16 has 41 devices: two shaper stages, four chains of two inverters, a split output stage of 14.4 um and 9.44 um, the devices of that core and its enable NAND.
 
+Two more are as dense as CRBUF_X16 itself. CRBUF_CHAINS_X16 is CRBUF_X16 without its enable NAND and X sense, with the bridge gate as an input, 35 devices in all. CRBUF_CONTROL_X8 is the whole control of CRBUF_X16 beside an X8 output stage (P 7.2 um and N 4.72 um), 47 devices in all.
+
 The cases are test inputs, not library cells, and get no Liberty, no views and no place in the block. `signoff/cases.toml` lists the cases that pass, and `make test` signs them off with `--only drc,lvs,lef`, which ends in SIGNOFF PARTIAL. A case that fails stays in its folder, and `wisket.cases` prints it on a list of misses with its reason, which does not fail CI. It also prints every case drawn at another width than its stick diagram predicts.
 
-All twenty-one pass drc, lvs and lef. Eighteen are drawn at the width that their stick diagrams predict. CRBUF_CORE_X4 is drawn at 26 sites against 25 predicted, SCHMITT_X1 at 8 against 7 and XOR2 at 28 against 24. The routing demand that the stick step counts falls short of what the enable NAND and bridge, the supplies in the other strip and the doubled XOR2 stacks need, so the layout step adds room. The three stand as listed misses in the width test of `tests/test_layout.py`. These figures are from `make cases` in the `.ci/run` on a clean clone of commit 5ea34f7, on 2026-12-20 on a machine of 8 cores, with the runner held to one CPU. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
+All twenty-three pass drc, lvs and lef. Fifteen are drawn at the width that their stick diagrams predict, and eight are drawn wider. The stick step counts the nets that pass each column against the tracks that cross it, but not the room that the gate contacts and vias of a dense stage take beside its columns, so the layout step adds room where the routing fails. The eight stand as listed misses in the width test of `tests/test_layout.py`. Against the widths before the placement search, CHAINS_CORE_X16 is drawn at 53 sites in place of 78, CRBUF_CORE_X4 at 22 in place of 26, FA_X1 at 24 in place of 25 and XOR2 at 18 in place of 28, and TGMUX2 at 8 in place of 7. The others are as wide as before. These figures are from `make cases` in the `.ci/run` on a clean clone of commit 1fd3270, on 2026-12-20 on a machine of 8 cores, with the runner held to one CPU. The kit's cell is the nearest one in `sg13g2_stdcell`, with its Liberty area, for information.
 
-| case | sites predicted | sites | area (um2) | kit cell | kit area (um2) | draw (s) |
-| --- | --- | --- | --- | --- | --- | --- |
-| AOI21_X1 | 5 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.14 |
-| BRIDGE | 9 | 9 | 16.330 | | | 0.24 |
-| BUF3 | 24 | 24 | 43.546 | | | 0.89 |
-| NAND2_X1 | 4 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.09 |
-| NAND3_X1 | 5 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 1.15 |
-| SPLIT | 22 | 22 | 39.917 | | | 0.28 |
-| WEAK | 4 | 4 | 7.258 | | | 0.04 |
-| CHAINS_CORE_X16 | 78 | 78 | 141.523 | | | 5.22 |
-| CLKINV | 8 | 8 | 14.515 | | | 0.13 |
-| CRBUF_CORE_X4 | 25 | 26 | 47.174 | | | 6.96 |
-| FA_X1 | 25 | 25 | 45.360 | | | 1.37 |
-| MINIMUM_CHAIN | 6 | 6 | 10.886 | | | 0.38 |
-| NARROW_BUF | 7 | 7 | 12.701 | | | 0.44 |
-| SCHMITT_X1 | 7 | 8 | 14.515 | | | 1.20 |
-| SHAPER_CHAIN | 9 | 9 | 16.330 | | | 0.13 |
-| SHAPER_NARROW_N | 7 | 7 | 12.701 | | | 0.06 |
-| SHAPER_NARROW_P | 6 | 6 | 10.886 | | | 0.06 |
-| SHAPER_WEAK_N | 5 | 5 | 9.072 | | | 0.06 |
-| SHAPER_WEAK_P | 5 | 5 | 9.072 | | | 0.05 |
-| TGMUX2 | 7 | 7 | 12.701 | | | 1.83 |
-| XOR2 | 24 | 28 | 50.803 | | | 12.34 |
+| case | sites predicted | sites | area (um2) | kit cell | kit area (um2) | stick (s) | draw (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| AOI21_X1 | 5 | 5 | 9.072 | sg13g2_a21oi_1 | 9.072 | 0.01 | 0.10 |
+| BRIDGE | 9 | 9 | 16.330 | | | 1.33 | 0.20 |
+| BUF3 | 24 | 24 | 43.546 | | | 2.75 | 0.92 |
+| NAND2_X1 | 4 | 4 | 7.258 | sg13g2_nand2_1 | 7.258 | 0.01 | 0.08 |
+| NAND3_X1 | 5 | 5 | 9.072 | sg13g2_nand3_1 | 9.072 | 0.00 | 1.11 |
+| SPLIT | 22 | 22 | 39.917 | | | 2.52 | 0.29 |
+| WEAK | 4 | 4 | 7.258 | | | 0.00 | 0.04 |
+| CHAINS_CORE_X16 | 51 | 53 | 96.163 | | | 5.68 | 15.37 |
+| CLKINV | 7 | 8 | 14.515 | | | 0.00 | 1.07 |
+| CRBUF_CHAINS_X16 | 56 | 56 | 101.606 | | | 5.33 | 4.70 |
+| CRBUF_CONTROL_X8 | 55 | 61 | 110.678 | | | 5.71 | 90.23 |
+| CRBUF_CORE_X4 | 21 | 22 | 39.917 | | | 2.88 | 6.15 |
+| FA_X1 | 21 | 24 | 43.546 | | | 2.77 | 11.64 |
+| MINIMUM_CHAIN | 6 | 6 | 10.886 | | | 1.36 | 0.34 |
+| NARROW_BUF | 7 | 7 | 12.701 | | | 1.31 | 0.46 |
+| SCHMITT_X1 | 6 | 8 | 14.515 | | | 0.00 | 1.91 |
+| SHAPER_CHAIN | 9 | 9 | 16.330 | | | 1.15 | 0.09 |
+| SHAPER_NARROW_N | 7 | 7 | 12.701 | | | 0.00 | 0.05 |
+| SHAPER_NARROW_P | 6 | 6 | 10.886 | | | 0.00 | 0.05 |
+| SHAPER_WEAK_N | 5 | 5 | 9.072 | | | 0.00 | 0.05 |
+| SHAPER_WEAK_P | 5 | 5 | 9.072 | | | 0.00 | 0.04 |
+| TGMUX2 | 6 | 8 | 14.515 | | | 1.00 | 4.38 |
+| XOR2 | 16 | 18 | 32.659 | | | 2.30 | 7.85 |
 
-In the same run the stick and abstract steps took at most 0.05 s for every case, and all three steps took at most 0.01 s for CKINV_X6 and CKBUF_X8, which are routed with bars. The three steps of the twenty-one cases and the two library cells took 33.3 s in all. Before the track router, a probe recorded in the issue "Layout tool at the size of the study cells: routing on tracks with negotiated congestion, and draw time", section What was measured, drew SPLIT in 23 to 45 s and stopped the output core of a charge-recycling buffer at X4 unfinished after 738 s. SPLIT now draws in 0.28 s, CRBUF_CORE_X4 in 6.96 s, and the 41 devices of CHAINS_CORE_X16 in 5.22 s. The layout step takes longest where the routing fails at first and the step moves the first column or adds room, as in NAND3_X1, CRBUF_CORE_X4 and XOR2. The folding, the narrow fingers, the routing demand and the router are described in Row template, section Layout in the cell.
+In the same run the stick, layout and abstract steps of the twenty-three cases and the four library cells took 216.6 s in all. CRBUF_X16 took 26.7 s, 7.0 s of them in the placement search and 19.7 s in the layout step, and is drawn at its predicted 65 sites. The placement search takes up to 7 s on the cells of most stages. CRBUF_CONTROL_X8 takes longest, 90.2 s in the layout step, because the routing closes only after the layout step has widened the cell by six sites, one attempt at a time. Before the track router, a probe recorded in the issue "Layout tool at the size of the study cells: routing on tracks with negotiated congestion, and draw time", section What was measured, drew SPLIT in 23 to 45 s and stopped the output core of a charge-recycling buffer at X4 unfinished after 738 s. The folding, the placement search, the routing demand and the router are described in Row template, section Layout in the cell.
 
 ## Layout of the repository
 
