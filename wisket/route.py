@@ -481,7 +481,6 @@ class Negotiation:
         self.cell = plan.stick["cell"]
         self.rounds = rounds
         self.order = [net for net in order if len(terminals[net]) > 1]
-        self.pin_costs = True
         marks = {(box.left + box.right) // 2 for group in terminals.values() for terminal in group
                  for shapes in terminal.options + [terminal.fixed] for layer, box in shapes if layer == "metal1"}
         self.tracks = tracks = Tracks(plan, marks)
@@ -590,7 +589,7 @@ class Negotiation:
         return (cost + HISTORY_COST * history[resource]) * (1.0 + factor * pressure[resource]) + \
             OPTION_COST * factor * pressure[resource]
 
-    def route_net(self, net, pressure, history, factor):
+    def route_net(self, net, pressure, history, factor, pin_costs=True):
         tracks = self.tracks
         count = tracks.count
         graph = self.weights(net, pressure, history, factor)
@@ -631,7 +630,7 @@ class Negotiation:
                 for resource, nodes, cost in group[k][1]:
                     if resource in excluded or resource is not None and blocked[resource]:
                         continue
-                    if group[k][0].pin and not self.pin_costs:
+                    if group[k][0].pin and not pin_costs:
                         cost = 0.0
                     price = self.option_cost(resource, cost, pressure, history, factor)
                     reach = np.minimum(distance[nodes], distance[count + nodes])
@@ -723,8 +722,7 @@ class Negotiation:
                     pressure = pressure + tracks.keep_conflict @ total
 
                 # once settled, a pin may leave the reach of its terminals for a place whose landings are clear
-                self.pin_costs = not settled
-                routes[net] = self.route_net(net, pressure, history, factor)
+                routes[net] = self.route_net(net, pressure, history, factor, pin_costs=not settled)
                 use[net] = np.zeros(tracks.resources)
                 use[net][list(routes[net].resources)] = 1.0
                 total += use[net]
@@ -746,7 +744,6 @@ class Negotiation:
             for _, resource in found:
                 history[resource] += HISTORY_STEP
             factor *= PRESENT_GROWTH
-        self.pin_costs = True
         if settled:
             routes, _, self.rounds_taken = kept
             self.clear_landings(routes, history, factor)
@@ -777,9 +774,7 @@ class Negotiation:
                 continue
 
             # a pin that is covered near its own terminals may move to any track, at no cost for the distance
-            self.pin_costs = False
             moved = self.settle([net] + covering, routes, history.copy(), factor)
-            self.pin_costs = True
             if moved is not None:
                 routes.update(moved)
         self.covered = self.covered_pins(routes)
@@ -803,7 +798,7 @@ class Negotiation:
                         if other != net:
                             total[list(trial[other].resources)] += 1.0
                     pressure = tracks.conflict @ total + tracks.keep_conflict @ total
-                    trial[net] = self.route_net(net, pressure, history, factor)
+                    trial[net] = self.route_net(net, pressure, history, factor, pin_costs=False)
                 found = self.shared(trial) + self.shared(trial, keep=True)
                 if not found:
                     break
