@@ -31,20 +31,41 @@ def tables():
     return {kind: table(kind) for kind in interpolation.KINDS}
 
 
-def errors(delay_shares, transition_shares):
-    found = [Error(kind, 0.2, 2.0, 1.0 + share, 1.0) for kind, share in zip(("cell_rise", "cell_fall"), delay_shares)]
-    return found + [Error(kind, 0.2, 2.0, 1.0 + share, 1.0)
-                    for kind, share in zip(("rise_transition", "fall_transition"), transition_shares)]
+def errors(delay_shares, transition_shares, between="loads", simulated_ns=1.0):
+    kinds = [*zip(("cell_rise", "cell_fall"), delay_shares), *zip(("rise_transition", "fall_transition"), transition_shares)]
+    return [Error(kind, between, 0.2, 2.0, simulated_ns * (1.0 + share), simulated_ns) for kind, share in kinds]
 
 
-# midpoints of the load index at the middle and the largest input transition
+def both(delay_shares=(0.0, 0.0), transition_shares=(0.0, 0.0), slew_delays=(0.0, 0.0), slew_transitions=(0.0, 0.0),
+         simulated_ns=1.0):
+    return errors(delay_shares, transition_shares) + errors(slew_delays, slew_transitions, "input transitions", simulated_ns)
+
+
+# midpoints of the load steps at the middle and the largest input transition, and midpoints of the
+# input-transition steps at the midpoints of the first and the middle load step
 
 def test_points_at_geometric_midpoints():
-    assert interpolation.points(table()) == [(0.2, 2.0), (0.2, 8.0), (0.4, 2.0), (0.4, 8.0)]
+    found = interpolation.points(table())
+    assert found[:4] == [("loads", 0.2, 2.0), ("loads", 0.2, 8.0), ("loads", 0.4, 2.0), ("loads", 0.4, 8.0)]
+    assert found[4:] == [("input transitions", 0.141421, 2.0), ("input transitions", 0.282843, 2.0),
+                         ("input transitions", 0.141421, 8.0), ("input transitions", 0.282843, 8.0)]
+
+
+def test_points_of_the_library_grid():
+    loads = char.drive_loads(6)
+    grid = Table(list(char.SLEWS_NS), list(loads), [[1.0] * len(loads) for _ in char.SLEWS_NS], "grid")
+    found = interpolation.points(grid)
+    steps = len(char.SLEWS_NS) - 1
+    between_slews = [(slew, load) for between, slew, load in found if between == "input transitions"]
+    assert len(found) == 2 * (len(loads) - 1) + 2 * steps and len(between_slews) == 2 * steps
+    assert sorted({load for _, load in between_slews}) == pytest.approx(
+        [math.sqrt(loads[0] * loads[1]), math.sqrt(loads[4] * loads[5])], rel=1e-5)
+    for (slew, _), (a, b) in zip(between_slews, 2 * list(zip(char.SLEWS_NS, char.SLEWS_NS[1:]))):
+        assert slew == pytest.approx(math.sqrt(a * b), rel=1e-5)
 
 
 def test_lookup_between_the_points():
-    found = interpolation.compare(tables(), 0.2, 2.0, {kind: 2.5e-9 for kind in interpolation.KINDS})
+    found = interpolation.compare(tables(), "loads", 0.2, 2.0, {kind: 2.5e-9 for kind in interpolation.KINDS})
     assert [error.table_ns for error in found] == [pytest.approx(2.0 + 1.0 / 3)] * 4
     assert found[0].share == pytest.approx((2.0 + 1.0 / 3 - 2.5) / 2.5)
 
@@ -53,15 +74,32 @@ def test_lookup_between_the_points():
 
 @pytest.mark.parametrize("delays, transitions, failed", [
     ((0.0299, -0.0299), (0.0499, -0.0499), []),
-    ((0.0301, 0.0), (0.0, 0.0), ["delay"]),
-    ((0.0, -0.0301), (0.0, 0.0), ["delay"]),
-    ((0.0, 0.0), (0.0501, 0.0), ["transition"]),
-    ((0.0, 0.0), (0.0, -0.0501), ["transition"]),
+    ((0.0301, 0.0), (0.0, 0.0), [("loads", "delay")]),
+    ((0.0, -0.0301), (0.0, 0.0), [("loads", "delay")]),
+    ((0.0, 0.0), (0.0501, 0.0), [("loads", "transition")]),
+    ((0.0, 0.0), (0.0, -0.0501), [("loads", "transition")]),
     ((0.0, 0.0), (0.04, 0.0), []),
-    ((0.04, 0.0), (0.0, 0.0), ["delay"]),
+    ((0.04, 0.0), (0.0, 0.0), [("loads", "delay")]),
 ])
-def test_limits(delays, transitions, failed):
-    assert interpolation.judge(errors(delays, transitions))[1] == failed
+def test_limits_between_loads(delays, transitions, failed):
+    assert interpolation.judge(both(delays, transitions))[1] == failed
+
+
+# Between input transitions the limit is 5 % of ngspice or 2 ps, whichever is larger: at 100 ps the
+# share decides and at 20 ps the time.
+@pytest.mark.parametrize("simulated_ns, delays, transitions, failed", [
+    (0.1, (0.0499, -0.0499), (0.0499, -0.0499), []),
+    (0.1, (0.0501, 0.0), (0.0, 0.0), [("input transitions", "delay")]),
+    (0.1, (0.0, -0.0501), (0.0, 0.0), [("input transitions", "delay")]),
+    (0.1, (0.0, 0.0), (0.0501, 0.0), [("input transitions", "transition")]),
+    (0.1, (0.0, 0.0), (0.0, -0.0501), [("input transitions", "transition")]),
+    (0.02, (0.0995, -0.0995), (0.0995, -0.0995), []),
+    (0.02, (0.1005, 0.0), (0.0, 0.0), [("input transitions", "delay")]),
+    (0.02, (0.0, 0.0), (0.0, -0.1005), [("input transitions", "transition")]),
+    (0.1, (0.04, 0.0), (0.0, 0.0), []),
+])
+def test_limits_between_input_transitions(simulated_ns, delays, transitions, failed):
+    assert interpolation.judge(both(slew_delays=delays, slew_transitions=transitions, simulated_ns=simulated_ns))[1] == failed
 
 
 # the worst error is the larger in size, in either order and either sign
@@ -71,9 +109,22 @@ def test_limits(delays, transitions, failed):
     ((-0.025, 0.02), -0.025), ((0.02, -0.025), -0.025),
 ])
 def test_worst_in_either_order(delays, expected):
-    worst, _ = interpolation.judge(errors(delays, (0.01, 0.0)))
-    assert worst["delay"].share == pytest.approx(expected)
-    assert worst["transition"].share == pytest.approx(0.01)
+    worst, _ = interpolation.judge(both(delays, (0.01, 0.0)))
+    assert worst[("loads", "delay")].share == pytest.approx(expected)
+    assert worst[("loads", "transition")].share == pytest.approx(0.01)
+
+
+# Between input transitions the worst is the error nearest its allowance: 1.5 ps at 10 ps (15 %) uses
+# 0.75 of the 2 ps, and 4.5 ps at 100 ps (4.5 %) uses 0.9 of the 5 ps.
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_between_input_transitions_in_either_order(order):
+    pair = [Error("cell_rise", "input transitions", 0.05, 0.003, 0.0115, 0.01),
+            Error("cell_fall", "input transitions", 0.05, 0.003, 0.0955, 0.1)]
+    found = errors((0.0, 0.0), (0.0, 0.0)) + [pair[k] for k in order] + errors((), (0.0, 0.0), "input transitions")
+    worst, failed = interpolation.judge(found)
+    assert worst[("input transitions", "delay")].kind == "cell_fall"
+    assert worst[("input transitions", "delay")].used == pytest.approx(0.9)
+    assert failed == []
 
 
 # missing results and points off the table fail
@@ -85,18 +136,23 @@ def test_worst_in_either_order(delays, expected):
 ])
 def test_missing_result_fails(simulated):
     with pytest.raises(InterpolationError, match="cell_fall from ngspice"):
-        interpolation.compare(tables(), 0.2, 2.0, simulated)
+        interpolation.compare(tables(), "input transitions", 0.2, 2.0, simulated)
 
 
 @pytest.mark.parametrize("slew, load", [(0.41, 2.0), (0.2, 16.5), (0.2, 0.9)])
 def test_point_outside_the_table_fails(slew, load):
     with pytest.raises(LibertyError, match="lies outside the table"):
-        interpolation.compare(tables(), slew, load, {kind: 1e-9 for kind in interpolation.KINDS})
+        interpolation.compare(tables(), "loads", slew, load, {kind: 1e-9 for kind in interpolation.KINDS})
 
 
-def test_no_errors_to_judge_fails():
-    with pytest.raises(InterpolationError, match="no transition errors"):
-        interpolation.judge(errors((0.01, 0.01), ()))
+@pytest.mark.parametrize("found, message", [
+    (errors((0.01, 0.01), ()) + errors((0.01,), (0.01,), "input transitions"), "no transition errors between loads"),
+    (errors((0.01,), (0.01,)) + errors((), (0.01,), "input transitions"), "no delay errors between input transitions"),
+    (errors((0.01,), (0.01,)), "between input transitions"),
+])
+def test_no_errors_to_judge_fails(found, message):
+    with pytest.raises(InterpolationError, match=message):
+        interpolation.judge(found)
 
 
 def test_garbled_liberty_stops_the_check(tmp_path, capsys):
@@ -131,10 +187,11 @@ def test_switched_rc_stage_by_hand(tmp_path):
 
     library = liberty.read_library(path)
     errors, runs = interpolation.run([stage], [setup], {TYPICAL: library}, 2)
-    assert runs == 16 and len(errors[("RC_STAGE", TYPICAL)]) == 64
+    assert runs == 16 + 2 * (len(char.SLEWS_NS) - 1) and len(errors[("RC_STAGE", TYPICAL)]) == 4 * runs
 
-    slew, load = interpolation.points(liberty.timing_table(library, "RC_STAGE", "cell_rise"))[7]
-    assert slew == char.SLEWS_NS[3] and stage.loads[7] < load < stage.loads[8]
+    between, slew, load = interpolation.points(liberty.timing_table(library, "RC_STAGE", "cell_rise"))[7]
+    assert between == "loads" and slew == char.SLEWS_NS[len(char.SLEWS_NS) // 2]
+    assert stage.loads[7] < load < stage.loads[8]
     hand = {"cell_rise": PULL_UP * math.log(2), "cell_fall": PULL_DOWN * math.log(2),
             "rise_transition": PULL_UP * math.log(4), "fall_transition": PULL_DOWN * math.log(4)}
     at = [error for error in errors[("RC_STAGE", TYPICAL)] if (error.slew_ns, error.load_pf) == (slew, load)]
@@ -143,6 +200,26 @@ def test_switched_rc_stage_by_hand(tmp_path):
         expected = hand[error.kind] * load * 1e-3
         assert error.simulated_ns == pytest.approx(expected, rel=0.01)
         assert error.table_ns == pytest.approx(expected, rel=0.01)
+
+
+# The Liberty of tests/cases/kit_grid was written at commit 30f9283 on the kit's input transitions
+# alone. Its CKINV_X6 tables read short within the kit's first step, 0.0186 ns to 0.0966 ns, at both
+# corners, and the check must fail there.
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_kit_grid_fails_between_input_transitions(tmp_path, corner):
+    corners, options = char.signoff_settings(CONFIG)
+    setup = Setup(corners[corner], options, char.pdk_folder(), tmp_path / "runs")
+    inverter = char.load_cell("CKINV_X6", char.read_toml(ROOT / "hdl" / "library.toml"), BUILT / "extracted" / "CKINV_X6.spice")
+    library = liberty.read_library(CASES / "kit_grid" / f"wisket_{corner}.lib")
+    assert liberty.timing_table(library, "CKINV_X6", "cell_rise").slews[:2] == [0.0186, 0.0966]
+
+    errors, _ = interpolation.run([inverter], [setup], {corner: library}, 2)
+    worst, failed = interpolation.judge(errors[("CKINV_X6", corner)])
+    assert ("input transitions", "delay") in failed
+    assert not any(between == "loads" for between, _ in failed)
+    over = [error for error in errors[("CKINV_X6", corner)] if error.between == "input transitions" and error.used > 1]
+    assert over and all(0.0186 < error.slew_ns < 0.0966 for error in over)
+    assert worst[("input transitions", "delay")].share < 0
 
 
 # the project's look-up against OpenSTA at one point of the check
