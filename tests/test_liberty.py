@@ -17,11 +17,12 @@ KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_en
 
 
 def result(cell, function, rise_capacitance, fall_capacitance, corner="typ_1p20V_25C", least=None):
-    grid = [[0.01 * (i + 1) + 0.1 * j for j in range(9)] for i in range(7)]
+    size = len(SLEWS_NS)
+    grid = [[0.01 * (i + 1) + 0.1 * j for j in range(9)] for i in range(size)]
     tables = {key: [[value + k for value in row] for row in grid] for k, key in enumerate(KEYS)}
-    tables["rise_capacitance"] = [[rise_capacitance] * 9 for _ in range(7)]
-    tables["fall_capacitance"] = [[fall_capacitance] * 9 for _ in range(7)]
-    tables["rise_capacitance"][6][8] = rise_capacitance * 1.1
+    tables["rise_capacitance"] = [[rise_capacitance] * 9 for _ in range(size)]
+    tables["fall_capacitance"] = [[fall_capacitance] * 9 for _ in range(size)]
+    tables["rise_capacitance"][size - 1][8] = rise_capacitance * 1.1
     return {
         "cell": cell, "corner": corner, "process": "tt", "vdd": 1.2, "temp": 25.0,
         "function": function, "sense": "negative_unate" if function == "!A" else "positive_unate",
@@ -78,7 +79,7 @@ def test_templates_have_9_loads(written):
     for kind in ("lu_table_template", "power_lut_template"):
         template = liberty.groups(library, kind)[0]
         assert liberty.index_values(template, "index_2") == pytest.approx(drive_loads(1), rel=1e-5)
-        assert len(liberty.index_values(template, "index_1")) == 7
+        assert liberty.index_values(template, "index_1") == pytest.approx(SLEWS_NS, rel=1e-5)
 
 
 # the capacitance range holds the least and the greatest, whichever edge is larger
@@ -87,7 +88,8 @@ def test_templates_have_9_loads(written):
 def test_capacitance_of_both_edges(written, cell, rise, fall):
     _, library = written
     pin = [pin for pin in liberty.groups(liberty.cell_group(library, cell), "pin") if pin["name"] == ["A"]][0]
-    mean_rise = (62 * rise + 1.1 * rise) / 63
+    points = 9 * len(SLEWS_NS)
+    mean_rise = ((points - 1) * rise + 1.1 * rise) / points
     assert float(liberty.attribute(pin, "rise_capacitance")) == pytest.approx(mean_rise, rel=1e-5)
     assert float(liberty.attribute(pin, "fall_capacitance")) == pytest.approx(fall, rel=1e-5)
     assert [float(value) for value in liberty.attribute(pin, "rise_capacitance_range")] == pytest.approx([rise, 1.1 * rise])
@@ -137,8 +139,8 @@ def test_results_of_two_corners_fail(tmp_path):
 
 def test_short_table_fails():
     found = result("INV", "!A", 1, 1)
-    found["tables"]["cell_fall"] = found["tables"]["cell_fall"][:6]
-    with pytest.raises(LibertyError, match="cell_fall is not 7 by 9"):
+    found["tables"]["cell_fall"] = found["tables"]["cell_fall"][:-1]
+    with pytest.raises(LibertyError, match=f"cell_fall is not {len(SLEWS_NS)} by 9"):
         liberty.cell_lines(found, 1.0)
 
 

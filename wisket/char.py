@@ -21,8 +21,11 @@ KIT = "ihp-sg13g2"
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-# the kit's input transitions in ns, and its least load and the largest of a drive 1 cell in pF
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# The kit's input transitions in ns with 0.0424 ns added, the geometric midpoint of the kit's first step,
+# because the delay of a fast cell bends within that step of a factor of 5.2 and reads short between its ends.
+SLEWS_NS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+
+# the kit's least load and the largest of a drive 1 cell in pF
 LEAST_LOAD_PF = 0.001
 UNIT_LARGEST_LOAD_PF = 0.3
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from wisket.liberty import LibertyError, attribute, cell_group, groups, one, read_library, timing_table
 
-# Specify delays are the typical Liberty's at the second input transition and the sixth load of the cell's index.
-STATED_POINT = (1, 5)
+# Specify delays are the typical Liberty's at the input transition of 0.0966 ns and the sixth load of the cell's index.
+STATED_POINT = (2, 5)
 PRIMITIVES = {"!A": "not", "A": "buf"}
 
 
