@@ -44,9 +44,29 @@ cell of the specification.
 Table grid
 ----------
 
-Every table is 7 by 9, indexed by input transition and output load. The
-input transitions are those of the kit's ``sg13g2_stdcell`` Liberty, from
-0.0186 ns to 2.5074 ns. The load index has 9 points in equal geometric steps
+Every table is 8 by 9, indexed by input transition and output load. The
+input transitions are the seven of the kit's ``sg13g2_stdcell`` Liberty,
+from 0.0186 ns to 2.5074 ns, and 0.0424 ns, the geometric midpoint of the
+kit's first step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Input transitions (ns)
+   * - The kit's
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+   * - Wisket's
+     - 0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+
+The kit's first step spans a factor of 5.2 and its others 1.8 to 2.0. The
+delay of a fast cell bends within the first step, where the input ramp passes
+from shorter to longer than the cell's own delay, so a straight line between
+the ends of so long a step reads its middle short. The added point splits
+the step into two steps of 2.3.
+
+The load index has 9 points in equal geometric steps
 up to the kit's largest load of a drive 1 cell, 0.3 pF, times the drive. It
 starts at 1 fF, or at the cell's ``min_capacitance`` where
 ``hdl/library.toml`` gives one, unless steps of 2.3 cannot reach the
@@ -102,7 +122,7 @@ by 0.6, because a straight ramp spends 60 % of its time between the 20 % and
 80 % thresholds. After each edge the input holds for twice the ramp, 1 ns, and
 up to 10 ns more in proportion to the load. The output must then be within
 1 % of VDD of its rail, or the run fails. Two operating-point runs, one with A
-low and one with A high, give the leakage. A cell at a corner thus takes 65
+low and one with A high, give the leakage. A cell at a corner thus takes 74
 runs.
 
 Each run has its own folder under ``build/char/runs/CORNER/CELL/``, with its
@@ -176,7 +196,7 @@ Verilog
 
 Each model is a Verilog primitive (``not`` or ``buf``) with a ``specify``
 path from A to the output. The rise and fall delays are the ``cell_rise`` and
-``cell_fall`` entries of the typical Liberty at the second input transition,
+``cell_fall`` entries of the typical Liberty at the third input transition,
 0.0966 ns, and the sixth load of the cell's index, 148 fF for CKINV_X6,
 198 fF for CKBUF_X8 and 396 fF for SCEBUF_X16.
 
@@ -186,22 +206,55 @@ Interpolation check
 ``signoff`` simulates the tables again only at their own points, so
 ``wisket.interpolation`` checks them between the points, where a timing tool
 reads them. For every cell and corner it runs the characteriser's stimulus
-at the geometric midpoint of each load step, at the middle input transition
-of the index, 0.3294 ns, and at the largest, 2.5074 ns. That is 16 ngspice
-runs a cell and corner. Each delay and transition of the run is compared
-with the Liberty read back through the range-checked bilinear look-up of
-``wisket.liberty``, and the error is the table value less the ngspice value,
-over the ngspice value. ``make interpolation`` prints the worst delay and
-transition error of each cell and corner with its point, writes every error
-to ``build/interpolation/errors.json``, and fails where a delay error exceeds
-3 % or a transition error 5 %. ``make test`` runs it before pytest.
-
-The worst errors below come from ``make interpolation`` in a ``make -j4
-test`` on a clean clone of commit fa036b8. The worst delay errors of CKINV_X6
-lie at the largest input transition between 340 fF and 783 fF, where delay
-grows more slowly than the load.
+at the points below, 30 ngspice runs a cell and corner. Every midpoint is
+geometric.
 
 .. list-table::
+   :header-rows: 1
+   :widths: 18 28 30 8 16
+
+   * - Points
+     - Input transitions
+     - Loads
+     - Runs
+     - Limit
+   * - Between loads
+     - 0.3294 ns, the middle of the index, and 2.5074 ns, the largest
+     - The midpoint of each of the 8 load steps
+     - 16
+     - 3 % in delay, 5 % in transition
+   * - Between input transitions
+     - The midpoint of each of the 7 steps of the index, from 0.0281 ns to
+       1.780 ns
+     - The midpoints of the first load step and of the fifth, 3.49 fF and
+       97.6 fF for CKINV_X6
+     - 14
+     - 5 % or 2 ps, whichever is larger, in delay and in transition
+
+The points between input transitions also lie between two loads, at the
+centres of table cells, where a bilinear look-up errs along both indices at
+once. Each delay and transition of a run is compared with the Liberty read
+back through the range-checked bilinear look-up of ``wisket.liberty``. The
+error is the table value less the ngspice value, and it is given as a share
+of the ngspice value and in picoseconds. ``make interpolation`` prints, for
+each cell and corner and for each kind of point, the worst delay and
+transition error with its point, which is the error that takes the largest
+part of its limit. It writes every error to
+``build/interpolation/errors.json`` and fails where an error exceeds its
+limit. ``make test`` runs it before pytest.
+
+The limits between loads are those of Wisket architecture, section
+Characterisation. Between input transitions the check holds the
+specification's 5 % or 2 ps. The same section of the architecture gives 3 %
+in delay for those points as well. The tables do not meet that figure, since
+CKINV_X6 reads up to 4.12 % short in delay there, as the table below gives.
+
+The worst errors below come from ``make interpolation`` in the ``.ci/run``
+on a clean clone of commit f066e5a. The worst delay errors between loads of
+CKINV_X6 lie at the largest input transition between 340 fF and 783 fF, where
+delay grows more slowly than the load.
+
+.. list-table:: Between loads
    :header-rows: 1
    :widths: 20 22 18 20 20
 
@@ -233,13 +286,53 @@ grows more slowly than the load.
    * - SCEBUF_X16
      - typ_1p20V_25C
      - -0.12 %
-     - +0.58 %
+     - +0.54 %
      - cell_fall, 0.3294 ns, 261 fF
    * - SCEBUF_X16
      - slow_1p08V_125C
      - -0.13 %
-     - +0.52 %
+     - +0.54 %
      - cell_fall, 0.3294 ns, 114 fF
+
+.. list-table:: Between input transitions
+   :header-rows: 1
+   :widths: 20 22 18 20 20
+
+   * - Cell
+     - Corner
+     - Worst delay error
+     - Worst transition error
+     - Point of the worst delay
+   * - CKINV_X6
+     - typ_1p20V_25C
+     - -3.86 %, -13.8 ps
+     - -3.14 %, -7.4 ps
+     - cell_rise, 1.780 ns, 97.6 fF
+   * - CKINV_X6
+     - slow_1p08V_125C
+     - -4.12 %, -21.1 ps
+     - -3.14 %, -13.8 ps
+     - cell_rise, 1.780 ns, 97.6 fF
+   * - CKBUF_X8
+     - typ_1p20V_25C
+     - -2.01 %, -8.3 ps
+     - +1.44 %, +1.2 ps
+     - cell_fall, 1.780 ns, 131 fF
+   * - CKBUF_X8
+     - slow_1p08V_125C
+     - -1.97 %, -11.6 ps
+     - +1.68 %, +2.3 ps
+     - cell_fall, 1.780 ns, 131 fF
+   * - SCEBUF_X16
+     - typ_1p20V_25C
+     - -0.95 %, -3.6 ps
+     - +0.44 %, +0.3 ps
+     - cell_fall, 0.4594 ns, 9.40 fF
+   * - SCEBUF_X16
+     - slow_1p08V_125C
+     - -1.08 %, -7.2 ps
+     - +0.40 %, +0.5 ps
+     - cell_rise, 0.8996 ns, 9.40 fF
 
 The output stage of a buffer is driven by its inner stage, whose edge
 changes little with the input transition, which is the likely reason that
@@ -285,13 +378,21 @@ The tests in ``tests/`` check the measurements as follows.
        garbled Liberty text, and the Verilog delays of the built views
        against their table entries.
    * - ``test_interpolation.py``
-     - The check's limits with a delay and a transition error just past
-       3 % and 5 % of either sign, the worse of two unequal errors in both
-       orders, and a missing, negative or not-a-number result, a point off
+     - The points of a small table and of the library's grid. The check's
+       limits with a delay and a transition error just past 3 % and 5 % of
+       either sign between loads, and just past 5 % at 100 ps and 2 ps at
+       20 ps between input transitions. The worse of two unequal errors in
+       both orders, between input transitions one with the larger share and
+       the other with the larger part of its limit. A missing, negative or
+       not-a-number result, a group of points with no errors, a point off
        the table and a missing or garbled Liberty, which must fail. The
-       switched RC stage characterised and checked at its 16 points, where
-       the table and ngspice must both give RC ln 2 and RC ln 4 within 1 %
-       between the two largest loads. OpenSTA reads the built typical
+       check on CKINV_X6 at both corners against the Liberty of commit
+       30f9283 in ``tests/cases/kit_grid/``, characterised on the kit's
+       index alone, which must fail between input transitions within the
+       kit's first step and pass between loads. The switched RC stage
+       characterised and checked at its 30 points, where the table and
+       ngspice must both give RC ln 2 and RC ln 4 within 1 % between the two
+       largest loads. OpenSTA reads the built typical
        Liberty through ``report_dcalc`` at the point of the worst delay
        error of CKINV_X6, and its delays and transitions must agree with the
        project's look-up within 0.5 %.
@@ -313,12 +414,14 @@ falling tables under the rising names and must fail ``arcs``.
 Run time
 --------
 
-In the ``make -j4 test`` on a clean clone of commit fa036b8, on 2026-12-20 on
-a machine of 8 cores, the characteriser made 390 ngspice runs for the three
-cells at both corners in 33.1 s on 8 workers, or 0.68 worker-seconds a run
-and 44.1 worker-seconds a cell and corner. The interpolation check made its
-96 runs in 7.7 s on 8 workers. At 0.68 worker-seconds a run, the ten cells of
-the specification at both corners, 1,300 runs of the characteriser and 320 of
-the check, would take about 9 minutes on 2 cores, against the 14 minutes of
-the budget. The runs of each cell were not timed apart, so the estimate
-takes the mean of these three cells.
+In the ``.ci/run`` on a clean clone of commit f066e5a, on 2026-12-21 on a
+machine of 8 cores, the characteriser made 444 ngspice runs for the three
+cells at both corners in 77.9 s on 8 workers, and the interpolation check
+made its 180 runs in 26.6 s. On the same machine and tree, held to two cores
+with ``taskset`` and run with 2 workers, the characteriser took 247.9 s, or
+1.12 worker-seconds a run and 82.6 worker-seconds a cell and corner, and the
+check 105.5 s, or 1.17 worker-seconds a run. At these rates the ten cells of
+the specification at both corners, 1,480 runs of the characteriser and 600 of
+the check, would take about 20 minutes on 2 cores, over the 16 minutes that
+Wisket architecture, section Budgets, allows them. The runs of each cell were
+not timed apart, so the estimate takes the mean of these three cells.

@@ -456,7 +456,7 @@ Findings
        midpoint. Inverters of the kit's devices read -5.5 % (X6) and -6.2 %
        (X16) at a 2.5 ns input.
      - medium
-     - Tables of 7 by 9 with load steps of at most 2.5, and an interpolation
+     - Tables of 8 by 9 with load steps of at most 2.5, and an interpolation
        check of the project's own at a middle input transition and at the
        largest. Nine points in steps of 2.5 reach only 1.53 pF from 1 fF,
        so the index keeps the kit's largest load times the drive, which is
@@ -550,6 +550,13 @@ Findings
      - Area stretch row of CRBUF_X16 in every sign-off run.
      - Built and run. CRBUF_X16 takes 65 device sites and no margin,
        117.94 um2 against the stretch target of 113.4 um2.
+   * - W1
+     - Tables read short between the kit's first two input transitions
+     - CKINV_X6 read 2.6 ps, 8 %, short at 0.0424 ns.
+     - medium
+     - 0.0424 ns joins the index.
+     - Interpolation check at input-transition midpoints.
+     - Built and run.
 
 States
 ------

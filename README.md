@@ -26,7 +26,7 @@ CRBUF_X16, the charge-recycling buffer, has 47 devices, `hdl/CRBUF_X16.py`, and 
 
 The schematic is benched with `signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30` (about 80 s on 8 cores) and `crbuf_crowbar` in the same way. `.venv/bin/python -m benches.overlap --least-load` finds its least load, and `.venv/bin/python -m benches.bridge_window --jobs 6` runs the window study (484 ngspice runs, about 230 s on 6 workers). None of these runs in `make test`.
 
-CKINV_X6, CKBUF_X8 and SCEBUF_X16 have Liberty at the typical and slow corners and a Verilog model. Their tables have 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive, and the interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition between their loads. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
+CKINV_X6, CKBUF_X8 and SCEBUF_X16 have Liberty at the typical and slow corners and a Verilog model. Their tables have 8 input transitions, the kit's seven and 0.0424 ns, and 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive. The interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition at the midpoints of their load steps, and within 4.12 % in delay and 3.14 % in transition at the midpoints of their input-transition steps. Characterisation, section Interpolation check, gives its points, its limits and its run. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
 
 | cell | load (fF) | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
 | --- | --- | --- | --- |
@@ -60,7 +60,7 @@ On a fresh machine with `PDK_ROOT` set:
 | `make` | installs both virtual environments and builds CDL, stick diagrams, GDS, LEF, extracted netlists, Liberty and Verilog of every cell under `build/`, then the demonstrator block |
 | `make block` | places and routes the demonstrator block and checks its clock chain and supplies |
 | `make cases` | draws the topology cases of `tests/fixtures/` and `tests/cases/topology/` into `build/cases/`, and the library cells into `build/cases/library/`, in one process held to one CPU, and prints their predicted and drawn widths, areas, step times and lists of misses |
-| `make interpolation` | runs ngspice at the midpoints of each load step and checks the Liberty tables between their points, as Characterisation, section Interpolation check, describes |
+| `make interpolation` | runs ngspice at the midpoints of the load steps and of the input-transition steps and checks the Liberty tables there, as Characterisation, section Interpolation check, describes |
 | `make test` | builds what is missing, runs the interpolation check, pytest, `signoff run signoff/wisket.toml` and `signoff run signoff/cases.toml --only drc,lvs,lef`, then prints the boundary areas |
 | `make views` | copies the built CDL, LEF, Liberty and Verilog to `views/`, where they are committed |
 
