@@ -139,6 +139,10 @@ from X to ``sense_inverted`` and ``sense``.
 Normal operation
 ----------------
 
+The cell is specified for an input A that stays high and low for at least
+3 ns each after its edge, as the overlap testbench drives it. The 40 MHz
+clock of the energy testbench meets this.
+
 While A is high, X is high, node A is low and node B is low. When A falls,
 the PN and NN chains fall first. PN turns off and node A floats low, with P
 still on, and NN turns off. When ``shape_pn`` has risen, the NAND pulls the
@@ -153,6 +157,13 @@ pulls node B down and turns N off, and PN pulls node A down and turns P on,
 so X rises. The bridge stays off, since ``sense`` is low until X has risen
 and ``shape_pn`` is low by then.
 
+A shorter low phase fails. If A rises again before ``tap_pp`` and
+``tap_np`` have fallen, both stay high, and ``sense`` stays high because X
+has not fallen. ``shape_pn`` is then the only NAND input left to close the
+bridge. It falls through the weak pull-down of the PN shaper, and PN can turn
+on while the bridge still conducts. Current then flows from VDD through P, X,
+the bridge and PN, and X can dip below 80 % of VDD at the least load.
+
 The timing of each enable input and the gap that it leaves are given in
 Design review, findings 4, T1 and T2, with the runs that measured them. The
 energy of the cell and the choice of the sense are in Bridge window study.
@@ -165,6 +176,7 @@ falls. The least load of CRBUF_X16 is the lightest at which X stays above
 80 % of VDD after sharing, at both corners and with both ramps of the
 overlap testbench. ``benches.overlap --least-load`` finds 16.1 fF on the
 schematic, and ``hdl/library.toml`` gives 16.2 fF as its ``min_capacitance``.
+The least load holds only for the input of section Normal operation.
 
 Changes to the starting sizing
 ------------------------------

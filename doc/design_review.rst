@@ -557,6 +557,14 @@ Findings
      - 0.0424 ns joins the index.
      - Interpolation check at input-transition midpoints.
      - Built and run.
+   * - W2
+     - No input phases stated for CRBUF_X16
+     - A low phase that ends before X has fallen lets the bridge conduct with
+       PN.
+     - medium
+     - Phases of at least 3 ns are stated.
+     - None, a change of documents.
+     - Stated in CRBUF_X16 and the README.
 
 States
 ------

@@ -24,6 +24,8 @@ These figures are from the library sign-off run. SCEBUF_X16 takes 3.9 % more tha
 
 CRBUF_X16, the charge-recycling buffer, has 47 devices, `hdl/CRBUF_X16.py`, and is described in CRBUF_X16. The layout tool draws it at 65 sites, 117.936 um2. All 65 are device columns and breaks, and the margin of the cell table is zero. Its area target of 62 sites (113.4 um2) is a stretch row that it misses. It passes drc, lvs, pex, lef, abutment and original in the library sign-off, and the fault `bridge_gate_cell`, which draws the bridge gate on an input of the enable NAND in the layout only, fails lvs. On its schematic, with the enable NAND of this layout, the overlap testbench reads no overlap of the bridge with PP, PN or N and a least bridge gap of 56.1 ps (typical) and 101.1 ps (slow) over 30 mismatch samples at each corner, and the crowbar testbench reads 0 fC in all three of its stages. With the NAND of the earlier sizing it took 783.6 fJ a cycle on the spine at the typical corner and 630.9 fJ at the slow corner, more than the kit's buffer, for the reasons given in Bridge window study. These figures name their runs in Design review, section States. Its Liberty, its benches on the extracted netlist and its place in the block come with the next issue, and `signoff/pending` holds those checks for it.
 
+CRBUF_X16 is specified for an input A that stays high and low for at least 3 ns each after its edge, as in the overlap testbench. A shorter low phase fails, since the bridge can turn on while PN conducts and X can dip below 80 % of VDD at the least load. CRBUF_X16, section Normal operation, gives the sequence.
+
 The schematic is benched with `signoff sim signoff/crbuf_schematic.toml overlap --schematic --samples 30` (about 80 s on 8 cores) and `crbuf_crowbar` in the same way. `.venv/bin/python -m benches.overlap --least-load` finds its least load, and `.venv/bin/python -m benches.bridge_window --jobs 6` runs the window study (484 ngspice runs, about 230 s on 6 workers). None of these runs in `make test`.
 
 CKINV_X6, CKBUF_X8 and SCEBUF_X16 have Liberty at the typical and slow corners and a Verilog model. Their tables have 8 input transitions, the kit's seven and 0.0424 ns, and 9 loads in geometric steps of 2.3 up to the kit's largest load times the drive. The interpolation check reads them within 2.49 % of ngspice in delay and 2.67 % in transition at the midpoints of their load steps, and within 4.12 % in delay and 3.14 % in transition at the midpoints of their input-transition steps. Characterisation, section Interpolation check, gives its points, its limits and its run. The balance testbench reads these differences of rise and fall delay at an input transition of 100 ps and a load of n times 10 fF, against a limit of 12 ps, as `signoff run` wrote them to `build/signoff/wisket/spec/values.csv`:
