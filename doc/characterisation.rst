@@ -376,7 +376,8 @@ The tests in ``tests/`` check the measurements as follows.
        one, templates of 9 loads, the capacitance range with the larger
        edge either way, table look-up just past each end of both indices,
        garbled Liberty text, and the Verilog delays of the built views
-       against their table entries.
+       against their table entries. A library without the input transition
+       of 0.0966 ns must fail to give a Verilog model.
    * - ``test_interpolation.py``
      - The points of a small table and of the library's grid. The check's
        limits with a delay and a transition error just past 3 % and 5 % of

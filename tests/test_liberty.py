@@ -173,7 +173,7 @@ def test_verilog_delays_at_the_stated_point(written):
     results, library = written
     for found in results:
         lines = verilog.model_lines(library, found["cell"], "test.lib")
-        i, j = verilog.STATED_POINT
+        i, j = found["slews_ns"].index(verilog.STATED_SLEW_NS), verilog.STATED_LOAD
         expected = (found["tables"]["cell_rise"][i][j], found["tables"]["cell_fall"][i][j])
         assert specify_delays(lines) == pytest.approx(expected, abs=0.0005)
         primitive = verilog.PRIMITIVES[found["function"]]
@@ -189,10 +189,20 @@ def test_verilog_of_an_unknown_function_fails(tmp_path):
         verilog.model_lines(liberty.read_library(path), "NAND", "nand.lib")
 
 
+def test_verilog_without_the_stated_input_transition_fails(tmp_path):
+    found = result("INV", "!A", 1, 1)
+    found["slews_ns"] = [slew for slew in SLEWS_NS if slew != verilog.STATED_SLEW_NS] + [SLEWS_NS[-1] * 2]
+    path = tmp_path / "moved.lib"
+    path.write_text("\n".join(liberty.library_lines("test_lib", [found], {"INV": 1.0}, "synthetic results")))
+    with pytest.raises(LibertyError, match="no input transition of 0.0966 ns"):
+        verilog.model_lines(liberty.read_library(path), "INV", "moved.lib")
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_built_verilog_names_its_table_entries(cell):
     library = liberty.read_library(BUILT / "lib" / "wisket_typ_1p20V_25C.lib")
     lines = (BUILT / "verilog" / f"{cell}.v").read_text().splitlines()
-    i, j = verilog.STATED_POINT
-    expected = [liberty.timing_table(library, cell, kind).rows[i][j] for kind in ("cell_rise", "cell_fall")]
+    tables = [liberty.timing_table(library, cell, kind) for kind in ("cell_rise", "cell_fall")]
+    i, j = tables[0].slews.index(verilog.STATED_SLEW_NS), verilog.STATED_LOAD
+    expected = [table.rows[i][j] for table in tables]
     assert specify_delays(lines) == pytest.approx(expected, abs=0.0005)
